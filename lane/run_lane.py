@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Dobbit lane bench: one PRBS7 period written to the bench DRAM and read back."""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MEAS = ROOT / "build" / "meas" / "dobbit-meas"
+
+UI = 625e-12
+CK_PERIOD = 4 * UI
+WORD_BITS = 8
+BURST_BITS = 64
+TURNAROUND_UI = 8
+
+# Codes set by hand for each corner until the logic finds them. The stand-ins ignore the
+# trim and release codes; their strobe delay is 98 ps at code 0 and 12 ps a step.
+CODES = {
+    "schematic": {
+        "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 3, "pairs": 0b1111, "dly": 0, "vref": 16},
+    },
+    "beh": {
+        "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 0, "pairs": 0b1111, "dly": 18, "vref": 16},
+    },
+}
+
+# Designed timing, in seconds.
+#  first_ck0      first rising edge of ck0
+#  capture0       clk200 rising edge that takes the first write word into ser2
+#  tx_latency     capture edge to the start of bit 0 at the near pad
+#  channel_delay  bit centre at one end to bit centre at the other: the pulse peak
+#                 of the channel, 0.8 ns group delay plus dispersion (chan/test_channel.py)
+#  edge           DRAM and data edges
+DESIGN = {
+    "beh": {"tx_latency": 1.875e-9 + 0.20e-9},
+    "schematic": {"tx_latency": 1.875e-9 + 0.20e-9},
+}
+FIRST_CK0 = 1.0e-9
+CAPTURE0 = FIRST_CK0 + 3 * 2 * CK_PERIOD
+CHANNEL_DELAY = 0.99e-9
+DRAM_EDGE = 80e-12
+SIGNAL_EDGE = 80e-12
+CLOCK_EDGE = 50e-12
+
+
+class LaneError(Exception):
+    pass
+
+
+def meas(*args):
+    if not MEAS.exists():
+        raise LaneError(f"{MEAS} is missing: run 'make meas' first")
+    done = subprocess.run([str(MEAS), *map(str, args)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise LaneError(f"dobbit-meas {args[0]} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        if "=" in line:
+            name, value = line.split("=", 1)
+            out[name.strip()] = float(value)
+    return out
+
+
+def prbs7(count):
+    bits = meas("prbs7", "--count", count).strip()
+    if len(bits) != count or set(bits) - {"0", "1"}:
+        raise LaneError("prbs7 gave a malformed sequence")
+    return bits
+
+
+def pwl(bits, t0, ui, edge, low, high, before=None, after=None):
+    args = ["pwl", "--bits", bits, "--t0", f"{t0:.6e}", "--ui", f"{ui:.6e}",
+            "--edge", f"{edge:.6e}", "--low", low, "--high", high]
+    if before is not None:
+        args += ["--hold-before", before]
+    if after is not None:
+        args += ["--hold-after", after]
+    return " ".join(meas(*args).split())
+
+
+def steps(points, edge):
+    """PWL text for a control line stepping between levels at the given times."""
+    text = []
+    level = points[0][1]
+    text.append(f"0 {level}")
+    for t, value in points[1:]:
+        text.append(f"{t:.6e} {level}")
+        text.append(f"{t + edge:.6e} {value}")
+        level = value
+    return " ".join(text)
+
+
+def timeline(mode):
+    t = {}
+    t["write0_near"] = CAPTURE0 + DESIGN[mode]["tx_latency"]
+    t["write0_far"] = t["write0_near"] + CHANNEL_DELAY
+    t["write_end_far"] = t["write0_far"] + BURST_BITS * UI
+    t["oe_on"] = t["write0_near"] - 3 * UI
+    t["oe_off"] = t["write0_near"] + (BURST_BITS + 2) * UI
+    t["read0_dram"] = t["write_end_far"] + TURNAROUND_UI * UI
+    t["preamble_dram"] = t["read0_dram"] - 2 * UI
+    t["read_end_dram"] = t["read0_dram"] + (BURST_BITS + 1) * UI
+    t["read0_ctl"] = t["read0_dram"] + CHANNEL_DELAY
+    t["term_on"] = t["oe_off"] + UI
+    t["term_off"] = t["read_end_dram"] + CHANNEL_DELAY + 2 * UI
+    t["gate_open"] = t["read0_ctl"] - UI
+    t["gate_close"] = t["read0_ctl"] + (BURST_BITS + 0.5) * UI
+    t["rxen_close"] = t["gate_close"] + 2 * 2 * CK_PERIOD
+    t["stop"] = t["rxen_close"] + 4 * UI
+    return t
+
+
+def code_bits(prefix, value, width):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def deck(mode, corner, vdd, header, netlist, wave, t, prbs):
+    codes = CODES[mode][corner]
+    write_bits = prbs[:BURST_BITS]
+    read_bits = (prbs + prbs)[BURST_BITS:2 * BURST_BITS]
+    high = f"{vdd}"
+    half = f"{vdd / 2}"
+    lines = [f"* Dobbit lane, {corner}, {mode}"]
+    if header:
+        lines.append(f".include {header}")
+    lines.append(f".include {netlist}")
+    for level in ("txslice", "rxslice", "lane"):
+        lines.append(f".include {ROOT}/lane/{level}.spice")
+    lines.append(f".include {ROOT}/chan/channel.spice")
+    lines.append("")
+
+    lines.append("* controller supply and bench supplies")
+    lines.append(f"vctl vdd 0 {vdd}")
+    lines.append(f"vbench vbench 0 {vdd}")
+    lines.append("rvref_top vbench vref 2k")
+    lines.append("rvref_bot vref 0 2k")
+    lines.append("cvref vref 0 10p")
+    lines.append("iiref vbench iref 50u")
+    lines.append("riref vbench iref 1meg")
+    lines.append("")
+
+    lines.append("* four 400 MHz phases")
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = FIRST_CK0 + k * UI - CLOCK_EDGE / 2
+        lines.append(f"vs_{name} s_{name} 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{CK_PERIOD / 2 - CLOCK_EDGE:.6e} {CK_PERIOD:.6e})")
+        lines.append(f"r_{name} s_{name} {name} 50")
+    lines.append("")
+
+    lines.append("* write words, launched half a clk200 period after the capture edge before")
+    launch0 = CAPTURE0 - 2 * CK_PERIOD + 0.5e-9
+    for i in range(WORD_BITS):
+        lane_bits = "".join(write_bits[w * WORD_BITS + i] for w in range(BURST_BITS // WORD_BITS))
+        text = pwl(lane_bits, launch0, 2 * CK_PERIOD, SIGNAL_EDGE, "0", high, "0", "0")
+        lines.append(f"vs_d{i} s_d{i} 0 pwl({text})")
+        lines.append(f"r_d{i} s_d{i} d{i} 1k")
+    lines.append("")
+
+    lines.append("* control lines from the logic")
+    controls = {
+        "oe": [(0, 0), (t["oe_on"], vdd), (t["oe_off"], 0)],
+        "en": [(0, 0), (t["oe_on"], vdd), (t["oe_off"], 0)],
+        "term": [(0, 0), (t["term_on"], vdd), (t["term_off"], 0)],
+        "termdqs": [(0, 0), (t["term_on"], vdd), (t["term_off"], 0)],
+        "gate": [(0, 0), (t["gate_open"], vdd), (t["gate_close"], 0)],
+        "rxen": [(0, 0), (t["gate_open"], vdd), (t["rxen_close"], 0)],
+    }
+    for name, points in controls.items():
+        lines.append(f"vs_{name} s_{name} 0 pwl({steps(points, SIGNAL_EDGE)})")
+        lines.append(f"r_{name} s_{name} {name} 1k")
+    lines.append("")
+
+    lines.append("* codes set for this corner")
+    static = {}
+    static.update(code_bits("p", codes["pcode"], 6))
+    static.update(code_bits("n", codes["ncode"], 6))
+    static.update(code_bits("r", codes["release"], 3))
+    static.update(code_bits("s", codes["pairs"], 4))
+    static.update(code_bits("c", codes["dly"], 7))
+    static.update(code_bits("v", codes["vref"], 5))
+    for name, bit in static.items():
+        lines.append(f"r_{name} {name} {'vdd' if bit else '0'} 1k")
+    lines.append("")
+
+    ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 iref vref oe en term termdqs gate rxen "
+             "s0 s1 s2 s3 r0 r1 r2 p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 c0 c1 c2 c3 c4 c5 c6 "
+             "v0 v1 v2 v3 v4 dq dqs rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 vdd 0")
+    lines.append("* the lane and its two channels")
+    lines.append(f"xlane {ports} lane")
+    lines.append("xchdq dq far_dq dqchan")
+    lines.append("xchdqs dqs far_dqs dqchan")
+    lines.append("")
+
+    lines.append("* bench DRAM: 100 ohm to each rail on writes, a 34 ohm driver on reads")
+    lines.append(f"vtt vtt 0 {half}")
+    lines.append(".model dram_switch sw(vt=0.5 vh=0.1 ron=0.01 roff=1e9)")
+    odt = steps([(0, 1), (t["preamble_dram"], 0), (t["read_end_dram"], 1)], SIGNAL_EDGE)
+    drive = steps([(0, 0), (t["preamble_dram"], 1), (t["read_end_dram"], 0)], SIGNAL_EDGE)
+    lines.append(f"vodt odt 0 pwl({odt})")
+    lines.append(f"vdrive drive 0 pwl({drive})")
+    strobe = "0" + "10" * (BURST_BITS // 2) + "0"
+    sources = {
+        "dq": pwl(read_bits, t["read0_dram"], UI, DRAM_EDGE, "0", high, half, half),
+        "dqs": pwl(strobe, t["preamble_dram"] + UI, UI, DRAM_EDGE, "0", high, "0", half),
+    }
+    for pin, text in sources.items():
+        lines.append(f"vdram_{pin} src_{pin} 0 pwl({text})")
+        lines.append(f"rdrv_{pin} src_{pin} drv_{pin} 34")
+        lines.append(f"sdrv_{pin} drv_{pin} far_{pin} drive 0 dram_switch")
+        lines.append(f"rodt_{pin} vtt odt_{pin} 50")
+        lines.append(f"sodt_{pin} odt_{pin} far_{pin} odt 0 dram_switch")
+    lines.append("")
+
+    vectors = ("far_dq dq dqs far_dqs vref rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 "
+               "xlane.xtx.din xlane.xrx.outa xlane.xrx.outb")
+    lines += [
+        f".tran 1p {t['stop']:.6e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"wrdata {wave} " + " ".join(f"v({v})" for v in vectors.split()) + " i(vctl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", write_bits, read_bits
+
+
+def simulate(deck_file, wave, run_dir):
+    log = run_dir / "lane.log"
+    wave.unlink(missing_ok=True)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=run_dir, stdout=out,
+                              stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace").lower()
+    if done.returncode != 0 or not wave.exists() or "simulation interrupted" in log_text \
+            or "error" in log_text:
+        raise LaneError(f"ngspice failed, see {log}")
+
+
+def read_specs(t, read_bits):
+    """Deserialiser outputs at fixed times: load m holds read bits 8m..8m+7."""
+    specs = []
+    for m in range(BURST_BITS // WORD_BITS):
+        last_fall = t["read0_ctl"] + (8 * m + 7) * UI
+        sample = last_fall + 4 * UI
+        for k in range(4):
+            specs.append(f"rq{k}@{sample:.6e}={read_bits[8 * m + 2 * k]}")
+            specs.append(f"fq{k}@{sample:.6e}={read_bits[8 * m + 2 * k + 1]}")
+    return specs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--beh", action="store_true",
+                        help="close the lane on the behavioural stand-ins in beh/ (never a sign-off run)")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms of an earlier run in the same folder")
+    args = parser.parse_args()
+
+    if args.beh:
+        mode, corner, vdd = "beh", "tt_25c_1v80", 1.8
+        header = None
+        run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh")
+        run_dir.mkdir(parents=True, exist_ok=True)
+        netlist = run_dir / "beh_cells.spice"
+        netlist.write_text("".join(p.read_text() for p in sorted((ROOT / "beh").glob("*.spice"))))
+    else:
+        mode = "schematic"
+        try:
+            corner = os.environ["SIGNOFF_CORNER"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            run_dir = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise LaneError(f"{missing} is not set: run the lane through signoff, or use --beh")
+    if corner not in CODES[mode]:
+        raise LaneError(f"no codes are set for corner {corner}")
+
+    t = timeline(mode)
+    prbs = prbs7(127)
+    wave = run_dir / "lane.txt"
+    text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs)
+    deck_file = run_dir / "lane.sp"
+    deck_file.write_text(text)
+    if not args.measure_only:
+        simulate(deck_file, wave, run_dir)
+
+    write = figures(meas("eye", "--file", wave, "--signal", "v(far_dq)", "--vref", vdd / 2,
+                         "--t0", f"{t['write0_far']:.6e}", "--ui", UI, "--bits", write_bits))
+    read_eye = figures(meas("eye", "--file", wave, "--signal", "v(dq)", "--vref", "v(vref)",
+                            "--t0", f"{t['read0_ctl']:.6e}", "--ui", UI, "--bits", read_bits))
+    specs = read_specs(t, read_bits)
+    spec_file = run_dir / "read_expect.txt"
+    spec_file.write_text("\n".join(f"v({s.split('@')[0]})@{s.split('@')[1]}" for s in specs) + "\n")
+    read = figures(meas("bits", "--file", wave, "--threshold", vdd / 2, "--expect-file", spec_file))
+    energy = figures(meas("energy", "--file", wave, "--voltage", vdd, "--current", "i(vctl)",
+                          "--from", f"{t['oe_on']:.6e}", "--to", f"{t['term_off']:.6e}",
+                          "--bits", 2 * BURST_BITS))
+
+    errors = int(write["eye_errors"] + read["errors"])
+    bits = BURST_BITS + int(read["bits"])
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
+    print(f"write_errors = {int(write['eye_errors'])}")
+    print(f"read_errors = {int(read['errors'])}")
+    print(f"write_eye_mv = {write['eye_mv']:.1f}")
+    print(f"write_eye_ui = {write['eye_ui']:.3f}")
+    print(f"read_eye_mv = {read_eye['eye_mv']:.1f}")
+    print(f"read_eye_ui = {read_eye['eye_ui']:.3f}")
+    print(f"energy_pj_per_bit = {energy['energy_pj_per_bit']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LaneError as problem:
+        print(f"lane: {problem}", file=sys.stderr)
+        sys.exit(1)
