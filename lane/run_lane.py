@@ -35,7 +35,7 @@ CODES = {
 #                 of the channel, 0.8 ns group delay plus dispersion (chan/test_channel.py)
 #  edge           DRAM and data edges
 DESIGN = {
-    "beh": {"tx_latency": 1.875e-9 + 0.20e-9},
+    "beh": {"tx_latency": 1.875e-9 + 0.075e-9},
     "schematic": {"tx_latency": 1.875e-9 + 0.20e-9},
 }
 FIRST_CK0 = 1.0e-9
@@ -293,8 +293,11 @@ def main():
     wave = run_dir / "lane.txt"
     text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs)
     deck_file = run_dir / "lane.sp"
-    deck_file.write_text(text)
-    if not args.measure_only:
+    if args.measure_only:
+        if not deck_file.exists() or deck_file.read_text() != text:
+            raise LaneError(f"{deck_file} is not the deck this bench would write now: simulate again")
+    else:
+        deck_file.write_text(text)
         simulate(deck_file, wave, run_dir)
 
     write = figures(meas("eye", "--file", wave, "--signal", "v(far_dq)", "--vref", vdd / 2,

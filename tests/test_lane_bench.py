@@ -1,0 +1,99 @@
+"""Checks of the lane bench's stimulus and compare positions."""
+
+import os
+import subprocess
+import sys
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "lane"))
+import run_lane  # noqa: E402
+
+UI = run_lane.UI
+
+
+def test_timeline_order():
+    t = run_lane.timeline("schematic")
+    before = [("oe_on", "write0_near"), ("write0_near", "write0_far"), ("write0_far", "write_end_far"),
+              ("write0_near", "oe_off"), ("oe_off", "term_on"), ("write_end_far", "preamble_dram"),
+              ("preamble_dram", "read0_dram"), ("read0_dram", "read0_ctl"), ("gate_open", "read0_ctl"),
+              ("read0_ctl", "gate_close"), ("read_end_dram", "term_off"), ("gate_close", "rxen_close"),
+              ("term_off", "stop"), ("rxen_close", "stop")]
+    for first, second in before:
+        assert t[first] < t[second], (first, second)
+    # the write burst has left the near pad before oe drops
+    assert t["oe_off"] >= t["write0_near"] + 64 * UI
+
+
+def test_turnaround_and_gate_window():
+    t = run_lane.timeline("schematic")
+    assert t["read0_dram"] - t["write_end_far"] == pytest.approx(8 * UI)
+    # gate opens inside the 2 UI preamble and closes inside the 1 UI postamble, at the pad
+    preamble = (t["preamble_dram"] + run_lane.CHANNEL_DELAY, t["read0_ctl"])
+    assert preamble[0] < t["gate_open"] < preamble[1]
+    postamble = (t["read0_ctl"] + 64 * UI, t["read0_ctl"] + 65 * UI)
+    assert postamble[0] < t["gate_close"] < postamble[1]
+    # rxdiv stays enabled two clk200 periods after the gate closes
+    assert t["rxen_close"] - t["gate_close"] == pytest.approx(10e-9)
+
+
+def test_read_positions_hold_every_bit_once():
+    t = run_lane.timeline("schematic")
+    read_bits = "01" * 32
+    specs = run_lane.read_specs(t, read_bits)
+    assert len(specs) == 64
+    names = [s.split("@")[0] for s in specs]
+    assert sorted(set(names)) == ["fq0", "fq1", "fq2", "fq3", "rq0", "rq1", "rq2", "rq3"]
+    # the rise deserialiser holds the even bits, the fall one the odd bits
+    assert all(s.endswith("=0") for s in specs if s.startswith("rq"))
+    assert all(s.endswith("=1") for s in specs if s.startswith("fq"))
+    # first and last loads sit 4 UI after the falling strobe edge of bits 7 and 63
+    times = sorted({float(s.split("@")[1].split("=")[0]) for s in specs})
+    assert times[0] == pytest.approx(t["read0_ctl"] + 11 * UI, rel=1e-9)
+    assert times[-1] == pytest.approx(t["read0_ctl"] + 67 * UI, rel=1e-9)
+    assert len(times) == 8
+
+
+def test_read_bit_mapping_order():
+    t = run_lane.timeline("schematic")
+    read_bits = "".join("1" if k == 57 else "0" for k in range(64))
+    specs = run_lane.read_specs(t, read_bits)
+    ones = [s for s in specs if s.endswith("=1")]
+    # bit 57 is the first odd bit of the last load, so it lands in fq0
+    assert len(ones) == 1 and ones[0].startswith("fq0@")
+
+
+def test_steps_control_line():
+    text = run_lane.steps([(0, 0), (1e-9, 1.8), (2e-9, 0)], 80e-12)
+    values = [float(x) for x in text.split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    assert pairs[0] == (0, 0)
+    assert pairs[1] == pytest.approx((1e-9, 0))
+    assert pairs[2] == pytest.approx((1.08e-9, 1.8))
+    assert pairs[-1] == pytest.approx((2.08e-9, 0))
+
+
+def test_without_signoff_environment_it_fails():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not set" in done.stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_CORNER="nokit_corner", SIGNOFF_VDD="1.8",
+               SIGNOFF_HEADER=str(tmp_path / "h.spice"), SIGNOFF_NETLIST=str(tmp_path / "n.spice"),
+               SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no codes" in done.stderr
+
+
+def test_measure_only_without_waveform_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py"), "--beh",
+                           "--measure-only", "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
