@@ -21,6 +21,83 @@ Flight time of a dispersive line
    group delay. The flight time is defined as the group delay at 800 MHz, and the lane places its
    bit centres at the pulse peak (0.99 ns).
 
+Driver leg
+----------
+
+Slow predriver
+   The first predriver (AOI, inverter, then a NAND for each segment) took 220 ps from oe to the
+   pad at typical, 60 to 70 ps in each of three stages. It is now one AOI21 stage with oe next to
+   the output, and the segments hang on a shared gate net through transmission gates (98 to
+   100 ps).
+
+Pull-down linearity
+   With 30% of the pull-down in the transistor, its resistance rose 27% from 0.2 to 1.6 V at the
+   pad, because the short NMOS velocity-saturates with about 0.48 V across it. The NMOS share is
+   now 20% (4.9% at typical, 7.3% at slow).
+
+Pull-down trim range
+   With a base of 43 units the slow-corner pull-down code was 60 of 63, because the NMOS unit
+   spreads 1.74:1 between ss at 125 C and ff at -40 C against 1.39:1 for the PMOS. A base of
+   50 units moved the codes to 12 to 48.
+
+Slow edges behind small transmission gates
+   Segment transmission gates at 1/40 of their output device slowed slow-corner edges past
+   140 ps, because most of the calibrated current there flows through trimmed segments. They are
+   now 1/20.
+
+Slow release
+   With the term PMOS of the AOI21 next to the output, its inner node discharged and the leg took
+   281 ps to let go after oe fell. Moving that device to the supply side keeps the node at vdd
+   (184 ps).
+
+Overlap at slow
+   A fast falling d_dn turned the NMOS on before the PMOS was off at slow and stretched the falling
+   edge to 147 ps. Skewed buffer sizes restored break-before-make; rise and fall delays now match
+   within 5 ps.
+
+Energy per edge read through the far-end termination
+   With the far-end termination on the same supply, the per-edge energy swung by 3.7 pJ because
+   the far-end current changes 0.8 ns after the pad edge. The termination now has its own supply
+   in the leg bench.
+
+Serialiser
+----------
+
+Shared mux node in ser4
+   The first ser4 had four clock-gated tristate stacks on one shared node, and din jitter was 50
+   to 80 ps peak to peak at typical. The node carried the drain capacitance of all eight stacks
+   and slewed at about 8 V/ns, so charge left on inner stack nodes and gate coupling from the slot
+   flops moved each crossing by up to 30 ps. Static NAND3 slot gates, a NAND2 for each pair and a
+   NOR2 merge, with series pairs split in swapped input order, brought it to 3 to 7 ps.
+
+Charge sharing on latch storage nodes
+   The ckdiv master input and the ser2 mux were first wired straight to latch storage nodes, which
+   would share charge with them at every clock edge. Each is fed through an inverter now (nets
+   ``toggle`` and ``hold_o``).
+
+Comparison in the serialiser bench
+   In the ngspice control language, ``let bit = level > vh`` redirected output to a file named
+   ``vh`` instead of comparing, so every bit counted as an error. The bench uses ``gt``, ``lt``
+   and ``ne``.
+
+Receiver
+--------
+
+Slow first slicer
+   The first slicer took about 300 ps from clk to q at typical: a two-inverter clock buffer in
+   the cell cost about 75 ps, and three gate stages followed the StrongARM. The tail and reset
+   devices are now driven straight from clk, and q and qb come from a push-pull output stage.
+
+NAND latch too slow to fall
+   With the SR (NAND) latch, q fell through two NAND stages, 311 ps at slow against 204 ps for a
+   rising q, so decisions read 0.5 UI after the clock were wrong. A push-pull stage (pfet from
+   outn, nfet through an inverter from outp) with a weak keeper took slow to 225 ps, and
+   high-skew inverters to 211 ps.
+
+Deserialiser bench time step
+   ``tran 1p 34n`` with no maximum step made the deserialiser bench run about 7.5 minutes. An
+   explicit 10 ps maximum step gives the same results in about 2 minutes.
+
 Lane bench
 ----------
 

@@ -43,10 +43,11 @@ def main():
     parser.add_argument("--label", required=True, help="run named in the titles")
     parser.add_argument("--mode", default="schematic", choices=["schematic", "beh"])
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--corner", default="tt_25c_1v80")
     args = parser.parse_args()
 
     wave = load(pathlib.Path(args.run) / "lane.txt")
-    t = run_lane.timeline(args.mode)
+    t = run_lane.timeline(args.mode, args.corner)
     time = wave["time"]
     PLOTS.mkdir(parents=True, exist_ok=True)
 

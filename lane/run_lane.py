@@ -20,7 +20,7 @@ TURNAROUND_UI = 8
 # trim and release codes; their strobe delay is 98 ps at code 0 and 12 ps a step.
 CODES = {
     "schematic": {
-        "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 3, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 3, "pairs": 0b1111, "dly": 0, "vref": 16},
     },
     "beh": {
         "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 0, "pairs": 0b1111, "dly": 18, "vref": 16},
@@ -28,18 +28,24 @@ CODES = {
 }
 
 # Designed timing, in seconds.
-#  first_ck0      first rising edge of ck0
-#  capture0       clk200 rising edge that takes the first write word into ser2
-#  tx_latency     capture edge to the start of bit 0 at the near pad
+#  LAUNCH0        ck0 rising edge whose clk200 edge launches the first write word
+#  tx_latency     LAUNCH0 to the start of bit 0 at the near pad: ck0 to the first din slot
+#                 (txser bench) plus din to pad (drvleg bench), at each corner. The write strobe
+#                 leaves through the same serialiser and driver, so the DRAM's sampling point
+#                 moves with it.
 #  channel_delay  bit centre at one end to bit centre at the other: the pulse peak
 #                 of the channel, 0.8 ns group delay plus dispersion (chan/test_channel.py)
-#  edge           DRAM and data edges
-DESIGN = {
-    "beh": {"tx_latency": 1.875e-9 + 0.075e-9},
-    "schematic": {"tx_latency": 1.875e-9 + 0.20e-9},
+TX_LATENCY = {
+    "beh": {"tt_25c_1v80": 5e-9 + 0.22e-9},
+    "schematic": {
+        "tt_25c_1v80": 5.305e-9 + 0.258e-9,
+        "ss_125c_1v71": 5.394e-9 + 0.328e-9,
+        "ff_m40c_1v89": 5.238e-9 + 0.204e-9,
+    },
 }
 FIRST_CK0 = 1.0e-9
-CAPTURE0 = FIRST_CK0 + 3 * 2 * CK_PERIOD
+LAUNCH0 = FIRST_CK0 + 2 * CK_PERIOD
+WORD_SETUP = 0.7e-9
 CHANNEL_DELAY = 0.99e-9
 DRAM_EDGE = 80e-12
 SIGNAL_EDGE = 80e-12
@@ -97,9 +103,9 @@ def steps(points, edge):
     return " ".join(text)
 
 
-def timeline(mode):
+def timeline(mode, corner):
     t = {}
-    t["write0_near"] = CAPTURE0 + DESIGN[mode]["tx_latency"]
+    t["write0_near"] = LAUNCH0 + TX_LATENCY[mode][corner]
     t["write0_far"] = t["write0_near"] + CHANNEL_DELAY
     t["write_end_far"] = t["write0_far"] + BURST_BITS * UI
     t["oe_on"] = t["write0_near"] - 3 * UI
@@ -121,7 +127,7 @@ def code_bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def deck(mode, corner, vdd, header, netlist, wave, t, prbs):
+def deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic=True):
     codes = CODES[mode][corner]
     write_bits = prbs[:BURST_BITS]
     read_bits = (prbs + prbs)[BURST_BITS:2 * BURST_BITS]
@@ -154,8 +160,8 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs):
         lines.append(f"r_{name} s_{name} {name} 50")
     lines.append("")
 
-    lines.append("* write words, launched half a clk200 period after the capture edge before")
-    launch0 = CAPTURE0 - 2 * CK_PERIOD + 0.5e-9
+    lines.append("* write words, launched on clk200 as the logic does")
+    launch0 = LAUNCH0 + WORD_SETUP
     for i in range(WORD_BITS):
         lane_bits = "".join(write_bits[w * WORD_BITS + i] for w in range(BURST_BITS // WORD_BITS))
         text = pwl(lane_bits, launch0, 2 * CK_PERIOD, SIGNAL_EDGE, "0", high, "0", "0")
@@ -218,10 +224,17 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs):
         lines.append(f"sodt_{pin} odt_{pin} far_{pin} odt 0 dram_switch")
     lines.append("")
 
+    if ckdiv_ic:
+        lines.append("* ckdiv has no reset: start it so that clk200 rises on the first ck0 edge")
+        lines.append(".ic v(xlane.xtx.xckdiv.slave)=0")
+        lines.append("")
+
     vectors = ("far_dq dq dqs far_dqs vref rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 "
                "xlane.xtx.din xlane.xrx.outa xlane.xrx.outb")
+    # KLU halves the lane's time against the default solver; there is no .noise here
     lines += [
-        f".tran 1p {t['stop']:.6e}",
+        ".options klu",
+        f".tran 20p {t['stop']:.6e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -235,7 +248,16 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs):
     return "\n".join(lines) + "\n", write_bits, read_bits
 
 
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
 def simulate(deck_file, wave, run_dir):
+    # the kit's model check costs minutes on a deck this size
+    (run_dir / ".spiceinit").write_text(SPICE_INIT)
     log = run_dir / "lane.log"
     wave.unlink(missing_ok=True)
     with open(log, "w") as out:
@@ -263,6 +285,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--beh", action="store_true",
                         help="close the lane on the behavioural stand-ins in beh/ (never a sign-off run)")
+    parser.add_argument("--transistors", default="",
+                        help="with --beh: comma-separated cells taken from cells/ instead of beh/")
+    parser.add_argument("--header", help="with --transistors: the kit header of the corner")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder")
@@ -270,11 +295,21 @@ def main():
 
     if args.beh:
         mode, corner, vdd = "beh", "tt_25c_1v80", 1.8
-        header = None
+        swapped = [name for name in args.transistors.split(",") if name]
+        if swapped and not args.header:
+            raise LaneError("--transistors needs --header, the kit header of the corner")
+        header = args.header
         run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh")
         run_dir.mkdir(parents=True, exist_ok=True)
         netlist = run_dir / "beh_cells.spice"
-        netlist.write_text("".join(p.read_text() for p in sorted((ROOT / "beh").glob("*.spice"))))
+        parts = []
+        for path in sorted((ROOT / "beh").glob("*.spice")):
+            source = ROOT / "cells" / path.name if path.stem in swapped else path
+            parts.append(source.read_text())
+        unknown = set(swapped) - {p.stem for p in (ROOT / "beh").glob("*.spice")}
+        if unknown:
+            raise LaneError(f"no such cells: {sorted(unknown)}")
+        netlist.write_text("".join(parts))
     else:
         mode = "schematic"
         try:
@@ -288,10 +323,11 @@ def main():
     if corner not in CODES[mode]:
         raise LaneError(f"no codes are set for corner {corner}")
 
-    t = timeline(mode)
+    t = timeline(mode, corner)
     prbs = prbs7(127)
     wave = run_dir / "lane.txt"
-    text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs)
+    ckdiv_ic = mode != "beh" or "ckdiv" in args.transistors.split(",")
+    text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic)
     deck_file = run_dir / "lane.sp"
     if args.measure_only:
         if not deck_file.exists() or deck_file.read_text() != text:

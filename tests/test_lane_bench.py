@@ -15,7 +15,7 @@ UI = run_lane.UI
 
 
 def test_timeline_order():
-    t = run_lane.timeline("schematic")
+    t = run_lane.timeline("schematic", "tt_25c_1v80")
     before = [("oe_on", "write0_near"), ("write0_near", "write0_far"), ("write0_far", "write_end_far"),
               ("write0_near", "oe_off"), ("oe_off", "term_on"), ("write_end_far", "preamble_dram"),
               ("preamble_dram", "read0_dram"), ("read0_dram", "read0_ctl"), ("gate_open", "read0_ctl"),
@@ -28,7 +28,7 @@ def test_timeline_order():
 
 
 def test_turnaround_and_gate_window():
-    t = run_lane.timeline("schematic")
+    t = run_lane.timeline("schematic", "tt_25c_1v80")
     assert t["read0_dram"] - t["write_end_far"] == pytest.approx(8 * UI)
     # gate opens inside the 2 UI preamble and closes inside the 1 UI postamble, at the pad
     preamble = (t["preamble_dram"] + run_lane.CHANNEL_DELAY, t["read0_ctl"])
@@ -40,7 +40,7 @@ def test_turnaround_and_gate_window():
 
 
 def test_read_positions_hold_every_bit_once():
-    t = run_lane.timeline("schematic")
+    t = run_lane.timeline("schematic", "tt_25c_1v80")
     read_bits = "01" * 32
     specs = run_lane.read_specs(t, read_bits)
     assert len(specs) == 64
@@ -57,7 +57,7 @@ def test_read_positions_hold_every_bit_once():
 
 
 def test_read_bit_mapping_order():
-    t = run_lane.timeline("schematic")
+    t = run_lane.timeline("schematic", "tt_25c_1v80")
     read_bits = "".join("1" if k == 57 else "0" for k in range(64))
     specs = run_lane.read_specs(t, read_bits)
     ones = [s for s in specs if s.endswith("=1")]
