@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas lane lane-beh test check signoff plots clean
+.PHONY: all meas lane lane-beh lane-swap test check signoff plots clean
 
 all: meas
 
@@ -35,3 +35,17 @@ plots: meas
 
 clean:
 	rm -rf build
+
+# stand-ins swapped for transistors one block at a time (typical corner, needs a kit header)
+SWAP_CELLS := ckdiv ser2 ser4 drv_leg padmon bstlatch bias rxstrobe dly slicer rxdiv deser4 vrefdac
+SWAP_HEADER := build/tt_header.spice
+$(SWAP_HEADER):
+	mkdir -p build
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n.param vdd=1.8\n' "$$PDK_ROOT" > $@
+
+lane-swap: meas $(SWAP_HEADER)
+	@for cell in $(SWAP_CELLS); do \
+	  $(PYTHON) lane/run_lane.py --beh --transistors $$cell --header $(SWAP_HEADER) \
+	    --dir build/lane_swap/$$cell > build/lane_swap_$$cell.txt 2>&1; \
+	  echo "$$cell: $$(tr '\n' ' ' < build/lane_swap_$$cell.txt)"; \
+	done

@@ -98,6 +98,72 @@ Deserialiser bench time step
    ``tran 1p 34n`` with no maximum step made the deserialiser bench run about 7.5 minutes. An
    explicit 10 ps maximum step gives the same results in about 2 minutes.
 
+Strobe path
+-----------
+
+outb stuck low
+   The cross-coupled keepers in the first outb splitter were as strong as its drivers and latched
+   it. outb and outb_b now come from two equal inverter chains off outa and outa_b.
+
+Coarse step far too long
+   With one tap polarity for each unit, a coarse step took four gates (147 ps at typical), far
+   more than eight fine steps. Alternating AOI and OAI units (two gates a unit) with the last
+   unit's return input tied high halved it.
+
+Strobe pulse shrinking in the line
+   With the AOI and OAI stacks at twice the inverter size, rising edges went through single
+   devices and travelled slower than falling edges through stacked pairs, so a 625 ps pulse came
+   out 217 ps wide at code 120. The stacks are now 1.2 times the inverter, and the OAI turn nfet
+   has L = 0.3.
+
+Slow strobe amplifier
+   The first NMOS-pair amplifier's tail sat in triode at 0.9 V common mode and its mirror edge
+   took about 90 ps. It is now a complementary self-biased amplifier with a low-Vt NMOS pair and a
+   mirrored 200 uA floor.
+
+Delay bench triggered at time zero
+   The DQS source started exactly at Vref, so the first measurement triggered at t = 0. The
+   trigger is now delayed past the preamble.
+
+Pad monitor and boost latch
+---------------------------
+
+Preamp with hysteresis
+   The first pad monitors, a preamp with diode and cross-coupled loads and then mirror stages,
+   latched with hysteresis or were slew-limited (190 to 300 ps at slow). padmon is now an
+   inverter comparator whose switching point a replica loop holds at Vref.
+
+Series trim capped the pull-down
+   A trim transistor in series with the comparator's pull-down capped its current and made
+   typical slower than slow. The trim is now a parallel pfet.
+
+Release line with bypass segments
+   Binary bypass segments with three multiplexer stages and long-L units gave 240 ps of fixed delay
+   and 225 ps for each unit. A one-hot tapped line with one transmission gate a tap gives about
+   65 ps steps at typical.
+
+Latch missed the set on falling din edges
+   The set pulse ended before the latch had flipped and could hold itself. The latch is now an
+   OAI stage where set pulls the state up through one device, with a separate holding path, and
+   the set pulse is longer.
+
+Boost never released on an isolated bit
+   With a held set edge, the agree gate compared mon against a din that already carried the next
+   bit. It now compares against a copy of din taken from the set chain.
+
+Set edge held back (first cut)
+   Because the leg's predriver and the pad crossing sit only on the release path, the fixed boost
+   width at code 0 was about 525 ps at typical, and the first cut held the set edge back about
+   230 ps to shorten it. That delays the boost to about 510 ps after the din edge, well after the
+   main legs' edge, and the write eye at typical stayed under 300 mV and 0.6 UI in the lane.
+   The second pass removes the hold and shortens the release path instead.
+
+Loop bench too slow
+   Twelve legs plus two calibration legs at a 2 ps step took over ten minutes a transient, and
+   subcircuit expansion alone took 90 s. The bench now calibrates through the main legs with the
+   pad held at vdd/2 by a resistor that is opened for the transient, saves only the probed
+   vectors and uses a 15 ps maximum step.
+
 Lane bench
 ----------
 

@@ -33,8 +33,10 @@ CODES = {
 #                 (txser bench) plus din to pad (drvleg bench), at each corner. The write strobe
 #                 leaves through the same serialiser and driver, so the DRAM's sampling point
 #                 moves with it.
-#  channel_delay  bit centre at one end to bit centre at the other: the pulse peak
-#                 of the channel, 0.8 ns group delay plus dispersion (chan/test_channel.py)
+#  CHANNEL_DELAY  phase delay of the padded channel at 800 MHz between 50 ohm ends. A strobe
+#                 (1010 at 800 MHz) centred on the data at one pad reaches the other pad this
+#                 much later, so this is where the DRAM samples a write and where the read
+#                 data and strobe arrive (tests/test_lane_bench.py holds it to the deck).
 TX_LATENCY = {
     "beh": {"tt_25c_1v80": 5e-9 + 0.22e-9},
     "schematic": {
@@ -46,7 +48,7 @@ TX_LATENCY = {
 FIRST_CK0 = 1.0e-9
 LAUNCH0 = FIRST_CK0 + 2 * CK_PERIOD
 WORD_SETUP = 0.7e-9
-CHANNEL_DELAY = 0.99e-9
+CHANNEL_DELAY = 0.93e-9
 DRAM_EDGE = 80e-12
 SIGNAL_EDGE = 80e-12
 CLOCK_EDGE = 50e-12
@@ -298,8 +300,8 @@ def main():
         swapped = [name for name in args.transistors.split(",") if name]
         if swapped and not args.header:
             raise LaneError("--transistors needs --header, the kit header of the corner")
-        header = args.header
-        run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh")
+        header = str(pathlib.Path(args.header).resolve()) if args.header else None
+        run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh").resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
         netlist = run_dir / "beh_cells.spice"
         parts = []
@@ -317,7 +319,7 @@ def main():
             vdd = float(os.environ["SIGNOFF_VDD"])
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
-            run_dir = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"])
+            run_dir = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"]).resolve()
         except KeyError as missing:
             raise LaneError(f"{missing} is not set: run the lane through signoff, or use --beh")
     if corner not in CODES[mode]:

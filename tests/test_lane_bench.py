@@ -97,3 +97,28 @@ def test_measure_only_without_waveform_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py"), "--beh",
                            "--measure-only", "--dir", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_channel_phase_delay_matches_bench(tmp_path):
+    deck = tmp_path / "phase.sp"
+    deck.write_text(f"""channel phase delay at the strobe frequency
+.include {ROOT}/chan/channel.spice
+vsrc src 0 dc 0 ac 1
+rsrc src near 50
+xch near far dqchan
+rload far 0 50
+.control
+set num_threads=1
+ac lin 800 1meg 800meg
+let delay = -(cph(v(far)) - cph(v(near))) / (2 * pi * frequency)
+let last = real(delay[length(delay) - 1])
+print last
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = [line for line in done.stdout.splitlines() if line.strip().startswith("last")]
+    assert len(lines) == 1, done.stdout
+    delay = float(lines[0].split("=")[1])
+    assert delay == pytest.approx(run_lane.CHANNEL_DELAY, abs=5e-12)
