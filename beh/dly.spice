@@ -33,11 +33,11 @@ bm6 n7 vss v = v(c6) > 0.9 ? 2 * v(e6) : v(n6)
 rs7 n7 l7 50
 t7 l7 vss e7 vss z0=50 td=60p
 rl7 e7 vss 50
-ba outa vss v = v(vdd) * (2 * v(e7) > 0.9 ? 1 : 0)
-bab outa_b vss v = v(vdd) * (2 * v(e7) > 0.9 ? 0 : 1)
+ba outa vss v = v(vdd) * 0.5 * (1 + tanh((2 * v(e7) - 0.9) / 0.02))
+bab outa_b vss v = v(vdd) * (1 - 0.5 * (1 + tanh((2 * v(e7) - 0.9) / 0.02)))
 rsb n7 lb 50
 tb lb vss eb vss z0=50 td=372p
 rlb eb vss 50
-bb outb vss v = v(vdd) * (2 * v(eb) > 0.9 ? 1 : 0)
-bbb outb_b vss v = v(vdd) * (2 * v(eb) > 0.9 ? 0 : 1)
+bb outb vss v = v(vdd) * 0.5 * (1 + tanh((2 * v(eb) - 0.9) / 0.02))
+bbb outb_b vss v = v(vdd) * (1 - 0.5 * (1 + tanh((2 * v(eb) - 0.9) / 0.02)))
 .ends dly

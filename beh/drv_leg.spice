@@ -1,8 +1,9 @@
 * Behavioural stand-in for cells/drv_leg.spice, for closing the lane before the transistors; never used by a sign-off bench
 * A 200 ohm conductance to each rail, switched with about 80 ps edges; the trim code is ignored.
+* Logic levels are smooth tanh steps so that a slow transistor input cannot stall the time step.
 .subckt drv_leg d oe term p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 pad vdd vss
-bupl upl vss v = v(vdd) * (((v(oe) > 0.9) && (v(d) > 0.9)) || (v(term) > 0.9) ? 1 : 0)
-bdnl dnl vss v = v(vdd) * (((v(oe) > 0.9) && (v(d) < 0.9)) || (v(term) > 0.9) ? 1 : 0)
+bupl upl vss v = v(vdd) * (1 - (1 - 0.5 * (1 + tanh((v(oe) - 0.9) / 0.02)) * 0.5 * (1 + tanh((v(d) - 0.9) / 0.02))) * (1 - 0.5 * (1 + tanh((v(term) - 0.9) / 0.02))))
+bdnl dnl vss v = v(vdd) * (1 - (1 - 0.5 * (1 + tanh((v(oe) - 0.9) / 0.02)) * (1 - 0.5 * (1 + tanh((v(d) - 0.9) / 0.02)))) * (1 - 0.5 * (1 + tanh((v(term) - 0.9) / 0.02))))
 rup upl up 1k
 cup up vss 50f
 rdn dnl dn 1k

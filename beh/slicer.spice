@@ -1,6 +1,6 @@
 * Behavioural stand-in for cells/slicer.spice, for closing the lane before the transistors; never used by a sign-off bench
 .subckt slicer inp inn clk q qb vdd vss
-bcmp c vss v = v(inp) > v(inn) ? 1.8 : 0
+bcmp c vss v = 0.9 + 0.9 * tanh((v(inp) - v(inn)) / 0.005)
 aadc [c clk] [dc dk] adc
 aff dc dk NULL NULL dq dqb ff
 adac [dq dqb] [q qb] dac

@@ -171,3 +171,12 @@ Repeated time points
    ngspice writes a time point twice at source breakpoints, and the first lane run stopped in the
    measurement with "time does not increase". The reader now keeps the later of two rows with the
    same time, and still fails on a decreasing time.
+
+Block swaps that stall the stand-in lane
+   The lane was closed on the stand-ins first and then run with one transistor block at a time
+   (``make lane-swap``). Eleven of the thirteen swaps carried every bit. With the transistor
+   rxstrobe or bstlatch alone, ngspice stopped with "timestep too small", first at the source of
+   the block's enable (gate, en) and, once every stand-in threshold was made a smooth tanh step,
+   at the stand-in pad monitor's output source. KLU or the default solver made no difference. The cause was not found. Both blocks run
+   in the whole transistor lane, which carries every bit at typical, so the mixed deck is the
+   suspect rather than the blocks.

@@ -21,6 +21,8 @@ TURNAROUND_UI = 8
 CODES = {
     "schematic": {
         "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 3, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 1, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "ff_m40c_1v89": {"pcode": 19, "ncode": 12, "release": 4, "pairs": 0b1111, "dly": 0, "vref": 16},
     },
     "beh": {
         "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 0, "pairs": 0b1111, "dly": 18, "vref": 16},
