@@ -76,7 +76,7 @@ set vhalf = "$&vh"
 destroy all
 
 * code 0 with gating: nothing may pass while gate is low or during the preamble
-tran 5p 5n
+tran 5p 5n 0 10p
 meas tran glitch_v max v(dqs_o) from=1.0n to=1.65n
 meas tran stray_v max v(dqs_o) from=3.3n to=5n
 meas tran ins_rise trig v(dqs) val=$vhalf td=1.5n rise=1 targ v(outa) val=$vhalf td=1.5n rise=1
@@ -110,6 +110,7 @@ set step_max = -1e9
 set step_min = 1e9
 set dcd_max = 0
 set tstop = 3.5e-9
+set lost = 0
 let code = 0
 while code < 128
   let b0 = code % 2
@@ -134,9 +135,17 @@ while code < 128
   alter vc4 dc = $&v4
   alter vc5 dc = $&v5
   alter vc6 dc = $&v6
-  tran 20p $tstop
+  * A 20 ps step limit moves each delay by a few ps but every step by under 1 ps against a
+  * 10 ps limit, at about half the CPU time.
+  tran 5p $tstop 0 20p
+  let tr = -1
+  let tf = -1
   meas tran tr trig v(dqs) val=$vhalf td=1.5n rise=1 targ v(outa) val=$vhalf td=1.5n rise=1
   meas tran tf trig v(dqs) val=$vhalf td=2.1n fall=1 targ v(outa_b) val=$vhalf td=2.1n rise=1
+  if tr < 0 | tf < 0
+    echo "no edge at code $code_now"
+    set lost = 1
+  end
   let dr = tr * 1e12
   let df = tf * 1e12
   let dcd = abs(df - dr)
@@ -166,6 +175,13 @@ while code < 128
   set tstop = "$&tnext"
   destroy all
   let code = $code_now + 1
+end
+
+* a missing edge must fail the rows, not reuse the last good delay
+if $lost = 1
+  set step_max = 1e6
+  set step_min = -1e6
+  set dr_prev = $dr_first
 end
 let range = $dr_prev - $dr_first
 let mean = range / 127

@@ -17,9 +17,9 @@ Xgn gate_b gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 Xgp gate_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  ; minimum, gate has about 1 UI to settle
 
 * output nor
-Xon dqs_o amp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; fall edge, small to keep amp light
+Xon dqs_o amp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; fall edge, sized with Xop for equal edges into dly
 Xoh dqs_o gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  ; holds dqs_o low, never switches in a burst
-Xog nor_x gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  ; series switch, wide to keep the rise fast
+Xog nor_x gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58  ; series switch, 2x Xop so the stack costs little; gate_b is static
 Xop dqs_o amp nor_x vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  ; rise edge, sets the threshold with Xon
 Cw_amp amp vss 1f  ; estimated wire load
 Cw_dqs_o dqs_o vss 3f  ; estimated wire load

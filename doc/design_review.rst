@@ -127,8 +127,9 @@ cases. Each is held here with its state.
    * - R2-4
      - The 250 ps strobe insertion cannot be met at slow, and bit 0 depends on it.
      - An amplifier matched to rxstrobe between the pad and the slicers, so the two delays cancel.
-     - Still open: the ``dly`` bench prints the insertion at every corner, and the slow corner is
-       listed in ``signoff/pending`` while it misses.
+     - Still open: the ``dly`` bench prints the insertion at every corner (first delay line 314,
+       395 and 241 ps at tt, ss and ff; the interpolating line that meets strobe_step 420, 542 and
+       325 ps). The lane at the slow corner is listed in ``signoff/pending`` while it misses.
    * - R2-5
      - Closing the read gate stops rxdiv before the last strobe edge reaches it.
      - Only the strobe is gated, at rxstrobe. rxdiv has its own enable, dropped two clk200 periods

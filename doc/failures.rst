@@ -125,6 +125,35 @@ Delay bench triggered at time zero
    The DQS source started exactly at Vref, so the first measurement triggered at t = 0. The
    trigger is now delayed past the preamble.
 
+Coarse and fine steps that do not track (first delay line)
+   The first delay line's switched fine loads did not scale with its coarse return-chain step
+   across corners, so the largest step fell at the coarse boundaries: 51, 89 and 37 ps at tt, ss
+   and ff against the 30 ps row. The second delay line interpolates between taps k and k+1, so
+   the fine range equals the coarse step by construction (19.7, 25.1 and 18.8 ps).
+
+Nine-input tap multiplexer
+   An intermediate design with one nine-input tristate multiplexer took 156 ps a stage on its
+   shared node and 526 ps of insertion at typical. It was replaced by two return chains, so code 0
+   passes only two NAND2 before the interpolator.
+
+Unequal half steps
+   The odd taps sat one inverter after the even ones while a return unit is two NAND2, giving 45
+   and 105 ps halves at typical. One inverter plus a 3/6 um gate load on the odd output matches
+   them (81 and 71 ps).
+
+Duty drift with code
+   The switching input of each pass NAND sat at the bottom of its stack, so rising and falling
+   strobe edges drifted apart by 3 to 3.5 ps a unit. It is now at the top, and the interpolator
+   PMOS is three times its low-Vt NMOS.
+
+First coarse pair too long
+   Only the code-0 turn NAND was large, so the first coarse pair took 184 ps against 136 ps
+   elsewhere. All turn NANDs are now the same size.
+
+Delay bench step limit
+   A 50 ps maximum time step moved the delays by 15 to 27 ps. The bench uses 20 ps, which agrees
+   with 5 and 10 ps within about 1 ps on the steps.
+
 Pad monitor and boost latch
 ---------------------------
 
@@ -157,6 +186,29 @@ Set edge held back (first cut)
    230 ps to shorten it. That delays the boost to about 510 ps after the din edge, well after the
    main legs' edge, and the write eye at typical stayed under 300 mV and 0.6 UI in the lane.
    The second pass removes the hold and shortens the release path instead.
+
+Latch logic too slow once the hold was gone (second pass)
+   With the set hold removed, the boost still came on late: the latch state fanned out to four
+   three-input NANDs of 2.5 um devices, with a 4 um set PMOS and 3 um reset stacks, at 79 to 104 ps
+   a stage at typical (din to b0 272 ps). A static pair select with a two-input NAND, a 10 um set
+   PMOS, 5 um reset stacks and a stronger din_b brought din to b0 to 149 ps (rise) at fast and
+   257 ps at slow. A buffer behind the tap multiplexer and another pass on the state node remain.
+
+Falling boost edges slower than rising ones
+   The falling set and compare went through din_b, driven by a 1/2 um inverter that also carried
+   the falling set stack and the low compare, so falling edges came 60 to 110 ps late. The
+   inverter is now 3/6 um.
+
+Release path too long at slow
+   At ss_125c_1v71 the pad crossing (about 340 ps in the loop), padmon (about 90 ps), mon to b0
+   falling (about 250 ps) and the leg's own 249 ps release give 1.08 UI at release code 0, past
+   the 1.0 UI end of the window. Shortening the tap multiplexer and state path by about 60 ps at
+   slow is the next step.
+
+Loop bench calibration on gmin stepping
+   Each calibration step held the whole pad at vdd/2 and restarted the monitor's trim loop and the
+   bistable latch from zero, about 40 s an operating point, and the fast corner never converged.
+   Replica legs now carry the calibration, with a nodeset on the trim nodes and the latch state.
 
 Loop bench too slow
    Twelve legs plus two calibration legs at a 2 ps step took over ten minutes a transient, and

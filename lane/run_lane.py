@@ -20,8 +20,8 @@ TURNAROUND_UI = 8
 # trim and release codes; their strobe delay is 98 ps at code 0 and 12 ps a step.
 CODES = {
     "schematic": {
-        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 3, "pairs": 0b1111, "dly": 0, "vref": 16},
-        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 1, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 1, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 0, "pairs": 0b1111, "dly": 0, "vref": 16},
         "ff_m40c_1v89": {"pcode": 19, "ncode": 12, "release": 4, "pairs": 0b1111, "dly": 0, "vref": 16},
     },
     "beh": {
