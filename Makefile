@@ -29,9 +29,11 @@ signoff: meas
 
 check: test signoff
 
+# eye plots from a lane run folder of the sign-off run (or of make lane)
+LANE_RUN ?= build/signoff/dobbit/spec/lane/tt_25c_1v80
 plots: meas
 	$(PYTHON) chan/plot_loss.py
-	$(PYTHON) lane/plot_eyes.py
+	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "schematic, $(notdir $(LANE_RUN)), sign-off lane run" --corner $(notdir $(LANE_RUN))
 
 clean:
 	rm -rf build
