@@ -297,23 +297,21 @@ def main():
                         help="measure the waveforms of an earlier run in the same folder")
     args = parser.parse_args()
 
+    swapped = [name for name in args.transistors.split(",") if name]
     if args.beh:
         mode, corner, vdd = "beh", "tt_25c_1v80", 1.8
-        swapped = [name for name in args.transistors.split(",") if name]
         if swapped and not args.header:
             raise LaneError("--transistors needs --header, the kit header of the corner")
         header = str(pathlib.Path(args.header).resolve()) if args.header else None
         run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh").resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
         netlist = run_dir / "beh_cells.spice"
-        parts = []
-        for path in sorted((ROOT / "beh").glob("*.spice")):
-            source = ROOT / "cells" / path.name if path.stem in swapped else path
-            parts.append(source.read_text())
-        unknown = set(swapped) - {p.stem for p in (ROOT / "beh").glob("*.spice")}
+        stand_ins = sorted((ROOT / "beh").glob("*.spice"))
+        unknown = set(swapped) - {path.stem for path in stand_ins}
         if unknown:
             raise LaneError(f"no such cells: {sorted(unknown)}")
-        netlist.write_text("".join(parts))
+        netlist.write_text("".join((ROOT / "cells" / path.name if path.stem in swapped else path).read_text()
+                                   for path in stand_ins))
     else:
         mode = "schematic"
         try:
@@ -330,7 +328,7 @@ def main():
     t = timeline(mode, corner)
     prbs = prbs7(127)
     wave = run_dir / "lane.txt"
-    ckdiv_ic = mode != "beh" or "ckdiv" in args.transistors.split(",")
+    ckdiv_ic = mode != "beh" or "ckdiv" in swapped
     text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic)
     deck_file = run_dir / "lane.sp"
     if args.measure_only:
