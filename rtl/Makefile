@@ -1,0 +1,72 @@
+# Dobbit logic: lint, reset test and block tests
+BUILD := ../build/rtl
+ZQ_CAL ?= zq_cal.sv
+REL_CAL ?= rel_cal.sv
+VERILATOR ?= verilator
+IVERILOG ?= iverilog -g2012
+VVP ?= vvp -n
+
+SOURCES := dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv train.sv \
+           $(ZQ_CAL) $(REL_CAL) dobbit_phy.sv
+
+.PHONY: all lint reset reset-run reset-selftest test logic-bench clean
+
+all: lint reset reset-selftest test
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module dobbit_phy $(SOURCES)
+
+$(BUILD):
+	mkdir -p $@
+
+# Icarus reports unsupported constant selects in always_comb as "sorry" notes; they are not errors.
+$(BUILD)/reset.vvp: $(SOURCES) tb/reset_tb.sv | $(BUILD)
+	$(IVERILOG) -o $@ -s reset_tb $(SOURCES) tb/reset_tb.sv 2> $(BUILD)/reset.log || (cat $(BUILD)/reset.log; false)
+
+reset-run: $(BUILD)/reset.vvp
+	$(VVP) $< > $(BUILD)/reset.txt
+	@grep '^reset_unknowns' $(BUILD)/reset.txt
+
+reset: reset-run
+	@grep -q '^reset_unknowns = 0$$' $(BUILD)/reset.txt || (echo "reset test failed"; false)
+
+# The same test on a copy whose rdata register has lost its reset must count unknown bits.
+$(BUILD)/broken/rx_gear.sv: rx_gear.sv | $(BUILD)
+	mkdir -p $(BUILD)/broken
+	sed "/if (!rst_n) begin/,/end else begin/{/rdata <= '0;/d}" $< > $@
+	@! cmp -s $< $@ || (echo "the broken copy is unchanged"; false)
+
+reset-selftest: $(BUILD)/broken/rx_gear.sv
+	$(IVERILOG) -o $(BUILD)/reset_broken.vvp -s reset_tb $(subst rx_gear.sv,$(BUILD)/broken/rx_gear.sv,$(SOURCES)) \
+	  tb/reset_tb.sv 2> $(BUILD)/reset_broken.log || (cat $(BUILD)/reset_broken.log; false)
+	$(VVP) $(BUILD)/reset_broken.vvp | tee $(BUILD)/reset_broken.txt
+	@grep -q '^reset_unknowns = [1-9]' $(BUILD)/reset_broken.txt || (echo "reset test missed the broken flop"; false)
+
+# block tests and the whole logic on an ideal link, each prints failures = N
+TESTS := gate rx_gear prbs7 phy phy_timeout
+
+$(BUILD)/%_tb.vvp: tb/%_tb.sv $(SOURCES) | $(BUILD)
+	$(IVERILOG) -o $@ -s $*_tb $(SOURCES) $< 2> $(BUILD)/$*_tb.log || (cat $(BUILD)/$*_tb.log; false)
+
+# the whole-logic test again with a short step limit, which must end in a time-out
+$(BUILD)/phy_timeout_tb.vvp: tb/phy_tb.sv $(SOURCES) | $(BUILD)
+	$(IVERILOG) -DSTEP_TIMEOUT -o $@ -s phy_tb $(SOURCES) $< 2> $(BUILD)/phy_timeout_tb.log || (cat $(BUILD)/phy_timeout_tb.log; false)
+
+test: $(TESTS:%=$(BUILD)/%_tb.vvp)
+	@status=0; for t in $(TESTS); do \
+	  $(VVP) $(BUILD)/$${t}_tb.vvp > $(BUILD)/$${t}_tb.txt; \
+	  grep -q '^failures = 0$$' $(BUILD)/$${t}_tb.txt && echo "$$t: pass" || { cat $(BUILD)/$${t}_tb.txt; echo "$$t: FAIL"; status=1; }; \
+	done; exit $$status
+
+# The sign-off bench: the reset test and the model's self-checking bench print their figures;
+# only a run that could not finish exits non-zero.
+CASES ?= ../tests/cases
+MODEL_BUILD ?= ../build/model
+logic-bench: reset-run
+	$(MAKE) -s -C ../model logic BUILD=$(MODEL_BUILD) REL_CAL=$(abspath $(REL_CAL))
+	$(MODEL_BUILD)/logic_bench $(CASES) > $(BUILD)/logic_bench.txt || true
+	@cat $(BUILD)/logic_bench.txt
+	@grep -q '^cases = ' $(BUILD)/logic_bench.txt
+
+clean:
+	rm -rf $(BUILD)
