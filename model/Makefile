@@ -1,0 +1,72 @@
+# Dobbit link model around the Verilated logic
+CXX ?= g++
+VERILATOR ?= verilator
+BUILD := ../build/model
+MEAS := ../build/meas
+VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+
+REL_CAL ?= ../rtl/rel_cal.sv
+RTL := $(addprefix ../rtl/,dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv \
+         train.sv zq_cal.sv) $(REL_CAL) ../rtl/dobbit_phy.sv
+OBJ_DIR := $(BUILD)/obj_dir
+VTOP := $(OBJ_DIR)/Vdobbit_phy__ALL.a
+
+CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Isrc -I../meas/include
+VFLAGS := -I$(OBJ_DIR) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
+
+EQUATIONS := $(BUILD)/params.o $(BUILD)/analog.o
+LINK := $(BUILD)/link.o $(BUILD)/training.o
+
+.PHONY: all test logic clean
+
+all: $(BUILD)/dobbit_model $(BUILD)/test_model $(BUILD)/test_link
+
+$(BUILD):
+	mkdir -p $@
+
+$(VTOP): $(RTL) | $(BUILD)
+	$(VERILATOR) --cc --build -j 2 -Wno-fatal --top-module dobbit_phy -Mdir $(OBJ_DIR) \
+	  -CFLAGS "-O2 -std=c++17" $(RTL)
+
+$(BUILD)/params.o: src/params.cpp src/params.hpp | $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/analog.o: src/analog.cpp src/analog.hpp src/params.hpp | $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/link.o: src/link.cpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
+
+$(BUILD)/training.o: src/training.cpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
+
+$(BUILD)/main.o: src/main.cpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
+
+$(BUILD)/libdobbit_model.a: $(EQUATIONS) $(LINK)
+	$(AR) rcs $@ $^
+
+$(MEAS)/libmeas.a:
+	$(MAKE) -C ../meas ../build/meas/libmeas.a
+
+$(BUILD)/dobbit_model: $(BUILD)/main.o $(BUILD)/libdobbit_model.a $(MEAS)/libmeas.a $(VTOP)
+	$(CXX) $(CXXFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
+
+$(BUILD)/test_model: tests/test_model.cpp $(EQUATIONS)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/test_link: tests/test_link.cpp $(BUILD)/libdobbit_model.a $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
+
+# the logic's self-checking bench, built on the same library
+$(BUILD)/logic_bench: logic_bench.cpp $(BUILD)/libdobbit_model.a $(MEAS)/libmeas.a $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
+
+logic: $(BUILD)/logic_bench
+
+test: $(BUILD)/test_model $(BUILD)/test_link
+	$(BUILD)/test_model
+	$(BUILD)/test_link
+
+clean:
+	rm -rf $(BUILD)

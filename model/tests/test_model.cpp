@@ -1,0 +1,270 @@
+// Unit tests of the link model's equations
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "analog.hpp"
+#include "params.hpp"
+
+using namespace dobbit;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& what)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void near(double got, double want, double tolerance, const std::string& what)
+{
+    bool ok = std::abs(got - want) <= tolerance;
+    if (!ok)
+        std::printf("  %s: got %.6g, want %.6g +- %.3g\n", what.c_str(), got, want, tolerance);
+    check(ok, what);
+}
+
+bool throws(const std::function<void()>& body, const std::string& fragment)
+{
+    try {
+        body();
+    } catch (const ParamError& error) {
+        if (std::string(error.what()).find(fragment) != std::string::npos)
+            return true;
+        std::printf("  error '%s' does not name '%s'\n", error.what(), fragment.c_str());
+        return false;
+    }
+    return false;
+}
+
+// RC low-pass step response, 1 ps samples
+std::vector<double> rc_step(double tau_ps, int samples)
+{
+    std::vector<double> step(samples);
+    for (int i = 0; i < samples; ++i)
+        step[i] = 1.0 - std::exp(-i / tau_ps);
+    return step;
+}
+
+// a file that passes, built from lines so that a test can drop or spoil one
+std::vector<std::string> good_lines()
+{
+    std::string flat;
+    for (int i = 0; i < 20; ++i)
+        flat += " 0.5";
+    return {
+        "# test parameters",
+        "corner = tt_25c_1v80", "vdd = 1.8", "temp = 25",
+        "leg_codes = 0 32 63", "leg_pullup_ohm = 330 200 145", "leg_pulldown_ohm = 320 195 140",
+        "drv_rise_ps = 85", "drv_fall_ps = 88", "tx_latency_ps = 5563",
+        "release_codes = 0 1 2 3 4 5 6 7", "boost_width_ps = 400 450 500 550 600 650 700 -1",
+        "boost_on_ps = 150", "relring_period_ps = 2400", "padmon_delay_ps = 103",
+        "slicer_clk_to_q_ps = 150", "slicer_setup_ps = 20", "slicer_hold_ps = 10",
+        "rx_data_delay_ps = 400", "dly_codes = 0 8 16 127", "dly_delay_ps = 100 150 140 1300",
+        "outb_delay_ps = 312", "clk4_delay_ps = 150", "clk4d_delay_ps = 700",
+        "deser_clk_to_q_ps = 120", "vref_codes = 0 31", "vref_rx_v = 0.612 1.17",
+        "chan_dt_ps = 5", "write_step_far =" + flat, "read_step_near =" + flat,
+        "energy_write_pj_per_bit = 9", "energy_read_pj_per_bit = 22.5",
+    };
+}
+
+std::string join(const std::vector<std::string>& lines)
+{
+    std::string text;
+    for (const auto& line : lines)
+        text += line + "\n";
+    return text;
+}
+
+Params parse(const std::vector<std::string>& lines)
+{
+    return Params::from(ParamFile::parse(join(lines), "test"));
+}
+
+std::vector<std::string> without(const std::string& name)
+{
+    std::vector<std::string> out;
+    for (const auto& line : good_lines())
+        if (line.rfind(name + " ", 0) != 0)
+            out.push_back(line);
+    return out;
+}
+
+std::vector<std::string> replaced(const std::string& name, const std::string& line)
+{
+    std::vector<std::string> out = without(name);
+    out.push_back(line);
+    return out;
+}
+
+}  // namespace
+
+int main()
+{
+    // step through a known RC (tau = 100 ps), edge of almost no ramp at t = 1000
+    {
+        const double tau = 100.0;
+        EdgeResponse edge(rc_step(tau, 3000), 1.0, 0.0, 0.0, 1.0);
+        Line line(edge, edge, 0.2);
+        line.step(1000.0, 1.0);
+        near(line(990.0), 0.2, 1e-9, "RC: nothing before the edge");
+        near(line(1000.0 + tau), 0.2 + 1.0 - std::exp(-1.0), 2e-3, "RC: 63% at one tau");
+        near(line(1000.0 + 3 * tau), 0.2 + 1.0 - std::exp(-3.0), 2e-3, "RC: 95% at three tau");
+        near(line.crossing(1000.0, 1400.0, 0.7), 1000.0 + tau * std::log(2.0), 0.5,
+             "RC: half-way crossing at tau ln 2");
+        line.step(2000.0, -1.0);
+        near(line(2000.0 + tau), 0.2 + std::exp(-1.0) - std::exp(-11.0), 2e-3, "RC: falling edge superposed");
+        near(line.crossing(2000.0, 2400.0, 0.7), 2000.0 + tau * std::log(2.0), 0.5,
+             "RC: falling crossing, same delay");
+        check(line.crossing(1200.0, 1300.0, 0.7) < 0.0, "RC: no crossing where the level is not passed");
+        double before = line(6000.0);
+        line.forget_before(6000.0);
+        near(line(6000.0), before, 1e-6, "RC: settled edges folded without a change");
+
+        // a 200 ps ramp into the same RC, seen at the end of the ramp (tau = +T/2)
+        EdgeResponse ramp(rc_step(tau, 3000), 1.0, 0.0, 200.0, 1.0);
+        near(ramp(100.0), (200.0 - tau * (1.0 - std::exp(-2.0))) / 200.0, 2e-3, "RC: ramp of 200 ps");
+        near(ramp(-100.0), 0.0, 1e-9, "RC: ramp starts at -T/2");
+
+        // the reference ramp of the measured step is taken out: a 10 ps reference shifts by 5 ps
+        EdgeResponse shifted(rc_step(tau, 3000), 1.0, 10.0, 0.0, 1.0);
+        near(shifted(tau - 5.0), 1.0 - std::exp(-1.0), 2e-3, "RC: reference ramp centred");
+    }
+
+    // boosted edge against the formula, on a flat unit channel: the far pad sees 2 x 0.5 x u = u
+    {
+        std::vector<std::string> lines = replaced("leg_pullup_ohm", "leg_pullup_ohm = 200 200 200");
+        lines = [&] {
+            std::vector<std::string> out;
+            for (auto& line : lines)
+                out.push_back(line.rfind("leg_pulldown_ohm", 0) == 0 ? "leg_pulldown_ohm = 240 240 240" : line);
+            return out;
+        }();
+        Params p = parse(lines);
+        std::vector<double> flat(40, 0.5);
+        EdgeResponse edge(flat, 5.0, 0.0, 0.0, 2.0);
+        TxDriver driver(p, Line(edge, edge, 0.9), true);
+        driver.set_codes(32, 32, 4, 2);    // 500 ps boost
+
+        double rm_up = 200.0 / 4, rm_down = 240.0 / 4, rb_up = 200.0 / 12;
+        double u_low = -0.9 * z0_ohm / (z0_ohm + rm_down);
+        double u_high = 0.9 * z0_ohm / (z0_ohm + rm_up);
+        double u_boost = u_high * (z0_ohm + rm_up) / (z0_ohm + rb_up);
+        driver.enable(0.0, 1);
+        driver.boost_enable(0.0, 1);
+        driver.bit(1000.0, 0);
+        driver.bit(2000.0, 1);
+        driver.bit(3000.0, 1);
+        driver.commit(1e9);
+        const Line& line = driver.line();
+        near(line(1500.0), 0.9 + u_low, 1e-6, "boost: main pull-down level, no boost without an edge");
+        near(line(2250.0), 0.9 + u_boost, 1e-6, "boost: (z0+Rm)/(z0+Rb) times the step while boosted");
+        near(u_boost, 0.9 * z0_ohm / (z0_ohm + rb_up), 1e-9, "boost: equals the launch of the boosted source");
+        near(line(2600.0), 0.9 + u_high, 1e-6, "boost: released after the width of the release code");
+        near(line(3300.0), 0.9 + u_high, 1e-6, "boost: a repeated bit is no edge");
+
+        // release code 7 has no measured release: the boost holds until the next edge
+        TxDriver held(p, Line(edge, edge, 0.9), true);
+        held.set_codes(32, 32, 4, 7);
+        held.enable(0.0, 1);
+        held.boost_enable(0.0, 1);
+        held.bit(1000.0, 1);
+        held.bit(3000.0, 0);
+        held.commit(1e9);
+        near(held.line()(2900.0), 0.9 + u_boost, 1e-6, "boost: held without a release");
+        check(held.line()(3100.0) < 0.9 - 0.9 * z0_ohm / (z0_ohm + rm_down) - 1e-3,
+              "boost: the next edge is boosted low");
+
+        TxDriver off(p, Line(edge, edge, 0.9), true);
+        off.set_codes(32, 32, 4, 2);
+        off.enable(0.0, 1);
+        off.bit(1000.0, 1);
+        off.commit(1e9);
+        near(off.line()(1100.0), 0.9 + u_high, 1e-6, "boost: nothing while en is low");
+    }
+
+    // strobe delay between measured codes, a falling step kept
+    {
+        DelayLine line(Table{{0, 8, 16, 127}, {100, 150, 140, 1300}});
+        near(line.delay_ps(4), 125.0, 1e-9, "dly: midway between codes 0 and 8");
+        near(line.delay_ps(8), 150.0, 1e-9, "dly: measured code exact");
+        near(line.delay_ps(12), 145.0, 1e-9, "dly: non-monotonic step kept");
+        check(line.delay_ps(16) < line.delay_ps(8), "dly: code 16 below code 8 as measured");
+        near(line.delay_ps(127), 1300.0, 1e-9, "dly: last code");
+        check(throws([&] { line.delay_ps(128); }, "128"), "dly: code 128 refused");
+        check(throws([&] { line.delay_ps(-1); }, "-1"), "dly: code -1 refused");
+    }
+
+    // legs add conductance, so the midpoint is not the mean of the resistances
+    {
+        Table legs{{0, 63}, {400, 100}};
+        near(leg_ohm(legs, 0), 400.0, 1e-9, "legs: code 0");
+        near(leg_ohm(legs, 63), 100.0, 1e-9, "legs: code 63");
+        near(leg_ohm(legs, 21), 200.0, 1e-9, "legs: conductance interpolated, not resistance");
+    }
+
+    // calibration comparator
+    {
+        Params p = parse(good_lines());
+        ZqComparator zq(p);
+        zq.set_rzq(200.0);
+        near(zq.node_v(false, 32, 0), 0.9, 1e-9, "zq: matched leg gives vdd/2");
+        check(zq.node_v(false, 40, 0) > 0.9, "zq: more pull-up code, higher node");
+        check(zq.decide(false, false, 40, 0) && !zq.decide(false, true, 40, 0), "zq: swap inverts the decision");
+        check(!zq.decide(false, false, 24, 0) && zq.decide(false, true, 24, 0), "zq: low code reads below");
+        zq.set_offset(0.01);
+        check(zq.decide(false, false, 32, 0) && zq.decide(false, true, 32, 0),
+              "zq: an offset stays with the inputs, so both orders read high at the match");
+        near(zq.node_v(true, 32, 32), 1.8 * 195.0 / (200.0 + 195.0), 1e-9, "zq: mid node of pull-up and pull-down");
+        check(zq.node_v(true, 32, 40) < zq.node_v(true, 32, 24), "zq: more pull-down code, lower mid node");
+        zq.set_rzq(0.0);
+        near(zq.node_v(false, 0, 0), 1.8, 1e-9, "zq: no resistor, node at vdd");
+    }
+
+    // parameter file
+    {
+        Params p = parse(good_lines());
+        near(p.vdd, 1.8, 0.0, "params: vdd read");
+        check(p.boost_width_ps[7] == -1.0 && p.dly.y[2] == 140.0, "params: tables read");
+        near(vref_rx_v(p, 16), 0.612 + (1.17 - 0.612) * 16 / 31, 1e-9, "params: vref interpolated");
+        check(throws([] { parse(without("drv_rise_ps")); }, "drv_rise_ps is missing"), "params: missing name fails");
+        check(throws([] { parse(replaced("drv_rise_ps", "drv_rsie_ps = 85")); }, "drv_rise_ps is missing (names the model does not read: drv_rsie_ps)"),
+              "params: garbled name fails");
+        check(throws([] { parse(replaced("drv_rise_ps", "drv_rise_ps = 85ps")); }, "85ps"),
+              "params: number with a unit fails");
+        check(throws([] { parse(replaced("vdd", "vdd 1.8")); }, "expected 'name = value'"),
+              "params: line without '=' fails");
+        check(throws([] { parse(replaced("vdd", "vdd = ")); }, "vdd has no value"), "params: empty value fails");
+        check(throws([] { auto l = good_lines(); l.push_back("vdd = 1.9"); parse(l); }, "given twice"),
+              "params: repeated name fails");
+        check(throws([] { parse(replaced("dly_delay_ps", "dly_delay_ps = 100 150 140")); }, "dly_codes has 4"),
+              "params: table lengths must agree");
+        check(throws([] { parse(replaced("dly_codes", "dly_codes = 0 16 8 127")); }, "increase"),
+              "params: codes must increase");
+        check(throws([] { parse(replaced("boost_width_ps", "boost_width_ps = 400 450")); }, "8 entries"),
+              "params: boost table must cover the 8 release codes");
+        check(throws([] { parse(replaced("tx_latency_ps", "tx_latency_ps = -5")); }, "positive"),
+              "params: negative latency fails");
+        check(throws([] { ParamFile::read("/nonexistent/params.txt"); }, "cannot open"), "params: missing file fails");
+    }
+
+    // Gaussian tail
+    {
+        near(log10_q(0.0), std::log10(0.5), 1e-9, "Q(0) = 0.5");
+        near(log10_q(7.034), -12.0, 0.01, "Q(7.03) = 1e-12");
+        near(log10_q(25.01) - log10_q(24.99), -25.0 * 0.02 / std::log(10.0), 0.005,
+             "Q continuous where the tail formula takes over");
+        check(log10_q(40.0) < log10_q(30.0), "Q falls in the far tail");
+    }
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,181 @@
+# Link model
+
+`dobbit_model` is a bit-by-bit simulator of the lane around the Verilated logic (`rtl/dobbit_phy.sv`).
+Every analog block is an equation on figures measured from its transistors at one corner, which
+`model/measure_blocks.py` writes to `params.txt`. The logic runs its own calibration and training
+through its registers, as it would on the chip, and then the model sends a long PRBS7 and counts the
+latency.
+
+```
+make -C model            # build/model/dobbit_model, test_model, test_link
+make -C model test       # both test programs end with "N passed, M failed"
+build/model/dobbit_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/tt
+python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25c_1v80"
+```
+
+As the sign-off bench `model`, `model/bench_model.sh` measures the blocks at the corner with
+`measure_blocks.py` into the run folder and runs `dobbit_model` on them with the corner's rzq.
+
+## Time and clocks
+
+Time is kept in picoseconds as a double, and the model jumps from event to event. The 400 MHz
+phases change every UI (ck0 rises at 0, 2500, 5000 ps and so on, ck90 625 ps later), clk200 toggles
+on every ck0 rising edge plus the ckdiv delay (`ckdiv_delay_ps` if the parameter file has it,
+otherwise 0), and wclk runs at 100 MHz from a fixed phase (1300 ps by default). Everything else is
+an event: strobe crossings, the slicer clocks, clk4, clk4d, the deserialiser outputs, the
+calibration comparator and the relring output. The logic is evaluated once per time step, with
+all the inputs of that step applied together.
+
+## Transmit
+
+At every clk200 rising edge the model reads `d[7:0]`, `dqs_d[7:0]` and `dqs_oe`. Bit k of the word
+starts at the near pad at
+
+    t_k = t(ck0 edge) + tx_latency_ps + k UI
+
+`oe` and `en` go straight to the legs and take effect 300 ps after they change. `dqs_oe` goes
+with its own strobe word through the serialiser, so a word with `dqs_oe` low leaves the strobe pad
+undriven.
+
+The driver is a Thevenin source. Its impedance comes from the trim codes through the leg table:
+one leg's conductance is interpolated linearly in code between the measured codes (the legs are
+binary-weighted), the main driver is four legs in parallel, and with k boost pairs on it is
+`4 + 2k` legs. With the line matched at Z0 = 50 ohm and terminated to vdd/2, a source of impedance R
+launches
+
+    u = +-(vdd/2) Z0 / (Z0 + R)
+
+For a boosted source Rb this is `(Z0 + Rm) / (Z0 + Rb)` times what the main source Rm launches, so
+the boost is an overshoot of the source by that factor. It starts with every data edge while `en`
+is high and at least one pair is enabled, and lasts `boost_width_ps` at the release code. A
+release code measured as -1 (no release seen) holds the boost until the next edge. A repeated bit
+is no edge and gets no boost.
+
+The far-pad waveform is the superposition of the measured write step response `write_step_far`
+(sample 0 at the 50% point of its 50 ohm, 10 ps source ramp):
+
+    v_far(t) = vdd/2 + sum_k du_k 2 g(t - t_k)
+
+where du_k is the change of the launched wave at edge k, the factor 2 undoes the half that a 50 ohm
+source launches, and g is the step response convolved with a linear ramp of `drv_rise_ps / 0.6`
+(or `drv_fall_ps / 0.6`), because a linear ramp has 60% of its length between 20 and 80%.
+Reflections from the far end back into the driver are left out, since the DRAM end is matched and
+only its pad capacitance reflects.
+
+### Bench DRAM on writes
+
+The DRAM waits for a strobe preamble of at least 2 UI low with the strobe driven, then takes the
+next 64 bits, starting at the first rising strobe edge. Each bit is sampled at vdd/2, 0.5 UI after
+its own strobe crossing at the far pad, and a strobe that does not toggle keeps its last crossing
+plus one UI. A burst that follows directly without a preamble is taken too. The last complete
+burst is the DRAM's memory, and every read returns it.
+
+## Receive
+
+`rd_cmd` seen at a wclk rising edge W0 makes the DRAM send its first read bit at W0 plus the read
+delay (20 ns by default, set per case). It drives 34 ohm with a 2 UI low preamble, a strobe that is
+high in even bits and edge-aligned with the data, and a 1 UI low postamble, then lets go. Both
+pads at the controller are the superposition of `read_step_near`, which already holds the DRAM's
+80 ps edges and the controller's 100 ohm to each rail.
+
+The strobe amplifier output is high when the gate is high and the DQS pad is above vdd/2 (an
+undriven strobe, which sits at vdd/2, reads low). Each edge of it clocks a slicer after the strobe
+path delay `dly(c)`, taken from the delay table: linear between the measured codes, and every
+measured point as it is, so a backward step of the table stays in the model. The slicer compares
+the DQ pad at `t_strobe + dly(c) - rx_data_delay_ps` with `vref_rx(v)` plus 2 mV rms of Gaussian
+noise (fixed seed). Its decision reaches deser4 when outb (or outb_b) rises, `outb_delay_ps`
+later; a decision that is not ready by then (clock to q plus setup) is counted as a race and the
+older decision is shifted in.
+
+rxdiv is a 2-bit counter on outb_b, held at zero while `rxen` is low, whose output is high for the
+fourth of every four edges, which is what `cells/rxdiv.spice` does. clk4 follows `clk4_delay_ps`
+after the outb_b edge, and clk4d `clk4d_delay_ps` after clk4. Each deser4 shifts on its own clock
+and loads `q0..q3` (oldest first) at an edge where clk4 is high. The rise deserialiser loads 1 UI
+and the fall deserialiser 2 UI after the outb_b edge that raised clk4, and `rq`/`fq` reach the logic
+`deser_clk_to_q_ps` after the clk4 edge (as it is measured), never before their own load edge.
+clk4d must come after that, and the model prints the difference as `clk4d_margin_ps`.
+
+## Calibration
+
+The comparator node for `zq_sel = 0` is the replica pull-up into rzq,
+`vdd rzq / (rzq + Rpu(zp))`, and for `zq_sel = 1` the midpoint of a pull-up at `zp` and a
+pull-down at `zn`, `vdd Rpd(zn) / (Rpu(zp) + Rpd(zn))`. Both are compared with vdd/2. An offset, if
+set, belongs to the comparator's own inputs, so `zq_swap` turns its sign against the node. Each
+rising `zq_clk` makes one decision, which appears on `zq_q`/`zq_qb` after the slicer's clock to q.
+Without rzq the node sits at vdd. relring is a square wave of `relring_period_ps` while
+`relring_en` is high.
+
+## Program
+
+`dobbit_model --params FILE --out DIR` resets the logic, writes CTRL (start training, boost on) and
+waits for STATUS done. It then writes the lane's burst (PRBS7 bits 0 to 63 from seed 0x7F) at the
+trained codes and reads it back, runs the long PRBS7 as write bursts each followed by its read-back,
+and finally retrains a fresh link at further arrival phases: the read delay steps across one wclk
+period and the wclk phase across one clk200 period. It exits with
+status 1 if training fails or a burst never completes, and 2 on a bad command line.
+
+| option | default | meaning |
+|---|---|---|
+| `--bits N` | 1000000 | bits in the long run (writes and reads together) |
+| `--rzq OHM` | 200 | calibration resistor, 0 for none |
+| `--read-delay PS` | 20000 | W0 to the first read bit at the DRAM pad |
+| `--phases N` | 8 | arrival phases tried for the latency |
+| `--wclk-phase PS` | 1300 | first wclk rising edge |
+| `--seed N` | 1 | noise seed |
+| `--set NAME=VALUE` | | adds or replaces a parameter, printed as not measured (for a figure the file lacks) |
+
+| printed | meaning |
+|---|---|
+| `latency_wclk` | worst write latency plus worst read latency over the phases tried |
+| `write_latency_wclk` | W0 (the edge that takes wr_req) to the centre of bit 0 at the near pad |
+| `read_latency_wclk` | centre of bit 0 at the controller pad to the wclk edge that registers word 0 with rdata_valid |
+| `long_errors`, `long_bits` | wrong bits in the long run (at the DRAM and in rdata) and bits sent both ways |
+| `ber_log10` | error-rate estimate, see below |
+| `model_write_eye_mv`, `model_write_eye_ui`, `model_write_eye_errors` | far-pad eye of the lane's burst at the trained codes, measured by `libmeas` as the lane bench measures it |
+| `gate_open_ps`, `gate_close_ps` | gate edges relative to the first read bit at the controller pad |
+| `outb_margin_ps`, `clk4d_margin_ps`, `slicer_races` | receive timing checks |
+| `bus_collisions` | times the controller drove DQ while a read answer was at its pad, in the long run |
+| `bits_per_cpu_s` | speed of the long run |
+
+Files in DIR: `trained.txt` (codes for the lane and its predicted timing), `model_figures.txt` (the
+figures above, as printed), `write_burst.txt` (the
+far-pad waveform of the lane's burst in wrdata format), `training_trace.csv` (codes, and the wrong
+bits of every read, through training) and `margin_scan.csv` (worst margin and error-rate estimate
+against sampling offset), from which `plot_model.py` draws `model_training.png` and
+`model_margins.png`.
+
+## Error-rate estimate
+
+Every bit of the long run gives a probability from its own margin at its sampling point:
+
+    p = Q(m / sigma),   sigma^2 = sigma_v^2 + (dv/dt)^2 sigma_t^2
+
+with m the noiseless distance from the threshold (vdd/2 at the DRAM, `vref_rx` at the slicer),
+sigma_v = 2 mV rms of noise at the slicer, and sigma_t = 14.1 ps rms, which is 10 ps rms of jitter
+on the launching clock and 10 ps rms on the sampling clock, independent. `ber_log10` is the log of
+the mean of p over every write and read bit. This is an estimate from the model's margins; it is
+not a count.
+
+## What the model leaves out
+
+- Reflections from the far end back into the driver, and the driver legs' nonlinearity (the
+  impedance is the one at a pad at vdd/2).
+- The delay between the main edge and the boost turning on: the boost starts with the main
+  edge's pad crossing and lasts the measured width.
+- Writes and reads use two separate superpositions, one for each direction, so a write and a read
+  on the wire at the same time would not disturb each other. The model counts such overlaps at
+  the controller pad as `bus_collisions` instead.
+- Strobe duty distortion: the falling strobe edge takes the same delay as the rising one.
+- Random jitter and noise other than the 2 mV at the slicers. Jitter enters only the error-rate
+  estimate.
+
+## Tests
+
+`test_model` checks the equations alone: a step through a known RC (63% at one time constant, the
+crossing at tau ln 2, a ramp into the RC against its closed form), a boosted edge against
+`(Z0 + Rm) / (Z0 + Rb)`, the delay table with a backward step, the leg interpolation, the
+comparator and its offset sense, and parameter files with a missing, garbled or malformed entry,
+each of which must fail. `test_link` runs the Verilated logic on a made-up channel (a 1 ns line
+behind a 40 ps RC): training, a burst written and read back, the write launch against the ck0
+grid, the read arrival against the round-trip delay, a write driven into a read answer (one
+collision), a missing resistor and a comparator offset.
