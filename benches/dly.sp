@@ -1,26 +1,36 @@
-strobe receiver and delay line, delay at every code
+strobe path at every delay code, and the matched data path
 * Delays run from the DQS pad crossing vref to a sampling edge crossing vdd/2 (outa rising after a
 * rising strobe, outa_b rising after a falling one), on the first strobe cycle after the preamble.
-* dcd is the difference of those two delays, outa_dcd the duty error of outa alone.
+* dcd is the difference of those two delays, outa_dcd the duty error of outa alone. The data
+* path runs from the DQ pad crossing vref to the crossing of the two slicer inputs (dm, dm_b).
 
 vdd vdd 0 {vdd}
 
 * dqs from a 50 ohm source, 150 mV about vdd/2, 100 ps edges
-* at vref until 0.4 ns, 2 UI preamble, one cycle, then postamble and release
-vdqs dqs_src 0 pwl(0 {vdd/2} 0.4n {vdd/2} 0.5n {vdd/2-0.15}
-+ 1.6n {vdd/2-0.15} 1.7n {vdd/2+0.15} 2.225n {vdd/2+0.15} 2.325n {vdd/2-0.15}
+* low from the start (the operating point converges faster than with dqs at vref), 2 UI
+* preamble, one cycle, then postamble and release
+vdqs dqs_src 0 pwl(0 {vdd/2-0.15} 1.6n {vdd/2-0.15} 1.7n {vdd/2+0.15} 2.225n {vdd/2+0.15} 2.325n {vdd/2-0.15}
 + 3.5n {vdd/2-0.15} 3.6n {vdd/2})
 rdqs dqs_src dqs 50
+
+* dq with the same two edges, held low before and after so the ungated data amplifier
+* never sits at vref
+vdq dq_src 0 pwl(0 {vdd/2-0.15} 1.6n {vdd/2-0.15} 1.7n {vdd/2+0.15} 2.225n {vdd/2+0.15} 2.325n {vdd/2-0.15})
+rdq dq_src dq 50
 
 * vref divider with its source resistance
 rvt vdd vref_div 2k
 rvb vref_div 0 2k
 rvs vref_div vref 100
 cvref vref 0 2p
+rvrs vref_div vref_rx 100
+cvref_rx vref_rx 0 2p
 
 * bias current from an ideal source, bench only
 ibias vdd ibias 50u
 ribias vdd ibias 1meg
+ibias_dq vdd ibias_dq 50u
+ribias_dq vdd ibias_dq 1meg
 
 * read gate opens halfway through the preamble and closes in the postamble
 vgate gate_src 0 pwl(0 0 1.0n 0 1.08n {vdd} 3.0n {vdd} 3.08n 0)
@@ -45,18 +55,20 @@ rc6 c6_src c6 1k
 xrx dqs vref ibias gate dqs_o vdd 0 rxstrobe
 xdly dqs_o c0 c1 c2 c3 c4 c5 c6 outa outa_b outb outb_b vdd 0 dly
 
-* next stages, gate-sized until the slicer and deserialiser are placed together
-xla outa la vdd 0 clkload_slicer
-xlab outa_b lab vdd 0 clkload_slicer
-xlb outb lb vdd 0 clkload_deser
+* data path as in the receive slice
+xrxd dq vref_rx ibias_dq vdd dq_o vdd 0 rxstrobe
+xmatch dq_o dm dm_b vdd 0 dlymatch
+cw_dq_o dq_o 0 2f
+cw_dm dm 0 6f
+cw_dm_b dm_b 0 6f
+
+* slicers on both paths; both deserialisers and the two rxdiv clock buffers on outb_b, gate-sized
+xsr dm dm_b outa qr qr_b vdd 0 slicer
+xsf dm dm_b outa_b qf qf_b vdd 0 slicer
 xlbb outb_b lbb vdd 0 clkload_deser
 xlbb2 outb_b lbb2 vdd 0 clkload_deser
-
-* about 15 fF of StrongARM clock input: tail switch and two precharge devices
-.subckt clkload_slicer clk y vdd vss
-xn y clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xp y clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends
+xlbb3 outb_b lbb3 vdd 0 clkload_deser
+xlbb4 outb_b lbb4 vdd 0 clkload_deser
 
 * about 10 fF of flip-flop clock input
 .subckt clkload_deser clk y vdd vss
@@ -66,7 +78,7 @@ xp y clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6
 
 .control
 set num_threads=1
-save vdd dqs dqs_o gate outa outa_b outb outb_b
+save vdd dqs dqs_o gate outa outa_b outb outb_b dq dm dm_b
 
 * supply of this corner
 op
@@ -84,6 +96,12 @@ meas tran ins_fall trig v(dqs) val=$vhalf td=2.1n fall=1 targ v(outa_b) val=$vha
 meas tran outa_fall trig v(dqs) val=$vhalf td=2.1n fall=1 targ v(outa) val=$vhalf td=2.1n fall=1
 meas tran boff trig v(outa) val=$vhalf rise=1 targ v(outb) val=$vhalf rise=1
 meas tran boff_b trig v(outa_b) val=$vhalf rise=1 targ v(outb_b) val=$vhalf rise=1
+
+* data path, DQ pad to the crossing of the slicer inputs
+let dm_diff = v(dm) - v(dm_b)
+meas tran dat_rise trig v(dq) val=$vhalf td=1.5n rise=1 targ dm_diff val=0 td=1.5n rise=1
+meas tran dat_fall trig v(dq) val=$vhalf td=2.1n fall=1 targ dm_diff val=0 td=2.1n fall=1
+
 let insertion_rise_ps = ins_rise * 1e12
 let insertion_fall_ps = ins_fall * 1e12
 let insertion_ps = max(ins_rise, ins_fall) * 1e12
@@ -93,10 +111,22 @@ let outb_offset_ps = boff * 1e12
 let outb_b_offset_ps = boff_b * 1e12
 let glitch_mv = glitch_v * 1e3
 let closed_mv = stray_v * 1e3
+let data_rise_ps = dat_rise * 1e12
+let data_fall_ps = dat_fall * 1e12
+let data_delay_ps = max(dat_rise, dat_fall) * 1e12
+
+* either data edge can come with either strobe edge
+let early = min(dat_rise, dat_fall) - max(ins_rise, ins_fall)
+let late = max(dat_rise, dat_fall) - min(ins_rise, ins_fall)
+let path_mismatch_ps = max(abs(early), abs(late)) * 1e12
 echo "insertion_rise_ps = $&insertion_rise_ps"
 echo "insertion_fall_ps = $&insertion_fall_ps"
 echo "insertion_ps = $&insertion_ps"
 echo "dcd_ps = $&dcd_ps"
+echo "data_rise_ps = $&data_rise_ps"
+echo "data_fall_ps = $&data_fall_ps"
+echo "data_delay_ps = $&data_delay_ps"
+echo "path_mismatch_ps = $&path_mismatch_ps"
 echo "outa_dcd_ps = $&outa_dcd_ps"
 echo "outb_offset_ps = $&outb_offset_ps"
 echo "outb_b_offset_ps = $&outb_b_offset_ps"
@@ -167,6 +197,7 @@ while code < 128
   if $code_now % 8 = 0
     echo "delay_ps_code_$code_now = $&dr"
   end
+  echo "code $code_now rise $&dr fall $&df"
   set dr_prev = "$&dr"
   set df_prev = "$&df"
 

@@ -1,20 +1,25 @@
-Dobbit slicer: rise and fall slicers at vref +-60 mV, 800 MHz strobe
+Dobbit slicer: data amplifier, dlymatch and both slicers at vref +-60 mV, 800 MHz strobe
 
 Vsup vdd 0 {vdd}
 
-* strobe pair, first rise crossing at 1.25 ns
-Vckr ckr_src 0 dc 0 pulse(0 {vdd} 1.225n 50p 50p 575p 1.25n)
-Vckf ckf_src 0 dc {vdd} pulse({vdd} 0 1.225n 50p 50p 575p 1.25n)
-Rckr ckr_src ckr 50
-Rckf ckf_src ckf 50
+* strobe at the pad, 150 mV about vdd/2, first rise crossing at 1.25 ns
+Vdqs dqs_src 0 pulse({vdd/2-0.15} {vdd/2+0.15} 1.21n 80p 80p 545p 1.25n)
+Rdqs dqs_src dqs 50
 
-* vref from a divider with its decoupling
+* vref from a divider with its decoupling, one tap for each amplifier
 Rref_hi vdd vref_mid 1k
 Rref_lo vref_mid 0 1k
 Cref vref_mid 0 1p
 Rref vref_mid vref 100
+Rref_rx vref_mid vref_rx 100
 
-* data, bit k centred on the sampling edge at 1.25 ns + k x 625 ps
+* bias currents from ideal sources, bench only
+Ibias vdd ibias 50u
+Ribias vdd ibias 1meg
+Ibias_dq vdd ibias_dq 50u
+Ribias_dq vdd ibias_dq 1meg
+
+* data, bit k centred on strobe edge k at the pad (1.25 ns + k x 625 ps)
 Vdata dq_src 0 dc {vdd/2} ac 1 pwl(
 + 0n {vdd/2-0.06} 1.5225n {vdd/2-0.06} 1.6025n {vdd/2+0.06} 2.1475n {vdd/2+0.06}
 + 2.2275n {vdd/2-0.06} 4.6475n {vdd/2-0.06} 4.7275n {vdd/2+0.06} 6.5225n {vdd/2+0.06}
@@ -25,9 +30,23 @@ Vdata dq_src 0 dc {vdd/2} ac 1 pwl(
 + 15.3525n {vdd/2-0.06} )
 Rdata dq_src dq 50
 
+* data path as in the receive slice
+Xrxd dq vref_rx ibias_dq vdd dq_o vdd 0 rxstrobe
+Xmatch dq_o dm dm_b vdd 0 dlymatch
+Cw_dq dq 0 15f
+Cw_dq_o dq_o 0 2f
+Cw_dm dm 0 6f
+Cw_dm_b dm_b 0 6f
+
+* strobe path at code 0
+* A second dlymatch stands in for the delay line at code 0, so the slicers sample the
+* middle of each bit as they would with the trained code.
+Xrxs dqs vref ibias vdd dqs_o vdd 0 rxstrobe
+Xclk dqs_o ckr ckf vdd 0 dlymatch
+
 * slicers
-Xrise dq vref ckr qr qbr vdd 0 slicer
-Xfall dq vref ckf qf qbf vdd 0 slicer
+Xrise dm dm_b ckr qr qbr vdd 0 slicer
+Xfall dm dm_b ckf qf qbf vdd 0 slicer
 
 * deserialiser input loads
 Xlr_n lr qr 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -41,53 +60,72 @@ Xlbf_p lbf qbf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 
 .control
 set num_threads=1
-tran 1p 16.2n 0 2p
-linearize v(ckr) v(ckf) v(qr) v(qf) v(vdd)
+save vdd dq dqs dm dm_b ckr ckf qr qf vdata#branch
+
+* supply of this corner
+op
+let vh = v(vdd) / 2
+set vhalf = "$&vh"
+destroy all
+
+tran 2p 17.2n 0 5p
+let tend = time[length(time) - 1]
 
 * expected bits, even ones go to the rise slicer
-let half = v(vdd)[0]/2
 compose bits values 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0
-let dt = time[1]-time[0]
 let ui = 625p
 let nrise = 0
 let nfall = 0
 let wrong = 0
 let tcq_worst = 0
 
+* each decision is read half a UI after its own clock edge, before the deserialiser takes it
 let k = 0
 while k < 24
-  let ts = 1.25n + k*ui
-  let idx = floor((ts + 0.5*ui)/dt + 0.5)
+  let edge = floor(k / 2) + 1
+  set edge_now = "$&edge"
+  let tck = -1
+  let qread = -10
   if k % 2 = 0
-    let qs = v(qr)
-    let cks = v(ckr)
-    let nrise = nrise + 1
+    meas tran tck when v(ckr)=$vhalf rise=$edge_now
   else
-    let qs = v(qf)
-    let cks = v(ckf)
-    let nfall = nfall + 1
+    meas tran tck when v(ckf)=$vhalf rise=$edge_now
   end
-
-  * decision read half a UI after its edge
-  let bit = bits[k]
-  let got = qs[idx] gt half
-  if got ne bit
+  let tread = tck + 0.5 * ui
+  if tck < 0 | tread > tend
     let wrong = wrong + 1
-  end
+  else
+    set tread_now = "$&tread"
+    if k % 2 = 0
+      meas tran qread find v(qr) at=$tread_now
+      let nrise = nrise + 1
+    else
+      meas tran qread find v(qf) at=$tread_now
+      let nfall = nfall + 1
+    end
+    let bit = bits[k]
+    let got = qread gt $vhalf
+    if got ne bit | qread < -1
+      let wrong = wrong + 1
+    end
 
-  * clock to q where q must move; a q that never moves counts the whole window
-  if k ge 2
-    if bits[k] ne bits[k-2]
-      let win = (time ge ts-100p) and (time lt ts+500p)
-      let ck_low = mean(win and (cks lt half))*length(win)
-      if bit = 1
-        let q_old = mean(win and (qs lt half))*length(win)
-      else
-        let q_old = mean(win and (qs gt half))*length(win)
-      end
-      let tcq = (q_old - ck_low)*dt
-      if tcq gt tcq_worst
-        let tcq_worst = tcq
+    * clock to q where q must move; a q that never moves counts the whole half UI
+    if k ge 2
+      if bits[k] ne bits[k - 2]
+        set tck_now = "$&tck"
+        let tq = -1
+        if k % 2 = 0
+          meas tran tq when v(qr)=$vhalf td=$tck_now cross=1
+        else
+          meas tran tq when v(qf)=$vhalf td=$tck_now cross=1
+        end
+        let tcq = tq - tck
+        if tq < 0 | tcq > 0.5 * ui
+          let tcq = 0.5 * ui
+        end
+        if tcq gt tcq_worst
+          let tcq_worst = tcq
+        end
       end
     end
   end
@@ -98,19 +136,14 @@ let decisions = nrise
 if nfall lt nrise
   let decisions = nfall
 end
-let clk_to_q_ps = tcq_worst*1e12
+let clk_to_q_ps = tcq_worst * 1e12
 echo "decisions = $&decisions"
 echo "wrong_decisions = $&wrong"
 echo "clk_to_q_ps = $&clk_to_q_ps"
 
-* input capacitance in reset, both slicers share dq
+* data pad input capacitance
 ac lin 1 1G 1G
-let cin_inp_ff = abs(imag(i(vdata)))/(2*pi*1G)/2*1e15
-echo "cin_inp_ff = $&cin_inp_ff"
-alter @vdata[acmag] = 0
-alter @vckr[acmag] = 1
-ac lin 1 1G 1G
-let cin_clk_ff = abs(imag(i(vckr)))/(2*pi*1G)*1e15
-echo "cin_clk_ff = $&cin_clk_ff"
+let cin_dq_ff = abs(imag(i(vdata))) / (2 * pi * 1G) * 1e15
+echo "cin_dq_ff = $&cin_dq_ff"
 .endc
 .end
