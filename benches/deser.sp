@@ -7,11 +7,9 @@ Vsup vdd 0 {vdd}
 * delayed strobe taps, outb is outa plus half a UI
 Voa  oa_src  0 dc 0 pulse(0 {vdd} 1.975n 50p 50p 575p 1.25n)
 Voab oab_src 0 dc {vdd} pulse({vdd} 0 1.975n 50p 50p 575p 1.25n)
-Vob  ob_src  0 dc 0 pulse(0 {vdd} 2.2875n 50p 50p 575p 1.25n)
 Vobb obb_src 0 dc {vdd} pulse({vdd} 0 2.2875n 50p 50p 575p 1.25n)
 Roa  oa_src  outa 50
 Roab oab_src outa_b 50
-Rob  ob_src  outb 50
 Robb obb_src outb_b 50
 
 * read enable opens in the preamble
@@ -41,9 +39,15 @@ Rdata dq_src dq 50
 * rx slice
 Xsl_r dq vref outa qr qbr vdd 0 slicer
 Xsl_f dq vref outa_b qf qbf vdd 0 slicer
-Xdiv outb_b en clk4 vdd 0 rxdiv
-Xds_r qr outb clk4 r0 r1 r2 r3 vdd 0 deser4
+Xdiv outb_b en clk4 clk4d vdd 0 rxdiv
+Xds_r qr outb_b clk4 r0 r1 r2 r3 vdd 0 deser4
 Xds_f qf outb_b clk4 f0 f1 f2 f3 vdd 0 deser4
+Cw_clk4 clk4 0 20f ; estimated wire load, clock to the logic
+
+* FIFO write clock into a clock buffer of the logic
+Xlw_n lw clk4d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xlw_p lw clk4d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Cw_clk4d clk4d 0 10f ; estimated wire load
 
 * FIFO input loads
 Xlr0_n lr0 r0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
@@ -63,6 +67,17 @@ Xlf2_p lf2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 Xlf3_n lf3 f3 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xlf3_p lf3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* burst end: the strobe stops high after its fourth rising edge, and en drops 3.3 ns later
+Vckr ckr_src 0 dc {vdd} pwl(0 {vdd} 2.2875n {vdd} 2.3375n 0 2.9125n 0 2.9625n {vdd}
++ 3.5375n {vdd} 3.5875n 0 4.1625n 0 4.2125n {vdd} 4.7875n {vdd} 4.8375n 0 5.4125n 0 5.4625n {vdd}
++ 6.0375n {vdd} 6.0875n 0 6.6625n 0 6.7125n {vdd})
+Rckr ckr_src ckr 50
+Venr enr_src 0 dc 0 pwl(0 0 1n 0 1.1n {vdd} 10n {vdd} 10.1n 0)
+Renr enr_src enr 1k
+Xdiv_r ckr enr clk4_r clk4d_r vdd 0 rxdiv
+Cw_clk4_r clk4_r 0 30f ; wire and both ld inputs
+Cw_clk4d_r clk4d_r 0 20f ; wire and the logic clock buffer
+
 * hold test: ld falls ldshift after the second clk edge, which must still load the 0 on d
 Vckh ckh_src 0 dc 0 pulse(0 {vdd} 0.975n 50p 50p 575p 1.25n)
 Rckh ckh_src ckh 50
@@ -79,10 +94,11 @@ Xds_h dh ckh ldh h0 h1 h2 h3 vdd 0 deser4
 
 .control
 set num_threads=1
-tran 1p 34n 0 10p
-linearize v(outb) v(outb_b) v(clk4) v(r0) v(r1) v(r2) v(r3) v(f0) v(f1) v(f2) v(f3) v(vdd)
+tran 1p 37n 0 10p
+linearize v(outb_b) v(clk4) v(clk4d) v(r0) v(r1) v(r2) v(r3) v(f0) v(f1) v(f2) v(f3) v(vdd) v(clk4_r) v(clk4d_r)
 let half = v(vdd)[0]/2
 let dt = time[1]-time[0]
+let nlast = length(time) - 1
 
 * expected bits, b0 is sampled at 2 ns
 compose bits values 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0
@@ -90,24 +106,26 @@ let errors = 0
 let nbits = 0
 let lane_delta = 1
 let lane_lead = 1
+let lost = 0
+let c4d_delay = -1
+let c4d_margin = 1
+let c4d_next = 1
 
-* six loads, rise at R(4n) and fall at F(4n)
+* six loads, both on the outb_b rising edge at L(4n)
 let n = 1
 while n le 6
-  let t_rise = 2.3125n + (4*n-1)*1.25n
-  let t_fall = t_rise + 625p
-  let irise = floor((t_rise + 2n)/dt + 0.5)
-  let ifall = floor((t_fall + 2n)/dt + 0.5)
+  let t_load = 2.9375n + (4*n-1)*1.25n
+  let iload = floor((t_load + 2n)/dt + 0.5)
   let base = 8*(n-1)
   let got = vector(8)
-  let got[0] = v(r0)[irise] gt half
-  let got[1] = v(f0)[ifall] gt half
-  let got[2] = v(r1)[irise] gt half
-  let got[3] = v(f1)[ifall] gt half
-  let got[4] = v(r2)[irise] gt half
-  let got[5] = v(f2)[ifall] gt half
-  let got[6] = v(r3)[irise] gt half
-  let got[7] = v(f3)[ifall] gt half
+  let got[0] = v(r0)[iload] gt half
+  let got[1] = v(f0)[iload] gt half
+  let got[2] = v(r1)[iload] gt half
+  let got[3] = v(f1)[iload] gt half
+  let got[4] = v(r2)[iload] gt half
+  let got[5] = v(f2)[iload] gt half
+  let got[6] = v(r3)[iload] gt half
+  let got[7] = v(f3)[iload] gt half
   let j = 0
   while j lt 8
     if got[j] ne bits[base+j]
@@ -117,8 +135,8 @@ while n le 6
     let j = j + 1
   end
 
-  * ld must outlast the fall edge that loads the fall deserialiser
-  let win = (time ge t_fall-100p) and (time lt t_fall+600p)
+  * ld must outlast the load edge
+  let win = (time ge t_load-100p) and (time lt t_load+600p)
   let ck_low = mean(win and (v(outb_b) lt half))*length(win)
   let ld_high = mean(win and (v(clk4) gt half))*length(win)
   let delta = (ld_high - ck_low)*dt
@@ -126,15 +144,103 @@ while n le 6
     let lane_delta = delta
   end
 
-  * and must be set up before the rise edge that loads the rise deserialiser
-  let win = (time ge t_rise-600p) and (time lt t_rise+100p)
-  let ck_low = mean(win and (v(outb) lt half))*length(win)
+  * and must be set up before it; clk4 rises in the strobe period before
+  let t_start = t_load - 1.25n
+  let istart = floor(t_start/dt + 0.5)
+  let iend = floor((t_load - 20p)/dt + 0.5)
+  let win = (time ge t_start) and (time lt t_load - 20p)
   let ld_low = mean(win and (v(clk4) lt half))*length(win)
-  let lead = (ck_low - ld_low)*dt
+  let t_c4 = t_start + ld_low*dt
+  let missing = (v(clk4)[istart] gt half) or (v(clk4)[iend] lt half)
+  if missing
+    let lost = 1
+  end
+  let win = (time ge t_load - 500p) and (time lt t_load + 100p)
+  let ck_low = mean(win and (v(outb_b) lt half))*length(win)
+  let lead = t_load - 500p + ck_low*dt - t_c4
   if lead lt lane_lead
     let lane_lead = lead
   end
+
+  * clk4d rises once in the two strobe periods from t_start
+  let iend = floor((t_start + 2.45n)/dt + 0.5)
+  let win = (time ge t_start) and (time lt t_start + 2.45n)
+  let wr_low = mean(win and (v(clk4d) lt half))*length(win)
+  let t_c4d = t_start + wr_low*dt
+  let missing = (v(clk4d)[istart] gt half) or (v(clk4d)[iend] lt half)
+  if missing
+    let lost = 1
+  end
+  let delay = t_c4d - t_c4
+  if delay gt c4d_delay
+    let c4d_delay = delay
+  end
+
+  * latest output change of this load, every output changes at most once here
+  let t_last = 0
+  foreach out r0 r1 r2 r3 f0 f1 f2 f3
+    let level = v($out)[istart] gt half
+    let changed = (v($out)[iend] gt half) ne level
+    if changed
+      let same = mean(win and ((v($out) gt half) eq level))*length(win)
+      let t_change = t_start + same*dt
+      if t_change gt t_last
+        let t_last = t_change
+      end
+    end
+  end
+  if t_last eq 0
+    let lost = 1
+  end
+  let margin = t_c4d - t_last
+  if margin lt c4d_margin
+    let c4d_margin = margin
+  end
+
+  * the next clk4 starts the next load
+  let t_next = t_start + 5n
+  let inext = floor(t_next/dt + 0.5)
+  let iend = floor((t_next + 1.23n)/dt + 0.5)
+  if iend gt nlast
+    let lost = 1
+    let iend = nlast
+  end
+  let win = (time ge t_next) and (time lt t_next + 1.23n)
+  let next_low = mean(win and (v(clk4) lt half))*length(win)
+  let missing = (v(clk4)[inext] gt half) or (v(clk4)[iend] lt half)
+  if missing
+    let lost = 1
+  end
+  let to_next = t_next + next_low*dt - t_c4d
+  if to_next lt c4d_next
+    let c4d_next = to_next
+  end
   let n = n + 1
+end
+
+* clk4d low in reset, raised by the last load without a later edge, and cleared by en
+let reset_errors = 0
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let t_en = 0.95n
+let t_held = 9.5n
+let t_cleared = 12n
+let ihold = floor(t_held/dt + 0.5)
+let bad = mean((time lt t_en) and (v(clk4d) gt low)) gt 0
+let reset_errors = reset_errors + bad
+let bad = mean((time lt t_en) and (v(clk4d_r) gt low)) gt 0
+let reset_errors = reset_errors + bad
+let bad = v(clk4d_r)[ihold] lt high
+let reset_errors = reset_errors + bad
+let bad = mean((time ge t_cleared) and (v(clk4d_r) gt low)) gt 0
+let reset_errors = reset_errors + bad
+
+* a missing edge must fail the rows, not report a stale time
+if lost
+  let c4d_delay = 1e-6
+  let c4d_margin = -1e-6
+  let c4d_next = -1e-6
+  let lane_lead = -1e-6
 end
 echo "deser_errors = $&errors"
 echo "deser_bits = $&nbits"
@@ -143,6 +249,13 @@ let lane_delta_ps = lane_delta*1e12
 echo "ld_after_clk_ps = $&lane_delta_ps"
 let lane_lead_ps = lane_lead*1e12
 echo "ld_before_clk_ps = $&lane_lead_ps"
+let c4d_delay_ps = c4d_delay*1e12
+let c4d_margin_ps = c4d_margin*1e12
+let c4d_next_ps = c4d_next*1e12
+echo "clk4d_delay_ps = $&c4d_delay_ps"
+echo "clk4d_margin_ps = $&c4d_margin_ps"
+echo "clk4d_to_next_load_ps = $&c4d_next_ps"
+echo "clk4d_reset_errors = $&reset_errors"
 
 * ld hold of deser4 by bisection on ldshift
 set lo = -200e-12
