@@ -18,11 +18,13 @@ TURNAROUND_UI = 8
 
 # Codes set by hand for each corner until the logic finds them. The stand-ins ignore the
 # trim and release codes; their strobe delay is 98 ps at code 0 and 12 ps a step.
+# The data path carries the strobe path's delay at code 0, so the delay code is the one that
+# adds half a UI (about 312 ps) in the dly bench's table of that corner.
 CODES = {
     "schematic": {
-        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 1, "pairs": 0b1111, "dly": 0, "vref": 16},
-        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 0, "pairs": 0b1111, "dly": 0, "vref": 16},
-        "ff_m40c_1v89": {"pcode": 19, "ncode": 12, "release": 4, "pairs": 0b1111, "dly": 0, "vref": 16},
+        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 1, "pairs": 0b1111, "dly": 33, "vref": 16},
+        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 0, "pairs": 0b1111, "dly": 25, "vref": 16},
+        "ff_m40c_1v89": {"pcode": 19, "ncode": 12, "release": 4, "pairs": 0b1111, "dly": 42, "vref": 16},
     },
     "beh": {
         "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 0, "pairs": 0b1111, "dly": 18, "vref": 16},
