@@ -3,51 +3,51 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas lane lane-beh lane-swap test check signoff plots clean
+.PHONY: all meas model zcal lane test check signoff plots corners clean
 
-all: meas
+all: meas model zcal
 
 meas:
 	$(MAKE) -C meas all
 
+# link model, its logic bench and the Verilated logic
+model: meas
+	$(MAKE) -C model all logic
+
+# Verilated zq_cal harness of the zcal bench
+zcal:
+	$(MAKE) -C zcal harness
+
 # lane at one corner on transistors, through the sign-off tool's corner set-up
-lane: meas
+lane: all
 	signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER)
 
-# lane on the behavioural stand-ins (never a sign-off figure)
-lane-beh: meas
-	$(PYTHON) lane/run_lane.py --beh
-
-test: meas
+test: all
 	$(MAKE) -C meas test
-	$(PYTHON) -m pytest -q chan lane tests
+	$(MAKE) -C rtl all
+	$(MAKE) -C model test
+	$(MAKE) -C zcal lint tb
+	$(PYTHON) -m pytest -q chan lane tests benches model zcal
 
-signoff: meas
+signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
 check: test signoff
 
-# eye plots from a lane run folder of the sign-off run (or of make lane)
+# eye plots from a lane run folder of the sign-off run (or of make lane), model plots from a
+# model run folder
 LANE_RUN ?= build/signoff/dobbit/spec/lane/tt_25c_1v80
+MODEL_RUN ?= build/signoff/dobbit/spec/model/tt_25c_1v80
 plots: meas
 	$(PYTHON) chan/plot_loss.py
-	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "schematic, $(notdir $(LANE_RUN)), sign-off lane run" --corner $(notdir $(LANE_RUN))
+	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "schematic, $(notdir $(LANE_RUN)), sign-off lane run"
+	$(PYTHON) model/plot_model.py $(MODEL_RUN)
+
+# each block's shortest bench at the crossed corners, outside CI (doc/corners.rst)
+corners: all
+	sh corners/run.sh
 
 clean:
 	rm -rf build
-
-# stand-ins swapped for transistors one block at a time (typical corner, needs a kit header)
-SWAP_CELLS := ckdiv ser2 ser4 drv_leg padmon bstlatch bias rxstrobe dly slicer rxdiv deser4 vrefdac
-SWAP_HEADER := build/tt_header.spice
-$(SWAP_HEADER):
-	mkdir -p build
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n.param vdd=1.8\n' "$$PDK_ROOT" > $@
-
-lane-swap: meas $(SWAP_HEADER)
-	@for cell in $(SWAP_CELLS); do \
-	  $(PYTHON) lane/run_lane.py --beh --transistors $$cell --header $(SWAP_HEADER) \
-	    --dir build/lane_swap/$$cell > build/lane_swap_$$cell.txt 2>&1; \
-	  echo "$$cell: $$(tr '\n' ' ' < build/lane_swap_$$cell.txt)"; \
-	done

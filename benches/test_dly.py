@@ -93,3 +93,27 @@ def test_without_signoff_environment_it_fails():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "not set" in done.stderr
+
+
+def test_unknown_option_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dly.py"), "--code1"], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "--code0" in done.stderr
+
+
+def test_table_text_and_missing_code(tmp_path):
+    delays = {code: (100.0 + 10 * code, 105.0 + 10 * code) for code in range(4)}
+    text = dly.table_text(delays, "test table", codes=4)
+    assert "dly_codes = 0 1 2 3\n" in text
+    assert "dly_delay_ps = 100.000 110.000 120.000 130.000\n" in text
+    assert "dly_fall_ps = 105.000 115.000 125.000 135.000\n" in text
+    del delays[2]
+    with pytest.raises(dly.BenchError):
+        dly.table_text(delays, "test table", codes=4)
+
+
+def test_table_from_run_without_logs_fails(tmp_path):
+    with pytest.raises(dly.BenchError):
+        dly.table_from_run(tmp_path, tmp_path / "table.txt")

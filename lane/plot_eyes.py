@@ -41,20 +41,26 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="lane run folder holding lane.txt")
     parser.add_argument("--label", required=True, help="run named in the titles")
-    parser.add_argument("--mode", default="schematic", choices=["schematic", "beh"])
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--corner", default="tt_25c_1v80")
     args = parser.parse_args()
 
-    wave = load(pathlib.Path(args.run) / "lane.txt")
-    t = run_lane.timeline(args.mode, args.corner)
+    # the run's own timing: its block measurements, channel and trained codes
+    run = pathlib.Path(args.run).resolve()
+    wave = load(run / "lane.txt")
+    params = run_lane.read_values(run / "params.txt")
+    trained = run_lane.read_values(run / "trained.txt")
+    t = run_lane.timeline(run_lane.number(params, "tx_latency_ps", "params") * 1e-12,
+                          run_lane.channel_delay(run),
+                          run_lane.number(trained, "gate_open_ps", "trained.txt") * 1e-12,
+                          run_lane.number(trained, "gate_close_ps", "trained.txt") * 1e-12)
+    sample = run_lane.sampling_offset(params, int(run_lane.number(trained, "dly", "trained.txt")))
     time = wave["time"]
     PLOTS.mkdir(parents=True, exist_ok=True)
 
     plots = [
         ("write_eye.png", "v(far_dq)", t["write0_far"], args.vdd / 2, "far-pad write eye"),
-        ("read_eye.png", "v(dq)", t["read0_ctl"], float(np.median(wave["v(vref)"])),
-         "controller-pad read eye"),
+        ("read_eye.png", "v(dq)", t["read0_ctl"] + sample - run_lane.UI / 2,
+         float(np.median(wave["v(vref)"])), "controller-pad read eye, trained sampling point at 0.5"),
     ]
     for name, signal, t0, vref, what in plots:
         fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)

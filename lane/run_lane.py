@@ -9,6 +9,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MEAS = ROOT / "build" / "meas" / "dobbit-meas"
+MODEL = ROOT / "build" / "model" / "dobbit_model"
+MEASURE_BLOCKS = ROOT / "model" / "measure_blocks.py"
 
 UI = 625e-12
 CK_PERIOD = 4 * UI
@@ -16,43 +18,18 @@ WORD_BITS = 8
 BURST_BITS = 64
 TURNAROUND_UI = 8
 
-# Codes set by hand for each corner until the logic finds them. The stand-ins ignore the
-# trim and release codes; their strobe delay is 98 ps at code 0 and 12 ps a step.
-# The data path carries the strobe path's delay at code 0, so the delay code is the one that
-# adds half a UI (about 312 ps) in the dly bench's table of that corner.
-CODES = {
-    "schematic": {
-        "tt_25c_1v80": {"pcode": 31, "ncode": 29, "release": 1, "pairs": 0b1111, "dly": 33, "vref": 16},
-        "ss_125c_1v71": {"pcode": 44, "ncode": 48, "release": 0, "pairs": 0b1111, "dly": 25, "vref": 16},
-        "ff_m40c_1v89": {"pcode": 19, "ncode": 12, "release": 4, "pairs": 0b1111, "dly": 42, "vref": 16},
-    },
-    "beh": {
-        "tt_25c_1v80": {"pcode": 32, "ncode": 32, "release": 0, "pairs": 0b1111, "dly": 18, "vref": 16},
-    },
-}
-
 # Designed timing, in seconds.
 #  LAUNCH0        ck0 rising edge whose clk200 edge launches the first write word
-#  tx_latency     LAUNCH0 to the start of bit 0 at the near pad: ck0 to the first din slot
-#                 (txser bench) plus din to pad (drvleg bench), at each corner. The write strobe
-#                 leaves through the same serialiser and driver, so the DRAM's sampling point
-#                 moves with it.
-#  CHANNEL_DELAY  phase delay of the padded channel at 800 MHz between 50 ohm ends. A strobe
+#  tx_latency     LAUNCH0 to the start of bit 0 at the near pad (tx_latency_ps of the block
+#                 measurements at this corner). The write strobe leaves through the same
+#                 serialiser and driver, so the DRAM's sampling point moves with it.
+#  channel_delay  phase delay of the padded channel at 800 MHz between 50 ohm ends. A strobe
 #                 (1010 at 800 MHz) centred on the data at one pad reaches the other pad this
 #                 much later, so this is where the DRAM samples a write and where the read
-#                 data and strobe arrive (tests/test_lane_bench.py holds it to the deck).
-TX_LATENCY = {
-    "beh": {"tt_25c_1v80": 5e-9 + 0.22e-9},
-    "schematic": {
-        "tt_25c_1v80": 5.305e-9 + 0.258e-9,
-        "ss_125c_1v71": 5.394e-9 + 0.328e-9,
-        "ff_m40c_1v89": 5.238e-9 + 0.204e-9,
-    },
-}
+#                 data and strobe arrive. Measured on the channel deck in each run.
 FIRST_CK0 = 1.0e-9
 LAUNCH0 = FIRST_CK0 + 2 * CK_PERIOD
 WORD_SETUP = 0.7e-9
-CHANNEL_DELAY = 0.93e-9
 DRAM_EDGE = 80e-12
 SIGNAL_EDGE = 80e-12
 CLOCK_EDGE = 50e-12
@@ -109,21 +86,23 @@ def steps(points, edge):
     return " ".join(text)
 
 
-def timeline(mode, corner):
+def timeline(tx_latency, channel_delay, gate_open, gate_close):
+    """Bench events in seconds; gate_open and gate_close are the trained gate's edges relative
+    to the first read bit at the controller pad."""
     t = {}
-    t["write0_near"] = LAUNCH0 + TX_LATENCY[mode][corner]
-    t["write0_far"] = t["write0_near"] + CHANNEL_DELAY
+    t["write0_near"] = LAUNCH0 + tx_latency
+    t["write0_far"] = t["write0_near"] + channel_delay
     t["write_end_far"] = t["write0_far"] + BURST_BITS * UI
     t["oe_on"] = t["write0_near"] - 3 * UI
     t["oe_off"] = t["write0_near"] + (BURST_BITS + 2) * UI
     t["read0_dram"] = t["write_end_far"] + TURNAROUND_UI * UI
     t["preamble_dram"] = t["read0_dram"] - 2 * UI
     t["read_end_dram"] = t["read0_dram"] + (BURST_BITS + 1) * UI
-    t["read0_ctl"] = t["read0_dram"] + CHANNEL_DELAY
+    t["read0_ctl"] = t["read0_dram"] + channel_delay
     t["term_on"] = t["oe_off"] + UI
-    t["term_off"] = t["read_end_dram"] + CHANNEL_DELAY + 2 * UI
-    t["gate_open"] = t["read0_ctl"] - UI
-    t["gate_close"] = t["read0_ctl"] + (BURST_BITS + 0.5) * UI
+    t["term_off"] = t["read_end_dram"] + channel_delay + 2 * UI
+    t["gate_open"] = t["read0_ctl"] + gate_open
+    t["gate_close"] = t["read0_ctl"] + gate_close
     t["rxen_close"] = t["gate_close"] + 2 * 2 * CK_PERIOD
     t["stop"] = t["rxen_close"] + 4 * UI
     return t
@@ -133,15 +112,13 @@ def code_bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic=True):
-    codes = CODES[mode][corner]
+def deck(corner, vdd, header, netlist, wave, t, prbs, codes):
     write_bits = prbs[:BURST_BITS]
     read_bits = (prbs + prbs)[BURST_BITS:2 * BURST_BITS]
     high = f"{vdd}"
     half = f"{vdd / 2}"
-    lines = [f"* Dobbit lane, {corner}, {mode}"]
-    if header:
-        lines.append(f".include {header}")
+    lines = [f"* Dobbit lane, {corner}, schematic"]
+    lines.append(f".include {header}")
     lines.append(f".include {netlist}")
     for level in ("txslice", "rxslice", "lane"):
         lines.append(f".include {ROOT}/lane/{level}.spice")
@@ -189,7 +166,7 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic=True):
         lines.append(f"r_{name} s_{name} {name} 1k")
     lines.append("")
 
-    lines.append("* codes set for this corner")
+    lines.append("* codes found by the logic on the link model at this corner")
     static = {}
     static.update(code_bits("p", codes["pcode"], 6))
     static.update(code_bits("n", codes["ncode"], 6))
@@ -203,7 +180,7 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic=True):
 
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 iref vref oe en term termdqs gate rxen "
              "s0 s1 s2 s3 r0 r1 r2 p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 c0 c1 c2 c3 c4 c5 c6 "
-             "v0 v1 v2 v3 v4 dq dqs rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 vdd 0")
+             "v0 v1 v2 v3 v4 dq dqs rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 clk4d vdd 0")
     lines.append("* the lane and its two channels")
     lines.append(f"xlane {ports} lane")
     lines.append("xchdq dq far_dq dqchan")
@@ -230,12 +207,11 @@ def deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic=True):
         lines.append(f"sodt_{pin} odt_{pin} far_{pin} odt 0 dram_switch")
     lines.append("")
 
-    if ckdiv_ic:
-        lines.append("* ckdiv has no reset: start it so that clk200 rises on the first ck0 edge")
-        lines.append(".ic v(xlane.xtx.xckdiv.slave)=0")
-        lines.append("")
+    lines.append("* ckdiv has no reset: start it so that clk200 rises on the first ck0 edge")
+    lines.append(".ic v(xlane.xtx.xckdiv.slave)=0")
+    lines.append("")
 
-    vectors = ("far_dq dq dqs far_dqs vref rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 "
+    vectors = ("far_dq dq dqs far_dqs vref rq0 rq1 rq2 rq3 fq0 fq1 fq2 fq3 clk4 clk4d "
                "xlane.xtx.din xlane.xrx.outa xlane.xrx.outb")
     # KLU halves the lane's time against the default solver; there is no .noise here.
     # Device evaluation is three quarters of the transient. Bypass skips it for devices whose
@@ -289,51 +265,144 @@ def read_specs(t, read_bits):
     return specs
 
 
+def read_values(path):
+    """name = value lines of a parameter or results file, values kept as text."""
+    if not path.exists():
+        raise LaneError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise LaneError(f"{path}:{number}: not a 'name = value' line")
+        name, value = (part.strip() for part in line.split("=", 1))
+        if not name or not value or name in values:
+            raise LaneError(f"{path}:{number}: empty or repeated entry '{name}'")
+        values[name] = value
+    return values
+
+
+def number(values, name, source):
+    if name not in values:
+        raise LaneError(f"{source} has no {name}")
+    try:
+        return float(values[name])
+    except ValueError:
+        raise LaneError(f"{source}: {name} is not a number: {values[name]}") from None
+
+
+def run_checked(name, command, log, cwd):
+    with open(log, "w") as out:
+        done = subprocess.run([str(part) for part in command], cwd=cwd, stdout=out,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise LaneError(f"{name} failed, see {log}")
+    return log.read_text(errors="replace")
+
+
+def channel_delay(run_dir):
+    """Phase delay of the channel deck at 800 MHz between 50 ohm ends, in seconds."""
+    deck_file = run_dir / "channel_phase.sp"
+    deck_file.write_text(f"""channel phase delay at the strobe frequency
+.include {ROOT}/chan/channel.spice
+vsrc src 0 dc 0 ac 1
+rsrc src near 50
+xch near far dqchan
+rload far 0 50
+.control
+set num_threads=1
+ac lin 800 1meg 800meg
+let delay = -(cph(v(far)) - cph(v(near))) / (2 * pi * frequency)
+let last = real(delay[length(delay) - 1])
+print last
+.endc
+.end
+""")
+    text = run_checked("the channel phase deck", ["ngspice", "-b", deck_file], run_dir / "channel_phase.log", run_dir)
+    found = [line for line in text.splitlines() if line.strip().startswith("last")]
+    if len(found) != 1:
+        raise LaneError("the channel phase deck printed no delay")
+    delay = float(found[0].split("=")[1])
+    if not 0.1e-9 < delay < 5e-9:
+        raise LaneError(f"channel phase delay {delay} s is out of range")
+    return delay
+
+
+def characterise(run_dir, rzq, reuse):
+    """Block measurements at this corner, then training on the link model with them."""
+    params_file = run_dir / "params.txt"
+    if not reuse:
+        run_checked("the block measurements", [sys.executable, MEASURE_BLOCKS, "--out", run_dir], run_dir / "blocks.log", ROOT)
+    params = read_values(params_file)
+    if not MODEL.exists():
+        raise LaneError(f"{MODEL} is missing: run 'make model' first")
+    if not reuse:
+        run_checked("the link model", [MODEL, "--params", params_file, "--out", run_dir, "--rzq", rzq],
+                    run_dir / "model.log", ROOT)
+    model = figures("\n".join(line for line in (run_dir / "model.log").read_text().splitlines()
+                               if line.count("=") == 1 and not line.startswith("#")
+                               and is_number(line.split("=")[1])))
+    trained = read_values(run_dir / "trained.txt")
+    return params, model, trained
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def sampling_offset(params, code):
+    """Where the slicers sample a read bit, after its edge at the pad, in seconds: the strobe
+    path at the trained code less the data path, from the block measurements."""
+    codes = [float(v) for v in params["dly_codes"].split()]
+    delays = [float(v) for v in params["dly_delay_ps"].split()]
+    if len(codes) != len(delays) or len(codes) < 2:
+        raise LaneError("params: dly_codes and dly_delay_ps do not match")
+    for k in range(len(codes) - 1):
+        if codes[k] <= code <= codes[k + 1]:
+            share = (code - codes[k]) / (codes[k + 1] - codes[k])
+            strobe = delays[k] + share * (delays[k + 1] - delays[k])
+            return (strobe - number(params, "rx_data_delay_ps", "params")) * 1e-12
+    raise LaneError(f"delay code {code} lies outside the measured codes")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--beh", action="store_true",
-                        help="close the lane on the behavioural stand-ins in beh/ (never a sign-off run)")
-    parser.add_argument("--transistors", default="",
-                        help="with --beh: comma-separated cells taken from cells/ instead of beh/")
-    parser.add_argument("--header", help="with --transistors: the kit header of the corner")
+    parser.add_argument("--model-only", action="store_true",
+                        help="stop after the block measurements and the link model (bench model)")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder")
     args = parser.parse_args()
 
-    swapped = [name for name in args.transistors.split(",") if name]
-    if args.beh:
-        mode, corner, vdd = "beh", "tt_25c_1v80", 1.8
-        if swapped and not args.header:
-            raise LaneError("--transistors needs --header, the kit header of the corner")
-        header = str(pathlib.Path(args.header).resolve()) if args.header else None
-        run_dir = pathlib.Path(args.dir or ROOT / "build" / "lane_beh").resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        netlist = run_dir / "beh_cells.spice"
-        stand_ins = sorted((ROOT / "beh").glob("*.spice"))
-        unknown = set(swapped) - {path.stem for path in stand_ins}
-        if unknown:
-            raise LaneError(f"no such cells: {sorted(unknown)}")
-        netlist.write_text("".join((ROOT / "cells" / path.name if path.stem in swapped else path).read_text()
-                                   for path in stand_ins))
-    else:
-        mode = "schematic"
-        try:
-            corner = os.environ["SIGNOFF_CORNER"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            run_dir = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"]).resolve()
-        except KeyError as missing:
-            raise LaneError(f"{missing} is not set: run the lane through signoff, or use --beh")
-    if corner not in CODES[mode]:
-        raise LaneError(f"no codes are set for corner {corner}")
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        rzq = os.environ["SIGNOFF_RZQ_OHM"]
+        run_dir = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        raise LaneError(f"{missing} is not set: run the lane through signoff")
 
-    t = timeline(mode, corner)
+    params, model, trained = characterise(run_dir, rzq, args.measure_only)
+    if args.model_only:
+        for name, value in model.items():
+            print(f"{name} = {value:g}")
+        return
+
+    codes = {name: int(number(trained, name, "trained.txt"))
+             for name in ("pcode", "ncode", "release", "pairs", "dly", "vref")}
+    t = timeline(number(params, "tx_latency_ps", "params") * 1e-12, channel_delay(run_dir),
+                 number(trained, "gate_open_ps", "trained.txt") * 1e-12,
+                 number(trained, "gate_close_ps", "trained.txt") * 1e-12)
     prbs = prbs7(127)
     wave = run_dir / "lane.txt"
-    ckdiv_ic = mode != "beh" or "ckdiv" in swapped
-    text, write_bits, read_bits = deck(mode, corner, vdd, header, netlist, wave, t, prbs, ckdiv_ic)
+    text, write_bits, read_bits = deck(corner, vdd, header, netlist, wave, t, prbs, codes)
     deck_file = run_dir / "lane.sp"
     if args.measure_only:
         if not deck_file.exists() or deck_file.read_text() != text:
@@ -344,8 +413,11 @@ def main():
 
     write = figures(meas("eye", "--file", wave, "--signal", "v(far_dq)", "--vref", vdd / 2,
                          "--t0", f"{t['write0_far']:.6e}", "--ui", UI, "--bits", write_bits))
+    # the read eye is framed on the trained sampling point, which the eye takes as bit centre
+    offset = sampling_offset(params, codes["dly"])
     read_eye = figures(meas("eye", "--file", wave, "--signal", "v(dq)", "--vref", "v(vref)",
-                            "--t0", f"{t['read0_ctl']:.6e}", "--ui", UI, "--bits", read_bits))
+                            "--t0", f"{t['read0_ctl'] + offset - UI / 2:.6e}", "--ui", UI,
+                            "--bits", read_bits))
     specs = read_specs(t, read_bits)
     spec_file = run_dir / "read_expect.txt"
     spec_file.write_text("\n".join(f"v({s.split('@')[0]})@{s.split('@')[1]}" for s in specs) + "\n")
@@ -353,7 +425,14 @@ def main():
     energy = figures(meas("energy", "--file", wave, "--voltage", vdd, "--current", "i(vctl)",
                           "--from", f"{t['oe_on']:.6e}", "--to", f"{t['term_off']:.6e}",
                           "--bits", 2 * BURST_BITS))
+    if "model_write_eye_mv" not in model:
+        raise LaneError("the link model printed no model_write_eye_mv")
+    if write["eye_mv"] <= 0:
+        raise LaneError("the lane's write eye is closed, so the model cannot be compared with it")
+    model_error = 100 * abs(model["model_write_eye_mv"] - write["eye_mv"]) / write["eye_mv"]
 
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
     errors = int(write["eye_errors"] + read["errors"])
     bits = BURST_BITS + int(read["bits"])
     print(f"errors = {errors}")
@@ -362,9 +441,12 @@ def main():
     print(f"read_errors = {int(read['errors'])}")
     print(f"write_eye_mv = {write['eye_mv']:.1f}")
     print(f"write_eye_ui = {write['eye_ui']:.3f}")
+    print(f"read_sample_ui = {offset / UI:.3f}")
     print(f"read_eye_mv = {read_eye['eye_mv']:.1f}")
     print(f"read_eye_ui = {read_eye['eye_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy['energy_pj_per_bit']:.2f}")
+    print(f"model_write_eye_mv = {model['model_write_eye_mv']:.1f}")
+    print(f"model_eye_error_pct = {model_error:.2f}")
 
 
 if __name__ == "__main__":

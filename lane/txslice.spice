@@ -32,5 +32,5 @@ xboost3b din b3 vss p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 pad vdd vss drv_leg
 * pad monitor and boost release
 xpadmon pad vref ibias_mon mon vdd vss padmon
 xbst din en mon r0 r1 r2 s0 s1 s2 s3 b0 b1 b2 b3 vdd vss bstlatch
-Cw_mon mon vss 10f  ; estimated wire load
+Cw_mon mon vss 2f  ; estimated wire load, the latch's two mon inverters sit at the monitor
 .ends txslice

@@ -436,14 +436,20 @@ void last_byte_case(Tally& tally, Link& link)
                      + (traffic.first_error.empty() ? "" : ", " + traffic.first_error));
 }
 
-// training on the measured ff delay table, then on the same table with a 1 ps backward step
-// every fourth code (the measured line has such steps, which its coarse code subset hides)
-void delay_table_cases(Tally& tally, const std::string& path)
+// training on the ff delay table of every code from the dly bench, then on the same table with
+// a 1 ps backward step every fourth code (the line has had such steps at ff)
+void delay_table_cases(Tally& tally, const std::string& path, const std::string& table_path)
 {
     std::string name = "training on the measured ff delay table";
     Params params;
     try {
-        params = Params::read(path);
+        ParamFile file = ParamFile::read(path);
+        ParamFile table = ParamFile::read(table_path);
+        file.set("dly_codes", table.text("dly_codes"));
+        file.set("dly_delay_ps", table.text("dly_delay_ps"));
+        params = Params::from(file);
+        if (params.dly.x.size() != 128)
+            throw std::runtime_error(table_path + " does not hold all 128 codes");
     } catch (const std::exception& problem) {
         tally.record(name, false, problem.what());
         tally.record("ff delay table with backward steps", false, problem.what());
@@ -523,7 +529,7 @@ int main(int argc, char** argv)
         }
     }
 
-    delay_table_cases(tally, corner_path(corners[2]));
+    delay_table_cases(tally, corner_path(corners[2]), cases_dir + "/dly_ff_m40c_1v89.txt");
 
     for (const auto& name : tally.failed)
         std::printf("failed: %s\n", name.c_str());

@@ -13,9 +13,12 @@ import run_lane  # noqa: E402
 
 UI = run_lane.UI
 
+# a typical corner's timing: tx latency, channel delay, and the trained gate's edges
+TIMING = (5.56e-9, 0.93e-9, -445e-12, 40180e-12)
+
 
 def test_timeline_order():
-    t = run_lane.timeline("schematic", "tt_25c_1v80")
+    t = run_lane.timeline(*TIMING)
     before = [("oe_on", "write0_near"), ("write0_near", "write0_far"), ("write0_far", "write_end_far"),
               ("write0_near", "oe_off"), ("oe_off", "term_on"), ("write_end_far", "preamble_dram"),
               ("preamble_dram", "read0_dram"), ("read0_dram", "read0_ctl"), ("gate_open", "read0_ctl"),
@@ -28,10 +31,10 @@ def test_timeline_order():
 
 
 def test_turnaround_and_gate_window():
-    t = run_lane.timeline("schematic", "tt_25c_1v80")
+    t = run_lane.timeline(*TIMING)
     assert t["read0_dram"] - t["write_end_far"] == pytest.approx(8 * UI)
     # gate opens inside the 2 UI preamble and closes inside the 1 UI postamble, at the pad
-    preamble = (t["preamble_dram"] + run_lane.CHANNEL_DELAY, t["read0_ctl"])
+    preamble = (t["preamble_dram"] + TIMING[1], t["read0_ctl"])
     assert preamble[0] < t["gate_open"] < preamble[1]
     postamble = (t["read0_ctl"] + 64 * UI, t["read0_ctl"] + 65 * UI)
     assert postamble[0] < t["gate_close"] < postamble[1]
@@ -40,7 +43,7 @@ def test_turnaround_and_gate_window():
 
 
 def test_read_positions_hold_every_bit_once():
-    t = run_lane.timeline("schematic", "tt_25c_1v80")
+    t = run_lane.timeline(*TIMING)
     read_bits = "01" * 32
     specs = run_lane.read_specs(t, read_bits)
     assert len(specs) == 64
@@ -57,7 +60,7 @@ def test_read_positions_hold_every_bit_once():
 
 
 def test_read_bit_mapping_order():
-    t = run_lane.timeline("schematic", "tt_25c_1v80")
+    t = run_lane.timeline(*TIMING)
     read_bits = "".join("1" if k == 57 else "0" for k in range(64))
     specs = run_lane.read_specs(t, read_bits)
     ones = [s for s in specs if s.endswith("=1")]
@@ -83,42 +86,50 @@ def test_without_signoff_environment_it_fails():
     assert "not set" in done.stderr
 
 
-def test_unknown_corner_fails(tmp_path):
-    env = dict(os.environ, SIGNOFF_CORNER="nokit_corner", SIGNOFF_VDD="1.8",
-               SIGNOFF_HEADER=str(tmp_path / "h.spice"), SIGNOFF_NETLIST=str(tmp_path / "n.spice"),
-               SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py")], env=env,
-                          capture_output=True, text=True)
+def signoff_env(tmp_path):
+    return dict(os.environ, SIGNOFF_CORNER="tt_25c_1v80", SIGNOFF_VDD="1.8", SIGNOFF_RZQ_OHM="200",
+                SIGNOFF_HEADER=str(tmp_path / "h.spice"), SIGNOFF_NETLIST=str(tmp_path / "n.spice"),
+                SIGNOFF_DIR=str(tmp_path))
+
+
+def test_measure_only_without_earlier_run_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py"), "--measure-only"],
+                          env=signoff_env(tmp_path), capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no codes" in done.stderr
+    assert "params.txt is missing" in done.stderr
 
 
-def test_measure_only_without_waveform_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "lane" / "run_lane.py"), "--beh",
-                           "--measure-only", "--dir", str(tmp_path)], capture_output=True, text=True)
-    assert done.returncode != 0
+def test_read_values(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# codes\npcode = 31\ndly_codes = 0 16 32  # coarse\n")
+    assert run_lane.read_values(good) == {"pcode": "31", "dly_codes": "0 16 32"}
+    for text in ("pcode 31\n", "pcode = 31\npcode = 32\n", "pcode =\n", "= 3\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(run_lane.LaneError):
+            run_lane.read_values(bad)
+    with pytest.raises(run_lane.LaneError):
+        run_lane.read_values(tmp_path / "absent.txt")
+    with pytest.raises(run_lane.LaneError):
+        run_lane.number({"pcode": "3x"}, "pcode", "trained.txt")
+    with pytest.raises(run_lane.LaneError):
+        run_lane.number({}, "pcode", "trained.txt")
 
 
-def test_channel_phase_delay_matches_bench(tmp_path):
-    deck = tmp_path / "phase.sp"
-    deck.write_text(f"""channel phase delay at the strobe frequency
-.include {ROOT}/chan/channel.spice
-vsrc src 0 dc 0 ac 1
-rsrc src near 50
-xch near far dqchan
-rload far 0 50
-.control
-set num_threads=1
-ac lin 800 1meg 800meg
-let delay = -(cph(v(far)) - cph(v(near))) / (2 * pi * frequency)
-let last = real(delay[length(delay) - 1])
-print last
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    lines = [line for line in done.stdout.splitlines() if line.strip().startswith("last")]
-    assert len(lines) == 1, done.stdout
-    delay = float(lines[0].split("=")[1])
-    assert delay == pytest.approx(run_lane.CHANNEL_DELAY, abs=5e-12)
+def test_sampling_offset():
+    params = {"dly_codes": "0 16 32", "dly_delay_ps": "450 650 850", "rx_data_delay_ps": "460"}
+    # code 24 lies half way between 650 and 850 ps, 290 ps after the data path
+    assert run_lane.sampling_offset(params, 24) == pytest.approx(290e-12)
+    assert run_lane.sampling_offset(params, 0) == pytest.approx(-10e-12)
+    # a line that steps back is read as measured
+    params["dly_delay_ps"] = "450 660 650"
+    assert run_lane.sampling_offset(params, 24) == pytest.approx(195e-12)
+    with pytest.raises(run_lane.LaneError):
+        run_lane.sampling_offset(params, 33)
+    with pytest.raises(run_lane.LaneError):
+        run_lane.sampling_offset({"dly_codes": "0 16", "dly_delay_ps": "450", "rx_data_delay_ps": "0"}, 8)
+
+
+def test_channel_phase_delay(tmp_path):
+    # the padded channel's phase delay at 800 MHz, 0.93 ns when the deck was fitted
+    assert run_lane.channel_delay(tmp_path) == pytest.approx(0.93e-9, abs=5e-12)
