@@ -1,0 +1,657 @@
+Crossed corners
+===============
+
+The three corners of the sign-off run move process, supply, temperature and the passives together:
+slow devices with high poly and MIM at 125 C and 1.71 V, and fast devices with low poly and MIM at
+-40 C and 1.89 V. The specification allows any mix of a 1.8 V supply within 5%, -40 to 125 C,
+the device corners and the poly and MIM corners, so a block can also fail where slow devices meet
+cold, fast devices meet a low supply, or the devices and the passives are skewed against each
+other. We run each block's shortest testbench once at those crossings, outside CI, before the
+corners count as closed.
+
+Corners
+-------
+
+The corners live in ``corners/crossed.toml``, a configuration of kind ``models`` of its own. It
+lists every cell in ``cells/`` and one bench for each testbench, and includes none of the locked
+limits. It sits outside ``signoff/``, so CI never runs it, and ``signoff sim`` reads it there
+as it is. Its one row only makes ``signoff sim --samples 20`` draw mismatch samples of the
+slicer. Two small testbenches of this folder go with it: ``rxstrobe_threshold.sp`` sweeps the
+input of the data amplifier (rxstrobe with dlymatch as its load) and prints where its output
+crosses vdd/2 relative to vref, and ``dly_outb.sp`` drives the delay line at code 0 from a CMOS
+strobe and prints how far outb and outb_b trail outa and outa_b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - poly and MIM
+   * - ``ss_m40c_1v71``
+     - ss
+     - 1.71 V
+     - -40 C
+     - typical
+   * - ``ff_125c_1v71``
+     - ff
+     - 1.71 V
+     - 125 C
+     - typical
+   * - ``ss_125c_1v71_rclow``
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+   * - ``ss_m40c_1v71_rclow``
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - ``ff_m40c_1v89_rchigh``
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+   * - ``ff_125c_1v71_rchigh``
+     - ff
+     - 1.71 V
+     - 125 C
+     - high
+
+For the two skewed pairs we did not know in advance which end of temperature and supply hurts a
+block more, so each skew is run at both ends. We first took slow devices with low passives hot and
+fast devices with high passives cold at the high supply, and added the other end after the first
+results. For slow devices with low passives, -40 C at 1.71 V turned out worse for almost every
+block: it breaks the receiver amplifier, slows the slicer past half a UI and gives the worst leg
+linearity, pad edge and din jitter. Only the delay line is slower hot (a range of 1562 ps against
+1501 ps). For fast devices with high passives, -40 C at 1.89 V is the harder end for timing
+(shortest deserialiser hold margin, shortest delay range), while 125 C at 1.71 V moves the leg trim
+codes furthest up (39 and 45). The calibration resistor follows the locked corners (202 ohm with
+slow devices, 198 ohm with fast).
+
+Running
+-------
+
+::
+
+   corners/run.sh                              # every bench at every crossed corner
+   BENCHES="txser slicer" corners/run.sh       # some benches
+   CORNERS="ss_m40c_1v71" corners/run.sh       # some corners
+
+The script checks that the configuration lists exactly the cells in ``cells/``, then runs
+``signoff sim corners/crossed.toml BENCH --corner CORNER -j 1`` for each pair, two at a time, each
+with one ngspice thread. ``slicer_mismatch`` is the slicer bench with ``--samples 20``, and
+``make corners`` runs the whole set. Every run
+has its own folder under ``build/corners/<UTC time>/``, and ``table.md`` there holds every
+figure that each run printed, with its CPU time and exit status. ``RUN_DIR`` points the script
+at an earlier folder, where it keeps the runs that finished and runs the rest. Without the loop
+bench a whole run took 3.0 CPU hours, most of it in the dly bench (12 to 14 CPU minutes a
+corner, 34 at ``ff_m40c_1v89_rchigh``). The loop bench comes on top.
+
+Results
+-------
+
+Every figure below is schematic (transistors with junction areas and estimated wire loads) and
+comes from ``corners/run.sh`` runs on 2026-12-21 between 00:52 and 03:19 UTC, kept in one run
+folder. They used the cells and testbenches of commit 56885fc, with two exceptions. Five dly runs
+used an earlier dly testbench, which held DQS at vref for the first 0.4 ns and loaded outb_b with
+three flip-flop clocks instead of four. The run at ``ss_125c_1v71_rclow`` used the committed one
+and gave the same step and range as an earlier run on an older testbench (23.9 ps, 1562 ps).
+The zcal and relring runs took zqswap, relring and the zcal bench as they stood at 03:00 UTC.
+Figures that miss a specification row or a budget of the architecture are in bold.
+
+txser (ckdiv, ser2, ser4)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ser2 clock to q (at most 300 ps)
+     - din jitter, p-p (at most 30 ps)
+     - ckdiv duty (50 +-3%)
+     - din errors of 128
+   * - ``ss_m40c_1v71``
+     - 263 ps
+     - 11.5 ps
+     - 49.3%
+     - 0
+   * - ``ff_125c_1v71``
+     - 191 ps
+     - 4.9 ps
+     - 50.0%
+     - 0
+   * - ``ss_125c_1v71_rclow``
+     - 264 ps
+     - 7.4 ps
+     - 49.8%
+     - 0
+   * - ``ss_m40c_1v71_rclow``
+     - 263 ps
+     - 11.5 ps
+     - 49.3%
+     - 0
+   * - ``ff_m40c_1v89_rchigh``
+     - 156 ps
+     - 7.0 ps
+     - 49.8%
+     - 0
+   * - ``ff_125c_1v71_rchigh``
+     - 191 ps
+     - 4.9 ps
+     - 50.0%
+     - 0
+
+The serialiser contains no poly or MIM, so the skewed passives leave it unchanged.
+
+drvleg_iv (drv_leg trim and linearity)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code is the one nearest 200 ohm with the pad at vdd/2. Linearity is the largest change of
+resistance from 0.2 to 1.6 V at the pad, relative to the value at 0.9 V, at that code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pull-up code, ohm
+     - pull-down code, ohm
+     - pull-up range, codes 0 to 63
+     - pull-down range, codes 0 to 63
+     - linearity, pull-up (at most 10%)
+     - linearity, pull-down (at most 10%)
+   * - ``ss_m40c_1v71``
+     - 36, 200.5
+     - 27, 199.0
+     - 345 to 152 ohm
+     - 306 to 135 ohm
+     - **19.0%**
+     - 9.9%
+   * - ``ff_125c_1v71``
+     - 32, 200.2
+     - 37, 200.1
+     - 327 to 146 ohm
+     - 347 to 154 ohm
+     - 6.7%
+     - 6.8%
+   * - ``ss_125c_1v71_rclow``
+     - 30, 199.6
+     - 32, 198.1
+     - 319 to 141 ohm
+     - 324 to 145 ohm
+     - **10.9%**
+     - **16.7%**
+   * - ``ss_m40c_1v71_rclow``
+     - 30, 200.3
+     - 19, 200.4
+     - 321 to 142 ohm
+     - 275 to 121 ohm
+     - **24.2%**
+     - **16.8%**
+   * - ``ff_m40c_1v89_rchigh``
+     - 32, 200.8
+     - 29, 199.8
+     - 330 to 146 ohm
+     - 313 to 139 ohm
+     - 4.6%
+     - 1.1%
+   * - ``ff_125c_1v71_rchigh``
+     - 39, 199.3
+     - 45, 199.5
+     - 355 to 158 ohm
+     - 380 to 169 ohm
+     - 5.3%
+     - 4.6%
+
+Every corner reaches 200 ohm inside the trim range, with codes from 19 to 45, and no step goes
+the wrong way.
+
+drvleg (four legs into the channel)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pad edge 20 to 80%, rise, fall
+     - d to pad, rise, fall
+     - oe to pad
+   * - ``ss_m40c_1v71``
+     - **133**, 118 ps
+     - 318, 323 ps
+     - 124 ps
+   * - ``ff_125c_1v71``
+     - 70, 79 ps
+     - 263, 252 ps
+     - 100 ps
+   * - ``ss_125c_1v71_rclow``
+     - 89, 121 ps
+     - 325, 318 ps
+     - 121 ps
+   * - ``ss_m40c_1v71_rclow``
+     - **136**, 118 ps
+     - 317, 321 ps
+     - 121 ps
+   * - ``ff_m40c_1v89_rchigh``
+     - 75, 58 ps
+     - 205, 211 ps
+     - 76 ps
+   * - ``ff_125c_1v71_rchigh``
+     - 70, 72 ps
+     - 267, 256 ps
+     - 104 ps
+
+The write-eye budget of the architecture assumes 120 ps edges at the slow corner.
+
+bias
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output current (50 uA)
+     - spread over 0.4 to 1.0 V at the output
+   * - ``ss_m40c_1v71``
+     - 48.9 uA
+     - 2.3%
+   * - ``ff_125c_1v71``
+     - 50.5 uA
+     - 1.6%
+   * - ``ss_125c_1v71_rclow``
+     - 50.2 uA
+     - 1.2%
+   * - ``ss_m40c_1v71_rclow``
+     - 48.9 uA
+     - 2.3%
+   * - ``ff_m40c_1v89_rchigh``
+     - 50.2 uA
+     - 1.1%
+   * - ``ff_125c_1v71_rchigh``
+     - 50.5 uA
+     - 1.6%
+
+deser (deser4, rxdiv)
+~~~~~~~~~~~~~~~~~~~~~
+
+The bench feeds the two slicers, rxdiv and both deserialisers from ideal-edged outa, outa_b and
+outb_b sources through 50 ohm, with outb_b half a UI (312.5 ps) after outa_b as the architecture
+states. Both deserialisers load on outb_b, and clk4d must rise after the last output change of
+each load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors of 48 bits (0)
+     - ld after the load clock
+     - ld before the load clock
+     - clk4d after the last output change
+     - ld hold margin
+   * - ``ss_m40c_1v71``
+     - **1**
+     - 472 ps
+     - 781 ps
+     - 130 ps
+     - 621 ps
+   * - ``ff_125c_1v71``
+     - 0
+     - 337 ps
+     - **not measured**
+     - **not measured**
+     - 406 ps
+   * - ``ss_125c_1v71_rclow``
+     - 0
+     - 467 ps
+     - 801 ps
+     - 282 ps
+     - 580 ps
+   * - ``ss_m40c_1v71_rclow``
+     - **1**
+     - 472 ps
+     - 781 ps
+     - 130 ps
+     - 621 ps
+   * - ``ff_m40c_1v89_rchigh``
+     - 0
+     - 279 ps
+     - 977 ps
+     - 163 ps
+     - 345 ps
+   * - ``ff_125c_1v71_rchigh``
+     - 0
+     - 337 ps
+     - **not measured**
+     - **not measured**
+     - 406 ps
+
+At ``ff_125c_1v71`` the bench flags its timing figures as lost, because no deserialiser output
+changes at the first load there, so the outputs already held the first nibble. The bits
+themselves are right. The same bench on the testbench and rxdiv of commit a4d3e2b
+(outb 0.5 UI after outa for the rise deserialiser) also loaded one wrong bit at
+``ss_m40c_1v71`` and none elsewhere.
+
+vrefdac
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vref_rx at code 16 (vdd/2)
+     - largest error over 32 codes
+     - slicer kickback
+   * - ``ss_m40c_1v71``
+     - 0.855 V
+     - below 0.01 mV
+     - 0.69 mV
+   * - ``ff_125c_1v71``
+     - 0.855 V
+     - below 0.01 mV
+     - 0.91 mV
+   * - ``ss_125c_1v71_rclow``
+     - 0.855 V
+     - below 0.01 mV
+     - 0.96 mV
+   * - ``ss_m40c_1v71_rclow``
+     - 0.855 V
+     - below 0.01 mV
+     - 0.78 mV
+   * - ``ff_m40c_1v89_rchigh``
+     - 0.945 V
+     - below 0.01 mV
+     - 1.00 mV
+   * - ``ff_125c_1v71_rchigh``
+     - 0.855 V
+     - below 0.01 mV
+     - 0.82 mV
+
+slicer (data amplifier, dlymatch, slicers)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench puts the data amplifier (an rxstrobe instance) and dlymatch in front of the slicers,
+and clocks them from the strobe amplifier and a second dlymatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wrong decisions at +-60 mV, nominal (0)
+     - wrong decisions, 20 mismatch samples (0)
+     - clock to q (at most 250 ps)
+   * - ``ss_m40c_1v71``
+     - **24 of 24** (run void, no strobe edge)
+     - **no sample ran** (no strobe edge)
+     - not measured
+   * - ``ff_125c_1v71``
+     - 0 of 24
+     - 0 in every sample
+     - 88 ps (88 to 90 ps)
+   * - ``ss_125c_1v71_rclow``
+     - 0 of 24
+     - 0 in every sample
+     - 118 ps (118 to 120 ps)
+   * - ``ss_m40c_1v71_rclow``
+     - **24 of 24** (run void, no strobe edge)
+     - **no sample ran** (no strobe edge)
+     - not measured
+   * - ``ff_m40c_1v89_rchigh``
+     - 0 of 24
+     - 0 in every sample
+     - 65 ps (65 to 67 ps)
+   * - ``ff_125c_1v71_rchigh``
+     - 0 of 24
+     - 0 in every sample
+     - 88 ps (88 to 90 ps)
+
+zcal (replica leg, zqswap, slicer)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pull-up after calibration (45 to 55 ohm)
+     - pull-down after calibration (45 to 55 ohm)
+     - codes found, pull-up, pull-down
+   * - ``ss_m40c_1v71``
+     - 50.1 ohm
+     - 50.4 ohm
+     - 36, 26
+   * - ``ff_125c_1v71``
+     - 49.5 ohm
+     - 49.5 ohm
+     - 33, 38
+   * - ``ss_125c_1v71_rclow``
+     - 50.5 ohm
+     - 50.6 ohm
+     - 29, 31
+   * - ``ss_m40c_1v71_rclow``
+     - 50.0 ohm
+     - 50.6 ohm
+     - 30, 18
+   * - ``ff_m40c_1v89_rchigh``
+     - 49.0 ohm
+     - 49.4 ohm
+     - 34, 30
+   * - ``ff_125c_1v71_rchigh``
+     - 49.5 ohm
+     - 49.7 ohm
+     - 40, 46
+
+relring
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - relring period (ring / 8)
+   * - ``ss_m40c_1v71``
+     - 42.2 ns
+   * - ``ff_125c_1v71``
+     - 32.6 ns
+   * - ``ss_125c_1v71_rclow``
+     - 43.6 ns
+   * - ``ss_m40c_1v71_rclow``
+     - 42.2 ns
+   * - ``ff_m40c_1v89_rchigh``
+     - 27.2 ns
+   * - ``ff_125c_1v71_rchigh``
+     - 32.6 ns
+
+The table in ``rtl/rel_cal.sv`` maps these periods to release code 4 at the slow crossings and 7
+at the fast ones. Whether those codes keep the boost width inside 0.7 to 1.0 UI there is for the
+loop bench, which is listed in the configuration and in ``corners/run.sh`` but was not run at the
+crossings for this document.
+
+rxstrobe_threshold and dly_outb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold is the input level at which the data amplifier's output crosses vdd/2, less vref.
+``sb`` is the amplifier's self-biased node with the input at vref. The outb figures come from the
+delay line at code 0 driven by a CMOS strobe, so they hold even where rxstrobe fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rxstrobe threshold against vref
+     - ``sb`` at vref
+     - outb after outa
+     - outb_b after outa_b
+   * - ``ss_m40c_1v71``
+     - **-115 mV**
+     - 0.02 V
+     - 433 ps
+     - 500 ps
+   * - ``ff_125c_1v71``
+     - -1 mV
+     - 0.79 V
+     - 278 ps
+     - 331 ps
+   * - ``ss_125c_1v71_rclow``
+     - -7 mV
+     - 0.73 V
+     - 434 ps
+     - 502 ps
+   * - ``ss_m40c_1v71_rclow``
+     - **-115 mV**
+     - 0.02 V
+     - 433 ps
+     - 500 ps
+   * - ``ff_m40c_1v89_rchigh``
+     - -21 mV
+     - 0.63 V
+     - 232 ps
+     - 277 ps
+   * - ``ff_125c_1v71_rchigh``
+     - -1 mV
+     - 0.79 V
+     - 278 ps
+     - 331 ps
+
+dly (rxstrobe, dly, matched data path)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs the strobe amplifier, the delay line at all 128 codes and the matched data path
+(a second rxstrobe and dlymatch). The duty error is the largest difference between the delays to
+the two sampling edges over every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step (at most 30 ps)
+     - range (at least 650 ps)
+     - smallest step (monotonic, at least 0)
+     - insertion at code 0
+     - data path against strobe path (at most 60 ps)
+     - duty error (read budget 30 ps)
+     - outb after outa
+   * - ``ss_m40c_1v71``
+     - 27.0 ps
+     - 1501 ps
+     - **-0.81 ps**
+     - 1013 ps
+     - **542 ps**
+     - **555 ps**
+     - 436 ps
+   * - ``ff_125c_1v71``
+     - 19.2 ps
+     - 1140 ps
+     - 1.9 ps
+     - 401 ps
+     - 18 ps
+     - 18 ps
+     - 278 ps
+   * - ``ss_125c_1v71_rclow``
+     - 23.9 ps
+     - 1562 ps
+     - 4.4 ps
+     - 578 ps
+     - 16 ps
+     - 18 ps
+     - 436 ps
+   * - ``ss_m40c_1v71_rclow``
+     - 27.0 ps
+     - 1501 ps
+     - **-0.81 ps**
+     - 1013 ps
+     - **542 ps**
+     - **555 ps**
+     - 436 ps
+   * - ``ff_m40c_1v89_rchigh``
+     - 17.0 ps
+     - 928 ps
+     - **-0.07 ps**
+     - 351 ps
+     - 11 ps
+     - **35 ps**
+     - 231 ps
+   * - ``ff_125c_1v71_rchigh``
+     - 19.2 ps
+     - 1140 ps
+     - 1.9 ps
+     - 401 ps
+     - 18 ps
+     - 18 ps
+     - 278 ps
+
+What failed
+-----------
+
+Each failure below was met at a crossing. The figures of the sign-off corners are in the README,
+and no cell was changed for this document. Four kinds of figure here come from ``signoff sim``
+runs on the same corners and on ``ss_125c_1v71``, outside the run folder (2026-12-21, 01:20 to
+03:18 UTC): the slicer testbench of commit a4d3e2b with 20 mismatch samples, edge times read from
+the waveforms of the deser testbench, a copy of the deser testbench that names the check it lost,
+and a trial copy of rxstrobe. All are schematic.
+
+Receiver amplifier at slow devices and -40 C
+   At ``ss_m40c_1v71`` (and with low passives) rxstrobe switches 115 mV below vref
+   (``rxstrobe_threshold``), against -7 mV at ``ss_125c_1v71_rclow``, -21 mV at
+   ``ff_m40c_1v89_rchigh`` and -1 mV at ``ff_125c_1v71``. With its input at vref, the self-biased
+   node ``sb`` and the output ``amp`` sit at 0.02 V. The standard-Vt PMOS input pair, with only
+   0.85 V of gate drive, cannot carry the 200 uA floor that the NMOS mirror sets in the tail, so
+   the complementary bias collapses. The DQS output is then high for 1.07 ns of each 1.25 ns
+   period, the DQ copy at +-60 mV never switches, and the slicer bench sees no strobe edge. In the
+   dly bench the two sampling edges lie 520 ps apart at code 0 and the data path arrives 542 ps off
+   the strobe path. In a trial copy of the cell (not committed), a ``pfet_01v8_lvt`` input pair at
+   L = 0.35 um (the shortest the kit models for that device) moved the threshold to -9 mV at
+   ``ss_m40c_1v71`` and kept it within 6 mV at the other three, while halving the mirror alone gave
+   -103 mV. The fix belongs in the cell: a low-Vt PMOS pair, or a PMOS floor current that matches
+   the NMOS one, then the slicer and dly benches again at ``ss_m40c_1v71``. The -21 mV at
+   ``ff_m40c_1v89_rchigh`` has the same origin and takes a third of the 60 mV decision margin, so
+   the fix should bring it in as well.
+
+Slicer clock to q at slow devices and -40 C
+   On its own (the slicer bench of commit a4d3e2b, 50 ps clock edges through 50 ohm) the slicer
+   takes 302 ps from clock to q at ``ss_m40c_1v71`` against the 250 ps budget, and 295 to 327 ps
+   over 20 mismatch samples, where 7 samples make 1 to 5 wrong decisions because the decision is
+   read half a UI after its edge. The same samples at ``ss_125c_1v71`` take 209 to 220 ps and make
+   none. Only the falling q is slow (300 ps against 176 ps rising, read from the waveforms of the
+   deser bench), because it passes the high-skew inverter (``sn``) and then ``Xq_dn``, and that
+   inverter's PMOS trips late on the falling ``outp`` when its threshold rises in the cold. The
+   deser bench, which shifts the fall slicer's decision half a UI after its clock, loads one stale
+   bit of 48 there. The delay
+   line itself puts outb 433 ps after outa at ``ss_m40c_1v71`` (with a CMOS strobe in place of
+   rxstrobe), which covers the slow q with about 130 ps to spare, but the 0.5 UI that the
+   architecture gives for outb does not. The fix is a shorter falling path to q (a set-reset stage
+   that is symmetric in its two outputs, or a wider ``Xsn_p``, ``Xsp_p`` and ``Xq_dn``), and the
+   architecture should state outb as at least slicer clock to q plus deserialiser setup at
+   ``ss_m40c_1v71``.
+
+Leg linearity with slow devices
+   The pull-up resistance changes by 19.0% from 0.2 to 1.6 V at the pad at ``ss_m40c_1v71`` and by
+   24.2% at ``ss_m40c_1v71_rclow``, and the pull-down by 16.7% at ``ss_125c_1v71_rclow``, against
+   10%. The share of the leg in the transistor is largest with slow devices, low poly and cold, and
+   the PMOS saturates with 1.5 V across it at a 0.2 V pad, as the NMOS does at 1.6 V. The trim
+   codes at 200 ohm span only 19 to 45 over all crossings, so the leg can take more poly and wider
+   transistors (a smaller transistor share) and still calibrate, as was done for the pull-down at
+   the sign-off corners.
+
+Pad rise edge at slow devices and -40 C
+   Four legs give a 133 ps rising edge at ``ss_m40c_1v71`` (136 ps with low passives), above the
+   120 ps that the write-eye budget assumes at the slow corner (119 ps at ``ss_125c_1v71``). No row
+   judges the edge alone. The lane at ``ss_m40c_1v71`` will show whether the write eye still holds,
+   and a stronger pull-up predriver would bring the edge back.
+
+Delay line at fast devices with high passives
+   At ``ff_m40c_1v89_rchigh`` the delays to the two sampling edges differ by up to 35 ps over the
+   codes (9 ps at code 0), above the 30 ps of duty distortion in the read-eye budget, and one step
+   goes the wrong way by 0.07 ps (code 104). Both come from the fine interpolation. The falling
+   edge gains about 7 ps a code more than the rising edge within each coarse step (code 0 to 2:
+   rise 345, 353, 360 ps, fall 354, 368, 383 ps). At the other corners where the strobe amplifier
+   works, the duty error stays within 19 ps. Matching the switched loads' effect on the two edges
+   (equal rise and fall strength of the interpolator stages) would fix both. The step and range
+   rows hold at every crossing.
+
+deser bench at fast devices, 125 C
+   At ``ff_125c_1v71`` (and with high passives) the deser bench prints its clk4 and clk4d figures
+   as lost, because its check of the latest output change finds no change at the first load: the
+   deserialiser outputs already hold the first nibble when they power up there. The bits are
+   right, so this is a bench fault. Starting the outputs from the complement of the first nibble
+   (``.ic``), or skipping a load whose outputs do not change, would let the figures print.
