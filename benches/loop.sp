@@ -72,11 +72,12 @@ vdin dinp 0 pwl(0 0 0.260n 0 0.340n {vdd} 2.135n {vdd} 2.215n 0 4.010n 0 4.090n 
 + 26.510n 0 26.590n {vdd} 28.385n {vdd} 28.465n 0)
 rdin dinp dinx 1k
 
-* copy of the serialiser output stage, so din has its lane edge rate into 12 legs
-xbufn dinb dinx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xbufp dinb dinx vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
-xdrvn din dinb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdrvp din dinb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
+* copy of the serialiser's last two stages and the din wire, so din has its lane edge rate
+xbufn dinb dinx vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xbufp dinb dinx vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdrvn din dinb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xdrvp din dinb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
+cdinw din 0 25f
 
 * main legs
 xmain0 din oe 0 pc0 pc1 pc2 pc3 pc4 pc5 nc0 nc1 nc2 nc3 nc4 nc5 pad vdd vss drv_leg
@@ -100,6 +101,7 @@ ibias vdd ibias 50u
 rbias vdd ibias 1meg
 xmon pad vref ibias mon vdd vss padmon
 xlatch din en mon r0 r1 r2 s0 s1 s2 s3 b0 b1 b2 b3 vdd vss bstlatch
+cmonw mon 0 2f
 
 * channel, DRAM end in 100 ohm to each rail
 cnear pad 0 200f
@@ -108,7 +110,8 @@ cfar far 0 200f
 rfup vdd far 100
 rfdn far 0 100
 
-* monitor alone, 100 mV steps about Vref from a 50 ohm source, loaded a little above the latch input
+* monitor alone, 100 mV steps about Vref from a 50 ohm source, loaded by the latch's two mon
+* inverters and the mon wire of the slice
 rtrefu vdd tvref 2k
 rtrefd tvref 0 2k
 vstep steps 0 pwl(0 {vdd/2-0.1} 0.46n {vdd/2-0.1} 0.54n {vdd/2+0.1} 1.46n {vdd/2+0.1} 1.54n {vdd/2-0.1})
@@ -117,13 +120,13 @@ ctpad tpad 0 200f
 ibiast vdd ibiast 50u
 rbiast vdd ibiast 1meg
 xtmon tpad tvref ibiast tmon vdd vss padmon
-xtloadn tmonb tmon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtloadp tmonb tmon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 as=0.244 ad=0.244 ps=2.26 pd=2.26
-ctload tmon 0 3f
+xtloadn tmonb tmon vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xtloadp tmonb tmon vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+ctload tmon 0 4f
 
 * The monitor trim loops and the boost state start from these guesses, because the operating
 * point otherwise falls back on slow gmin stepping at every calibration step.
-.nodeset v(xmon.vb)=0.75 v(xtmon.vb)=0.75 v(xmon.amir)=0.5 v(xtmon.amir)=0.5 v(xlatch.state)=0
+.nodeset v(xmon.vb)=0.75 v(xtmon.vb)=0.75 v(xmon.amir)=0.5 v(xtmon.amir)=0.5 v(xlatch.boost_b)=1.7
 
 .control
 set num_threads=1

@@ -17,10 +17,10 @@ Xrepp rep vref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.31 ad=1.31 ps=9
 Xrepn rep vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; half of the main pull-down
 Xrept rep vb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  ; half of the main trim
 
-* main inverter
-Xmainp o1 pad vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58  ; sets the speed, about 20 fF on the pad with the nfet
-Xmainn o1 pad vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  ; strong enough that the trim can always bring the threshold up to vref
-Xmaint o1 vb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  ; trim in parallel, not in series, so the pull-down is never starved
+* main inverter, two fingers each with the drain shared on o1
+Xmainp o1 pad vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=1.305 ps=18.58 pd=10.16  ; sets the speed, about 20 fF on the pad with the nfet
+Xmainn o1 pad vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=0.87 ps=12.58 pd=7.16  ; strong enough that the trim can always bring the threshold up to vref
+Xmaint o1 vb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; trim in parallel, not in series, so the pull-down is never starved
 
 * output inverter
 Xoutn mon o1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.73 ad=0.73 ps=5.58 pd=5.58  ; low threshold, o1 rises slower than it falls

@@ -43,7 +43,7 @@ reset-selftest: $(BUILD)/broken/rx_gear.sv
 	@grep -q '^reset_unknowns = [1-9]' $(BUILD)/reset_broken.txt || (echo "reset test missed the broken flop"; false)
 
 # block tests and the whole logic on an ideal link, each prints failures = N
-TESTS := gate rx_gear prbs7 phy phy_timeout
+TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout
 
 $(BUILD)/%_tb.vvp: tb/%_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s $*_tb $(SOURCES) $< 2> $(BUILD)/$*_tb.log || (cat $(BUILD)/$*_tb.log; false)

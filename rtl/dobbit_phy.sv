@@ -77,7 +77,8 @@ module dobbit_phy (
     .zq_en, .zq_sel, .zq_swap, .zq_clk, .zp, .zn, .zq_q, .zq_qb
   );
 
-  rel_cal u_rel_cal (
+  // 512 wclk cycles give 117 to 188 ring edges over the corners, about 0.7% a count
+  rel_cal #(.WINDOW_CYCLES(512)) u_rel_cal (
     .clk(wclk), .rst_n, .start(rel_start),
     .busy(rel_busy), .done(rel_done),
     .relring_en, .relring,
