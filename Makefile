@@ -45,9 +45,9 @@ plots: meas
 	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "schematic, $(notdir $(LANE_RUN)), sign-off lane run"
 	$(PYTHON) model/plot_model.py $(MODEL_RUN)
 
-# each block's shortest bench at the crossed corners, outside CI (doc/corners.rst)
+# each block's shortest bench at the crossed corners, outside CI (about 3 CPU hours, doc/corners.rst)
 corners: all
-	sh corners/run.sh
+	bash corners/run.sh
 
 clean:
 	rm -rf build

@@ -31,28 +31,29 @@ Where the part does not exist yet, the row says so, and the part stands in ``sig
      - dly gives outb, a fixed 0.5 UI copy of the sampling edge, which shifts each decision and
        clocks rxdiv. Each nibble goes straight into a strobe-side FIFO; bit slip and 8:16 move to
        wclk.
-     - The lane compares bits 57 to 64 in the last deserialiser load. The FIFO is part of the
-       logic, which comes later.
+     - The lane compares bits 57 to 64 in the last deserialiser load. The logic bench sends the
+       last byte of 200 bursts through the FIFO.
    * - DR-3
      - serious
      - The read gate moved on a 5 ns grid while the usable preamble window is about 1 ns.
      - Gate is a clk200 count retimed by one of the four 400 MHz phases (625 ps steps), held in
        the GATE register.
-     - Logic bench sweep of the arrival phase. The logic is not built yet; the lane's gate comes
-       from the bench.
+     - Logic bench sweep of the arrival phase over 5 ns. The lane's gate comes from the trained
+       gate position on the link model.
    * - DR-4
      - serious
      - bstlatch had no enable, so a din edge during a read switched 8 boost legs on against the
        DRAM.
      - bstlatch has en and four pair enables; din is held and oe dropped outside write bursts.
-     - The lane holds din still and en low through the read burst. The logic and ibis benches
-       come later.
+     - The lane holds din still and en low through the read burst. The logic bench runs a read
+       while the PRBS generator runs and counts boost enables. The ibis bench comes later.
    * - DR-5
      - serious
      - The boost width window 0.55 to 0.9 UI gave under 300 mV at its low end at slow, and a
        2-bit release code could not reach the window at both slow and fast.
      - Window 0.7 to 1.0 UI at every corner; 3-bit release code, chosen from the pull-up code.
-     - ``loop`` bench prints the boost width for each release code. The model bench comes later.
+     - ``loop`` bench prints the boost width for each release code and at the code rel_cal picks.
+       The model takes the width at the trained code from its block measurements.
    * - DR-6
      - serious
      - A 64-code delay line with 650 ps range at fast has a 31 ps mean step at slow.
@@ -64,8 +65,8 @@ Where the part does not exist yet, the row says so, and the part stands in ``sig
        3 sigma comparator offset moved the pull-up out of 45 to 55 ohm.
      - 6-bit codes; searches end on the nearest code; the pull-up search runs twice with swapped
        comparator inputs. Vref is vdd/2 in every deck.
-     - ``drvleg`` bench prints the ohms per LSB at the 200 ohm code. The zcal bench and its rows
-       come with the calibration path.
+     - ``zcal`` bench, rows driver_pullup and driver_pulldown at -40 and 125 C, and the
+       ``mismatch`` target of ``zcal/Makefile`` with 20 samples at each corner.
    * - DR-8
      - minor
      - The two DQS termination legs were missing from the energy budget.
@@ -83,12 +84,12 @@ Where the part does not exist yet, the row says so, and the part stands in ``sig
      - clk4 stops while the gate is closed, so a synchronous reset in the strobe domain never
        acts.
      - Asynchronous reset released directly on clk4 flops; rdata registered on wclk with reset.
-     - Icarus reset test, with the logic.
+     - Icarus reset test (``reset_unknowns``) with every clock running and with clk4 stopped.
    * - DR-11
      - minor
      - Binary codes written mid-burst pass through wrong values.
      - Shadow registers load new codes only while oe and the read gate are low.
-     - Logic bench, with the logic.
+     - Logic bench case with a code written during a burst.
 
 Second review of the plan
 -------------------------
@@ -109,36 +110,129 @@ cases. Each is held here with its state.
        preamble landing in the other half has no working code, and ckdiv's power-up phase moves it.
      - One more phase bit launches the gate from clk200 or clk200_b before the phase retiming,
        giving eight 625 ps positions. The logic bench sweeps the arrival over 5 ns.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Built in ``rtl/gate.sv``. The logic bench sweeps the arrival over 5 ns.
    * - R2-2
      - The release code comes from the pull-up code, which mostly measures poly. Slow devices with
        low poly get the typical release delay and a loop of about 1.2 UI.
      - Choose the release code from a ring of bstlatch delay cells counted against wclk, and run
        the loop bench at crossed corners.
-     - Not built yet (calibration). Listed in ``signoff/pending``.
+     - relring and rel_cal are built; see R3-3.
    * - R2-3
      - The FIFO written on the same clk4 edge that loads deser4 captures stale data and loses the
        last byte of a burst.
      - deser4 loads on the outb edges with clk4 as a synchronous load enable, so its outputs are
        steady from one load to the next (8 UI). The FIFO must write on a clock delayed beyond
        that load, and the flow must constrain the path with measured delays.
-     - The transistor part holds (the lane reads every load 4 UI after it). The FIFO is not built
-       yet; the rule is listed in ``signoff/pending``.
+     - rxdiv gives clk4d after the load (``deser`` bench, own rows fifo_write_margin,
+       fifo_write_before_next_load and fifo_write_reset), and rx_gear writes on it. The flow's
+       constraint on the path is not built yet.
    * - R2-4
      - The 250 ps strobe insertion cannot be met at slow, and bit 0 depends on it.
      - An amplifier matched to rxstrobe between the pad and the slicers, so the two delays cancel.
-     - Still open: the ``dly`` bench prints the insertion at every corner (first delay line 314,
-       395 and 241 ps at tt, ss and ff; the interpolating line that meets strobe_step 420, 542 and
-       325 ps). The lane at the slow corner is listed in ``signoff/pending`` while it misses.
+     - Replaced by the matched data path of R3-1, which makes the insertion cancel rather than
+       fit 250 ps.
    * - R2-5
      - Closing the read gate stops rxdiv before the last strobe edge reaches it.
      - Only the strobe is gated, at rxstrobe. rxdiv has its own enable, dropped two clk200 periods
        after the gate closes.
-     - Fixed in the lane: ``rxen`` stays high 10 ns after the gate closes and the lane compares
-       the last load. The logic must drive it the same way (pending with the logic).
+     - ``rxen`` stays high 10 ns after the gate closes in the lane and in ``rtl/gate.sv``, and the
+       lane compares the last load.
    * - R2-6
      - Only the pull-up search cancels the comparator offset, so a 3 sigma offset takes the
        pull-down past 55 ohm.
      - Run the pull-down search twice as well, with swapped inputs, and average. A zcal case with
        a forced 36 mV offset of each sign.
-     - Not built yet (calibration). Listed in ``signoff/pending``.
+     - Both searches run twice with swapped inputs in ``rtl/zq_cal.sv``. The logic bench and
+       ``rtl/tb/zq_cal_tb.sv`` force offsets of +36 and -36 mV.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists and waveforms, and its sign-off run was repeated
+on a clean clone. The plan was then revised (matched data path, relring, zqswap, eight gate
+positions, clk4d) and read once more against the specification, the limits and the measured
+figures. Cases R3 come from the lane, cases RV from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R3-1
+     - serious
+     - At ss_125c_1v71 the strobe path takes 542 ps at delay code 0, so every read bit is
+       sampled about 0.4 UI late and 20 read bits are wrong.
+     - Matched data path: a second rxstrobe on DQ against vref_rx, then dlymatch, then both
+       slicers. The delay code alone adds the 0.5 UI.
+     - ``match`` bench (own row path_mismatch, 60 ps): 10.7, 16.0 and 11.4 ps at tt, ss and ff. ``slicer`` rows with the data amplifier and dlymatch in front. prbs_errors at every corner in the lane.
+   * - R3-2
+     - serious
+     - The lane's codes were typed in per corner, so nothing showed that the logic finds working
+       codes.
+     - The lane takes the codes that the logic found on the model at the same corner.
+     - The ``lane`` bench measures the blocks, trains the logic on the link model at the same corner and runs the transistor deck with the codes and gate timing found, which it prints. The tx latency and the channel delay come from the same run.
+   * - R3-3
+     - serious
+     - Boost width 1.08 UI at release code 0 at slow, and din to boost on 229 ps at typical
+       against 120 ps.
+     - Shorter set and release paths; release code from relring, which tracks device speed.
+     - ``loop`` bench: the code that rel_cal picks from the relring count and the boost width there (own row boost_window). The crossed corners are run by ``make corners``.
+   * - R3-4
+     - minor
+     - Falling-edge steps of -0.93 ps at four codes at ff, so a search that assumes a monotonic
+       line can stop early.
+     - Training works on the measured table.
+     - Training marks an eye edge on a run of four equal results. The logic bench trains on the ff table of every code from the ``dly`` bench and on the same table with a 1 ps backward step every fourth code.
+   * - R3-5
+     - minor
+     - The read eye's best phase is 0.15 UI after the bench's designed bit centre at typical, so
+       the quoted read eye understated the margin.
+     - The read eye is quoted at the trained sampling point.
+     - The ``lane`` bench frames the read eye on the sampling point of the trained delay code (``read_sample_ui``).
+   * - R3-6
+     - minor
+     - The specification names a delay line of inverters with switched loads; the line built is
+       an interpolator between two tap chains.
+     - The interpolator is kept. Switched loads as a fine stage would add their load to the code-0 path of the strobe, and the interpolating line already meets strobe_step (largest step 19.8, 23.9 and 17.0 ps) with a range of 928 ps at ff.
+     - ``dly`` bench rows strobe_step and strobe_range. The deviation from the specification's wording is stated in the README.
+   * - R3-7
+     - minor
+     - With the data amplifier in front, the StrongARMs sample its complementary outputs and the
+       continuous-time amplifier takes the decision against vref_rx.
+     - Stated in the README; the plus and minus 60 mV row covers amplifier and slicer together.
+     - ``slicer`` bench with the data amplifier and dlymatch in front of both slicers.
+   * - RV-1
+     - serious
+     - The gate edge launched on clk200 and sampled on ck90 arrives 0.6 ns after the ck0 edge at
+       ss, inside the 0.625 ns to the ck90 edge.
+     - Retime through a fixed chain ck0, ck270, ck180, ck90, each hop three quarters of a 400 MHz
+       period, and take the gate from the selected tap.
+     - The gate is launched from clk200 or clk200_b and retimed through ck0, ck270, ck180 and ck90 (``rtl/gate.sv``). The logic bench sweeps the read arrival over 5 ns in 625 ps steps. The flow that times each hop is not built yet.
+   * - RV-2
+     - serious
+     - CI's long chain is the slow-corner lane bench (block measurements, model, then a 15 to 20
+       minute transient).
+     - Block measurements at most 3 CPU minutes a corner, the model in seconds, the lane
+       transient brought down, the dly sweep split.
+     - Time per bench is in the README. Device bypass took 29% off the lane transient (device evaluation is three quarters of it), the dly sweep runs as four ngspice runs, and the block measurements take 108 to 177 CPU s a corner.
+   * - RV-3
+     - minor
+     - Both gate edges pass the same phase flop, so the gate closes exactly 64 UI after it opens.
+     - Close on its own position or on a count of strobe edges.
+     - The gate closes through a second chain on its own position, 65 UI after it opens. Logic bench arrival sweep.
+   * - RV-4
+     - minor
+     - With the matched path, code 0 already samples near the data edge, so centring on the next
+       failing gap needs about 850 ps at ff against a 931 ps range.
+     - Centre between both edges of the first whole eye.
+     - ``train`` centres between both edges of the first whole eye. Logic bench case on the ff delay table.
+   * - RV-5
+     - minor
+     - rxen drops 16 UI after a gate closes, so a read 5 UI after the last one has rxdiv reset in
+       its middle.
+     - A pending drop is cancelled when a gate opens.
+     - ``gate`` cancels a pending rxen drop when another gate opens. The logic bench runs two reads 5 wclk apart (16 UI between bursts), the closest two reads come with rd_cmd on the wclk grid. 5 UI is not reachable there and is listed in ``signoff/pending``.

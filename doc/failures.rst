@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the lane, with its cause and fix.
+Each failure met while building the lane, its logic and its model, with its cause and fix.
 
 Channel
 -------
@@ -154,6 +154,33 @@ Delay bench step limit
    A 50 ps maximum time step moved the delays by 15 to 27 ps. The bench uses 20 ps, which agrees
    with 5 and 10 ps within about 1 ps on the steps.
 
+Read bits sampled late at slow
+   The strobe path (rxstrobe, the delay line at code 0 and its clock buffers) took 420, 542 and
+   325 ps at tt, ss and ff in the first lane, more than the half UI an edge-aligned strobe leaves,
+   and no code can move the sample earlier. 20 read bits were wrong at ss_125c_1v71. DQ now
+   passes a second rxstrobe against vref_rx and dlymatch, a copy of the line's code-0 path and
+   clock buffers. The two paths differ by 10.7, 16.0 and 11.4 ps at tt, ss and ff in the dly
+   bench, and the delay code alone adds the half UI.
+
+Rise deserialiser lost its loads at slow
+   With the matched data path in place, the ss lane still read 16 wrong bits, all from the rise
+   deserialiser. It shifted and loaded on outb, while clk4 (decoded by rxdiv from outb_b) rose
+   only about 130 ps before one outb edge, so the load select was sampled in a race. Both
+   deserialisers now shift on outb_b, and qr holds until the next rising strobe edge, about
+   250 ps past outb_b at ss. The lane then read no error at tt, ss and ff with the codes of the
+   time.
+
+FIFO write clock too early
+   The first clk4d chain of four minimum inverters rose only 86 ps after the last deserialiser
+   output change at tt, under the logic's 100 ps setup. Two inverters of double length were added
+   (211, 282 and 163 ps at tt, ss and ff). A clk4d made from a later strobe edge was not used,
+   because no strobe edge follows the last load of a burst.
+
+Silent check in the deserialiser bench
+   An ngspice ``if`` on a comparison inside parentheses came out false with only a warning, so
+   one reset check could never fail. Every condition is now computed with ``let`` before the
+   ``if``, and a planted copy of the deck shows each check failing.
+
 Pad monitor and boost latch
 ---------------------------
 
@@ -232,3 +259,116 @@ Block swaps that stall the stand-in lane
    at the stand-in pad monitor's output source. KLU or the default solver made no difference. The cause was not found. Both blocks run
    in the whole transistor lane, which carries every bit at typical, so the mixed deck is the
    suspect rather than the blocks.
+   The stand-ins were retired with the matched data path, because they had no dlymatch and
+   their bias and rxdiv had the old ports.
+
+Calibration
+-----------
+
+Slow slicer decisions at ss and -40 C
+   The first trip bench read the slicer 1 ns after its clock and failed with no decision. At ss,
+   -40 C and 1.71 V with both inputs at vdd/2 the slicer takes about 1 ns to decide. The bench
+   now reads q just before the clock falls, 10 ns later, as the logic does.
+
+Kickback that the swap could not cancel
+   The slicer's kickback came back through the select and swap gates, and their mismatch moved
+   the trip the same way in both swap states, by up to 8.7 mV over 20 samples at tt (pull-down
+   47.8 to 51.2 ohm). A 200 fF MIM capacitor on each slicer input brought that part within
+   0.24 mV, and the comparator offset sigma fell from 9.5 to 5.3 mV.
+
+Slow zcal bench
+   Every leg operating point needed gmin stepping, and the first 12 ns trip transients took about
+   15 s each. The bench now runs with ``noopiter``, one decision per short transient and the main
+   legs in the last run only, 51 to 112 CPU s a run.
+
+Nearest code reached within one code only
+   Comparator decisions place a crossing between two codes, so when the offset is small both
+   searches of a side land on the same pair and the tie rule picks one. At ff_m40c_1v89 and
+   125 C the crossing was at code 23.10 and the logic took 24 (48.78 ohm against 49.58 ohm).
+
+Logic
+-----
+
+FIFO written before the fall load
+   In the ideal-link test, clk4d 1.0 ns after clk4 came before the fall deserialiser's load,
+   which is 2 UI after clk4 rises, and every read was shifted. The test now uses 2.0 ns, and the
+   transistor clk4d follows clk4 by 1.3 to 1.4 ns after the load.
+
+Reset edge missed at time zero
+   With rst_n and rxen both low from time zero, the combined write-pointer reset never saw an
+   edge in Icarus and the pointer stayed unknown. The tests start rst_n unknown and then drive it
+   low, and the model runs the clocks during reset.
+
+Done before the last code was loaded
+   The host could see done while the read offset was still on its way to the register. Busy and
+   done now wait three cycles.
+
+Eye edge from a single pass
+   Taking one passing code as the eye's left edge let a noise pass train the strobe delay to 16,
+   with bit errors. An edge now needs a run of four equal results.
+
+Link model
+----------
+
+clk4d before the fall load
+   With clk4d 700 ps after clk4 (a first development value), each FIFO entry took the new rise
+   nibble with the old fall nibble and training stopped at the gate step. The model prints
+   ``clk4d_margin_ps``, clk4d against the deserialiser's output time.
+
+oe and en sampled on clk200 only
+   tx_gear moves oe and en on clk200_b, so the model's driver turned on 2.5 ns late, 0.3 ns
+   before the first bit. The model now follows every change.
+
+Slicer decisions overtaking each other
+   At ss the delay line plus the outb delay is longer than a slicer's decision period, so the
+   next decision is made before the previous one reaches the deserialiser. Each slicer now keeps
+   a queue of decisions.
+
+Time bases that differed from the measurements
+   The deserialiser's clock to q is measured from the clk4 edge, and sample 0 of a step response
+   is the middle of the source ramp. The model first took both from other points.
+
+Block measurements
+------------------
+
+Leg sweeps on gmin stepping at -40 C
+   Every DC point of the leg sweep fell back on gmin stepping, 10 to 20 s each. The legs now step
+   their code in one short transient, within 0.01 ohm of the DC values.
+
+Release code changed too close to an edge
+   Changing the release code 0.2 UI before a din edge gave 435 ps in place of about 1090 ps at tt
+   (code 5 to 6). The code now changes 0.5 UI ahead, one bit at a time, and a code stepped while
+   the previous boost is still on is reported as -1.
+
+Boost edges too close together
+   With din edges 2 UI apart the release of codes 3 to 7 was cut off at tt, so the edges are now
+   3 UI apart. Rising and falling widths differ by 60 to 85 ps, so codes 0 and 4 are measured on
+   both edges and the difference corrects the others.
+
+Device bypass in the boost deck
+   Bypass moved the ff pad monitor delay from 68.8 to 105.4 ps in the boost deck, so it is used
+   only in the receive and ring decks, where it moved results by under 3 ps.
+
+Crossed corners
+---------------
+
+These were found by ``make corners`` and are listed in ``signoff/pending`` until mended
+(``doc/corners.rst``).
+
+rxstrobe at slow devices and -40 C
+   At ss_m40c_1v71 the strobe amplifier switches 115 mV below vref, with sb and amp collapsed to
+   0.02 V, because the standard-Vt PMOS input pair cannot carry the 200 uA floor with 0.85 V of
+   gate drive. A trial copy with a low-Vt PMOS pair moved the threshold to -9 mV.
+
+Slicer clock to q at slow devices and -40 C
+   Falling q goes through one more stage than rising q and reaches 302 ps at ss_m40c_1v71, and
+   the deser bench loads 1 wrong bit of 48 there.
+
+Leg linearity and pad edge at slow devices and -40 C
+   The pull-up moves 19.0% (24.2% with low poly) from 0.2 to 1.6 V, and four legs give a 133 ps
+   rising pad edge, against 10% and the 120 ps of the write-eye budget.
+
+Delay line duty at fast devices and high passives
+   At ff_m40c_1v89 with high poly the duty error reaches 35 ps against the 30 ps budget, because
+   the falling edge gains about 7 ps a code more than the rising one inside a coarse step.
+

@@ -340,9 +340,12 @@ def characterise(run_dir, rzq, reuse):
     if not reuse:
         run_checked("the link model", [MODEL, "--params", params_file, "--out", run_dir, "--rzq", rzq],
                     run_dir / "model.log", ROOT)
-    model = figures("\n".join(line for line in (run_dir / "model.log").read_text().splitlines()
-                               if line.count("=") == 1 and not line.startswith("#")
-                               and is_number(line.split("=")[1])))
+    model = {}
+    for line in (run_dir / "model.log").read_text().splitlines():
+        if line.count("=") == 1 and not line.startswith("#"):
+            name, value = (part.strip() for part in line.split("="))
+            if is_number(value):
+                model[name] = value
     trained = read_values(run_dir / "trained.txt")
     return params, model, trained
 
@@ -392,7 +395,7 @@ def main():
     params, model, trained = characterise(run_dir, rzq, args.measure_only)
     if args.model_only:
         for name, value in model.items():
-            print(f"{name} = {value:g}")
+            print(f"{name} = {value}")
         return
 
     codes = {name: int(number(trained, name, "trained.txt"))
@@ -427,9 +430,10 @@ def main():
                           "--bits", 2 * BURST_BITS))
     if "model_write_eye_mv" not in model:
         raise LaneError("the link model printed no model_write_eye_mv")
+    model_eye = float(model["model_write_eye_mv"])
     if write["eye_mv"] <= 0:
         raise LaneError("the lane's write eye is closed, so the model cannot be compared with it")
-    model_error = 100 * abs(model["model_write_eye_mv"] - write["eye_mv"]) / write["eye_mv"]
+    model_error = 100 * abs(model_eye - write["eye_mv"]) / write["eye_mv"]
 
     for name, value in codes.items():
         print(f"code_{name} = {value}")
@@ -445,7 +449,7 @@ def main():
     print(f"read_eye_mv = {read_eye['eye_mv']:.1f}")
     print(f"read_eye_ui = {read_eye['eye_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy['energy_pj_per_bit']:.2f}")
-    print(f"model_write_eye_mv = {model['model_write_eye_mv']:.1f}")
+    print(f"model_write_eye_mv = {model_eye:.1f}")
     print(f"model_eye_error_pct = {model_error:.2f}")
 
 
