@@ -229,8 +229,44 @@ Falling boost edges slower than rising ones
 Release path too long at slow
    At ss_125c_1v71 the pad crossing (about 340 ps in the loop), padmon (about 90 ps), mon to b0
    falling (about 250 ps) and the leg's own 249 ps release give 1.08 UI at release code 0, past
-   the 1.0 UI end of the window. Shortening the tap multiplexer and state path by about 60 ps at
-   slow is the next step.
+   the 1.0 UI end of the window. The third pass below shortened both paths, and code 0 now gives
+   0.97 UI at ss_125c_1v71 in the loop bench.
+
+Set path through a fanned-out state node (third pass)
+   The second-pass latch set a state node that fanned out to four NAND2 gates before the pair
+   inverters, so din to b0 was 197 and 229 ps (rise, fall) at typical. The set stacks now pull
+   boost_b, which drives the pair drivers directly, with the pair select in a static 30 um PMOS
+   header per pair (127 and 164 ps).
+
+Release through a shared tap node
+   mon to b0 off at code 0 took 306 ps at typical, 85 ps of it through one of eight transmission
+   gates on a shared node and 98 ps through a three-high reset stack. Code 0 now feeds the
+   compares directly, the reset stacks are two-high with din at the supply end, and the release
+   line is an entry-selected chain of two NAND2 a step.
+
+Compare armed late
+   Arms taken from tail4 through a NAND2 and an inverter came 360 ps after a falling din edge at
+   typical, later than mon, so the release waited for the arm. The arms are now one NOR of tail2
+   or tail3 with the code-0 select.
+
+Monitor slowed by the latch input
+   Driving the compares and the line straight from mon put 24 um of gate on it, and the monitor
+   took 151 ps at tt and 182 ps at ss at 100 mV overdrive. Two small inverters at the monitor now
+   take mon into the latch, and the monitor's o1 drains are shared (139 ps at ss).
+
+Code 1 far behind code 0
+   The first line path put code 1 0.44 UI after code 0 at typical, against 0.11 UI between later
+   codes, so no code lay in the window there. The last unit is now twice the size and the low
+   compare reads its inner nodes (0.24 UI from code 0 to code 1).
+
+relring inside the loop transient
+   With the ring running beside the 14 legs, every ring edge held the deck to small time steps
+   and the run passed 30 minutes. The loop bench now runs the loop deck and the ring deck apart.
+
+rel_cal count saturation
+   With a long window the 8-bit count saturated below the fast codes' thresholds, so the code
+   stopped at 5. The code now comes from the full edge count, and only the count register
+   saturates.
 
 Loop bench calibration on gmin stepping
    Each calibration step held the whole pad at vdd/2 and restarted the monitor's trim loop and the

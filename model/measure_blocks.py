@@ -197,8 +197,10 @@ def code_for(codes, ohms, target=TARGET_LEG_OHM):
     conductance = 1 / np.asarray(ohms, dtype=float)
     if np.any(np.diff(conductance) <= 0):
         raise MeasureError("leg conductance does not rise with code")
+    # A leg that cannot reach the target is measured at the end code the calibration would stop
+    # on; the logic's zq_cal on the model then decides what that means.
     if not conductance[0] <= 1 / target <= conductance[-1]:
-        raise MeasureError(f"no code reaches {target:g} ohm")
+        print(f"# no code reaches {target:g} ohm, the decks use the nearer end code", file=sys.stderr)
     return int(round(float(np.interp(1 / target, conductance, codes))))
 
 

@@ -134,8 +134,9 @@ def test_leg_ohms_and_code():
     ohms = 1 / (1e-3 * (2 + 0.25 * np.array(codes)))
     # 200 ohm is 5 mS, reached at code 12
     assert mb.code_for(codes, ohms) == 12
-    with pytest.raises(mb.MeasureError):
-        mb.code_for(codes, ohms, target=1000)
+    # out of reach on either side: the end code the calibration would stop on
+    assert mb.code_for(codes, ohms, target=1000) == 0
+    assert mb.code_for(codes, ohms, target=50) == 16
     with pytest.raises(mb.MeasureError):
         mb.code_for(codes, ohms[::-1])
 

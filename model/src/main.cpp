@@ -176,10 +176,11 @@ int main(int argc, char** argv)
     std::printf("corner: %s\n", params.corner.c_str());
     std::printf("training_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
     std::printf("training_wclk = %ld\n", trained.cycles);
-    if (!trained.ok) {
-        std::fprintf(stderr, "dobbit_model: training failed: %s\n", trained.message.c_str());
-        return 1;
-    }
+    // A failed training is a result, not a crash: the run goes on with the codes the logic holds,
+    // and every bit that is not delivered counts as an error.
+    std::printf("training_ok = %d\n", trained.ok ? 1 : 0);
+    if (!trained.ok)
+        std::printf("training failed: %s\n", trained.message.c_str());
     Codes codes = applied_codes(link);
     Impedance drive = main_impedance(params, codes.pcode, codes.ncode);
     std::printf("trained: pcode %d ncode %d release %d pairs %d dly %d vref %d gate %d.%d.%d rdlat %d.%d\n",
@@ -213,10 +214,8 @@ int main(int argc, char** argv)
     RoundTrip lane = round_trip(link, burst_words(lane_bits, 0));
     link.run_cycles(4);
     link.set_record_bits(false);
-    if (!lane.ok) {
-        std::fprintf(stderr, "dobbit_model: the lane's burst did not complete\n");
-        return 1;
-    }
+    if (!lane.ok)
+        std::printf("write eye: the lane's burst did not complete, no eye figure\n");
     double t0 = 0.0;
     int sampled = 0;
     for (const BitEvent& bit : link.bit_events())
@@ -232,12 +231,14 @@ int main(int argc, char** argv)
             out << sample.first * 1e-12 << " " << sample.second << "\n";
     }
     meas::EyeResult eye;
-    try {
-        eye = meas::eye(meas::Waveform::read(eye_file), "v(far_dq)", std::to_string(0.5 * params.vdd),
-                        t0 * 1e-12, ui_ps * 1e-12, lane_bits.substr(0, 64));
-    } catch (const meas::Error& error) {
-        std::fprintf(stderr, "dobbit_model: write eye: %s\n", error.what());
-        return 1;
+    if (lane.ok) {
+        try {
+            eye = meas::eye(meas::Waveform::read(eye_file), "v(far_dq)", std::to_string(0.5 * params.vdd),
+                            t0 * 1e-12, ui_ps * 1e-12, lane_bits.substr(0, 64));
+        } catch (const meas::Error& error) {
+            std::fprintf(stderr, "dobbit_model: write eye: %s\n", error.what());
+            return 1;
+        }
     }
     auto gate = link.gate_window(lane.read);
 
@@ -246,17 +247,14 @@ int main(int argc, char** argv)
     link.set_scan_bits(2000);
     long bursts = (o.bits + 127) / 128;
     std::string stream = meas::prbs7(static_cast<std::size_t>(bursts * 64 + 64));
-    long errors = 0, bits = 0, write_errors = 0, read_errors = 0;
+    long errors = 0, bits = 0, write_errors = 0, read_errors = 0, incomplete = 0;
     double worst_write = 0.0, worst_read = 0.0;
     double long_start = cpu_seconds();
     for (long b = 0; b < bursts; ++b) {
         RoundTrip trip = round_trip(link, burst_words(stream, static_cast<std::size_t>(b * 64)));
-        if (!trip.ok) {
-            std::fprintf(stderr, "dobbit_model: burst %ld of the long run did not complete\n", b);
-            return 1;
-        }
         write_errors += trip.write_errors;
-        read_errors += trip.read_errors;
+        read_errors += trip.ok ? trip.read_errors : 64;
+        incomplete += trip.ok ? 0 : 1;
         bits += 128;
         worst_write = std::max(worst_write, trip.write_latency_wclk);
         worst_read = std::max(worst_read, trip.read_latency_wclk);
@@ -273,8 +271,10 @@ int main(int argc, char** argv)
         std::printf("latency at wclk phase %.0f ps, read delay %.0f ps: write %.3f, read %.3f wclk\n",
                     wclk_phase, read_delay, write, read);
     };
-    phase_line(o.wclk_phase, o.read_delay, worst_write, worst_read);
-    for (int k = 1; k < o.phases; ++k) {
+    bool latency_measured = trained.ok && incomplete == 0;
+    if (latency_measured)
+        phase_line(o.wclk_phase, o.read_delay, worst_write, worst_read);
+    for (int k = 1; k < o.phases && latency_measured; ++k) {
         LinkOptions shifted = link_options;
         shifted.wclk_phase_ps = o.wclk_phase + k * 5000.0 / o.phases;
         shifted.dram_read_delay_ps = o.read_delay + k * 10000.0 / o.phases;
@@ -282,19 +282,22 @@ int main(int argc, char** argv)
         other.reset();
         TrainingResult again = train(other);
         if (!again.ok) {
-            std::fprintf(stderr, "dobbit_model: training failed at phase %d: %s\n", k, again.message.c_str());
-            return 1;
+            std::printf("latency: training failed at phase %d: %s\n", k, again.message.c_str());
+            latency_measured = false;
+            break;
         }
         double write = 0.0, read = 0.0;
-        for (int b = 0; b < 4; ++b) {
+        for (int b = 0; b < 4 && latency_measured; ++b) {
             RoundTrip trip = round_trip(other, burst_words(stream, static_cast<std::size_t>(b * 64)));
             if (!trip.ok || trip.write_errors + trip.read_errors) {
-                std::fprintf(stderr, "dobbit_model: errors at phase %d\n", k);
-                return 1;
+                std::printf("latency: errors at phase %d\n", k);
+                latency_measured = false;
             }
             write = std::max(write, trip.write_latency_wclk);
             read = std::max(read, trip.read_latency_wclk);
         }
+        if (!latency_measured)
+            break;
         all_write = std::max(all_write, write);
         all_read = std::max(all_read, read);
         phase_line(shifted.wclk_phase_ps, shifted.dram_read_delay_ps, write, read);
@@ -318,9 +321,15 @@ int main(int argc, char** argv)
         std::snprintf(text, sizeof text, format, value);
         figures.push_back({name, text});
     };
-    figure("write_latency_wclk", "%.3f", all_write);
-    figure("read_latency_wclk", "%.3f", all_read);
-    figure("latency_wclk", "%.3f", all_write + all_read);
+    // a latency that could not be measured is left out, so its row fails as not measured
+    if (latency_measured) {
+        figure("write_latency_wclk", "%.3f", all_write);
+        figure("read_latency_wclk", "%.3f", all_read);
+        figure("latency_wclk", "%.3f", all_write + all_read);
+    } else {
+        std::printf("latency: not measured\n");
+    }
+    figure("long_incomplete_bursts", "%.0f", incomplete);
     figure("long_write_errors", "%.0f", write_errors);
     figure("long_read_errors", "%.0f", read_errors);
     figure("long_errors", "%.0f", errors);
@@ -328,9 +337,11 @@ int main(int argc, char** argv)
     figure("ber_write_log10", "%.2f", ber_write);
     figure("ber_read_log10", "%.2f", ber_read);
     figure("ber_log10", "%.2f", ber);
-    figure("model_write_eye_mv", "%.1f", eye.height_v * 1e3);
-    figure("model_write_eye_ui", "%.3f", eye.width_ui);
-    figure("model_write_eye_errors", "%.0f", eye.errors);
+    if (lane.ok) {
+        figure("model_write_eye_mv", "%.1f", eye.height_v * 1e3);
+        figure("model_write_eye_ui", "%.3f", eye.width_ui);
+        figure("model_write_eye_errors", "%.0f", eye.errors);
+    }
     figure("gate_open_ps", "%.0f", gate.first);
     figure("gate_close_ps", "%.0f", gate.second);
     figure("slicer_races", "%.0f", link.slicer_races());

@@ -13,8 +13,9 @@ build/model/dobbit_model --params tests/cases/params_tt_25c_1v80.txt --out build
 python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25c_1v80"
 ```
 
-As the sign-off bench `model`, `model/bench_model.sh` measures the blocks at the corner with
-`measure_blocks.py` into the run folder and runs `dobbit_model` on them with the corner's rzq.
+As the sign-off bench `model`, `lane/run_lane.py --model-only` measures the blocks at the corner
+with `measure_blocks.py` into the run folder and runs `dobbit_model` on them with the corner's rzq.
+As the bench `lane` the same script goes on to the transistor lane with the codes found.
 
 ## Time and clocks
 
@@ -111,8 +112,14 @@ Without rzq the node sits at vdd. relring is a square wave of `relring_period_ps
 waits for STATUS done. It then writes the lane's burst (PRBS7 bits 0 to 63 from seed 0x7F) at the
 trained codes and reads it back, runs the long PRBS7 as write bursts each followed by its read-back,
 and finally retrains a fresh link at further arrival phases: the read delay steps across one wclk
-period and the wclk phase across one clk200 period. It exits with
-status 1 if training fails or a burst never completes, and 2 on a bad command line.
+period and the wclk phase across one clk200 period.
+
+A failed training is a result, not a crash. The program prints `training_ok = 0` and the step
+that failed, goes on with the codes the logic holds, and counts the 64 read bits of a burst that
+never completes as errors (`long_incomplete_bursts`). The latency is taken on a trained link only,
+so after a failed training, or a retrained link that fails at another phase, no `latency_wclk` is
+printed and its row fails as not measured. The program exits with status 1 on a bad parameter
+file or a write eye it cannot measure, and 2 on a bad command line.
 
 | option | default | meaning |
 |---|---|---|
