@@ -218,7 +218,7 @@ figures. Cases R3 come from the lane, cases RV from the revised plan.
        minute transient).
      - Block measurements at most 3 CPU minutes a corner, the model in seconds, the lane
        transient brought down, the dly sweep split.
-     - Time per bench is in the README. Device bypass took 29% off the lane transient (device evaluation is three quarters of it), the dly sweep runs as four ngspice runs, and the block measurements take 108 to 177 CPU s a corner.
+     - Time per bench is in the README. Device bypass brought the lane transient at tt to 624 s of analysis against 874 s without it (device evaluation is three quarters of it), the dly sweep runs as four ngspice runs, and the block measurements take 108 to 177 CPU s a corner.
    * - RV-3
      - minor
      - Both gate edges pass the same phase flop, so the gate closes exactly 64 UI after it opens.

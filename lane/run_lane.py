@@ -215,7 +215,8 @@ def deck(corner, vdd, header, netlist, wave, t, prbs, codes):
                "xlane.xtx.din xlane.xrx.outa xlane.xrx.outb")
     # KLU halves the lane's time against the default solver; there is no .noise here.
     # Device evaluation is three quarters of the transient. Bypass skips it for devices whose
-    # terminals did not move, which took 29% off the analysis at tt with the same figures.
+    # terminals did not move: 624 s of analysis at tt against 874 s without it (and with a
+    # coarser step limit), with the same figures.
     lines += [
         ".options klu bypass=1",
         f".tran 20p {t['stop']:.6e}",

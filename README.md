@@ -59,11 +59,115 @@ strobe's code-0 path alone, and the interpolator meets the step and range rows a
 
 ## Results
 
-@@RESULTS@@
+The figures below come from one `signoff run signoff/dobbit.toml` in a clean clone of commit
+672d5c9, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
+a read-only copy of the shared limits. Every transistor figure is a schematic figure, meaning
+transistors with junction areas and estimated wire loads. None is from an extracted layout. The
+model rows come from the link model on block figures measured from the schematic in the same run.
+The spec check of that run passed 28 of its 33 items. The five that fail are `ibis_agreement` and
+the four flow rows, whose parts are not built.
+
+| row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
+|---|---|---|---|---|
+| PRBS7 errors (0) | 0 | 0 | 0 | lane |
+| bits compared (at least 127) | 128 | 128 | 128 | lane |
+| far-pad write eye height (at least 300 mV) | 440.7 mV | 411.5 mV | 457.6 mV | lane |
+| far-pad write eye width (at least 0.6 UI) | 0.819 UI | 0.800 UI | 0.824 UI | lane |
+| read eye at the controller pad, at the trained sampling point, for information | 289.1 mV, 0.658 UI | 271.0 mV, 0.648 UI | 309.0 mV, 0.656 UI | lane |
+| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 18.33 pJ/bit | 16.22 pJ/bit | 20.75 pJ/bit | lane |
+| model against transistors on write eye height (at most 20%) | 7.58% | 7.80% | 5.65% | lane |
+| model write eye height, for information | 407.3 mV | 379.4 mV | 431.7 mV | lane |
+| write plus read latency (at most 4 wclk) | 3.264 wclk | 3.281 wclk | 3.251 wclk | model |
+| errors in the long PRBS7 run (0) | 0 | 0 | 0 | model |
+| bits in the long run (at least 1e6) | 1000064 | 1000064 | 1000064 | model |
+| error-rate estimate (stretch: at most -12) | -21.13 | -22.63 | -15.89 | model |
+| driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm) | 49.87, 50.25 | 50.73, 50.46 | 49.23, 48.78 | zcal |
+| driver pull-down after calibration at -40 C and 125 C (45 to 55 ohm) | 50.04, 50.64 | 50.74, 50.55 | 49.58, 48.99 | zcal |
+| slicer decisions at +-60 mV with the data amplifier (0 wrong, at least 4 a sample) | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | slicer |
+| largest strobe delay step (at most 30 ps) | 19.8 ps | 23.9 ps | 17.1 ps | dly |
+| strobe delay range (at least 650 ps) | 1177 ps | 1562 ps | 928 ps | dly |
+| strobe against data path at code 0 (own, at most 60 ps) | 10.7 ps | 15.9 ps | 11.4 ps | match |
+| pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 119 ps | 139 ps | 79 ps | loop |
+| boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.960 UI | 0.968 UI | 0.838 UI | loop |
+| release code rel_cal picks, for information | 1 | 0 | 2 | loop |
+| relring period (own, at least 22 ns) | 33920 ps | 43588 ps | 27243 ps | relring |
+| deserialiser errors (own, 0) | 0 | 0 | 0 | deser |
+| clk4d after the last deserialiser change (own, at least 100 ps) | 211 ps | 282 ps | 163 ps | deser |
+| clk4d before the next load (own, at least 625 ps) | 3662 ps | 3618 ps | 3688 ps | deser |
+| clk4d reset errors (own, 0) | 0 | 0 | 0 | deser |
+| logic bench failures (0), cases (at least 3), reset unknowns (0) | 0, 27, 0 | | | logic |
+
+The codes that the logic found on the model at each corner, and that the transistor lane used:
+
+| corner | pull-up, pull-down code | release code | boost pairs | delay code | Vref code |
+|---|---|---|---|---|---|
+| tt_25c_1v80 | 31, 29 | 1 | 1111 | 38 | 16 |
+| ss_125c_1v71 | 43, 46 | 0 | 1111 | 27 | 16 |
+| ff_m40c_1v89 | 20, 13 | 2 | 1111 | 49 | 15 |
+
+The gate opened 445 ps before the first read bit at the controller pad and closed 40.18 ns after
+it at every corner. The read eye is framed on the sampling point of the trained delay code, which
+fell 0.570, 0.564 and 0.581 UI after the bit's edge at tt, ss and ff. The error-rate estimate
+assumes 2 mV rms noise at the slicer and 10 ps rms jitter on each of the launching and sampling
+clocks, Gaussian, and is an estimate from the model, not a measured rate. The long run carries
+1,000,064 bits, so it shows no rate below about 1e-6 by itself.
+
+![far-pad write eye at tt](doc/plots/write_eye.png)
+![controller-pad read eye at tt](doc/plots/read_eye.png)
+![training trace at tt, link model](doc/plots/model_training.png)
+![margin scan at tt, link model](doc/plots/model_margins.png)
+![channel loss](doc/plots/channel_loss.png)
+
+The eyes come from the tt lane run and the training trace and margin scan from the tt model run
+of that sign-off run (`make plots` redraws them from run folders). The channel loss comes from an
+AC run of `chan/channel.spice`: 10.0 dB at 800 MHz for the route alone and 10.01 dB with the pads.
+
+The block benches that carry no row were run one corner at a time with `signoff sim` on the cells
+of commit a069b26, which these cells still are. Their figures are schematic too:
+
+| bench | figure | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|---|
+| txser | din jitter, peak to peak (plan: at most 30 ps) | 3.0 ps | 7.4 ps | 7.0 ps |
+| txser | ser2 clock to q (plan: at most 300 ps) | 200 ps | 264 ps | 156 ps |
+| txser | ckdiv duty (plan: 50 +-3%) | 49.7% | 49.8% | 49.8% |
+| drvleg_iv | ohms per code step at 200 ohm, pull-up and pull-down | 2.57, 2.37 | 2.12, 2.50 | 2.82, 3.23 |
+| drvleg | pad edge 20 to 80%, four legs | 85 ps | 119 ps | 78 ps |
+| vrefdac | vref_rx at code 16 | 0.900 V | 0.855 V | 0.945 V |
+
+The blocks were also run once at six crossed corners (`make corners`, `doc/corners.rst`). Four
+blocks miss there, and each is listed in `signoff/pending`: at slow devices and -40 C the strobe
+amplifier switches 115 mV below vref, so reads fail, the slicer alone takes 302 ps clock to q
+and the leg's pull-up moves 19% over the pad range; at fast devices with high poly the delay line's
+duty error reaches 35 ps. The boost width at the code rel_cal picks stayed inside 0.7 to 1.0 UI at
+the four crossed corners where the loop bench ran, but the monitor took 198 ps at slow devices
+and -40 C.
 
 ## CPU and wall time
 
-@@CPU@@
+The whole `bash .ci/run` above took 40 minutes wall and 210 CPU minutes on 8 cores: 35 minutes
+for the spec check, with every bench run side by side, and 3 minutes for the three planted faults
+after it. The wall minutes of each run in it, from the time stamps of its run folder, are below. Runs shared the cores, so a run's CPU time is at most its
+wall time.
+
+| bench | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | what takes the time |
+|---|---|---|---|---|
+| lane | 28.5 | 21.1 | 25.5 | block measurements (127, 118 and 204 CPU s), the model (5.5 to 8.4 CPU s), then the transient |
+| loop | 15.5 | 14.0 | 18.9 | the loop deck with 14 legs; the relring deck runs after it |
+| dly | 8.0 | 8.2 | 16.9 | 128 codes in four ngspice runs at once |
+| model | 2.8 | 2.7 | 4.4 | the same block measurements and the model |
+| deser | 5.4 | 4.6 | 5.8 | |
+| zcal, each of -40 and 125 C | 2.4, 1.8 | 1.9, 1.9 | 3.2, 1.3 | |
+| relring | 1.6 | 1.1 | 1.8 | |
+| match | 0.6 | 0.6 | 1.6 | |
+| slicer, each of 20 samples | 0.2 | 0.2 | 0.3 | |
+| logic (no corner) | 0.3 | | | |
+
+The lane's transient was profiled on the tt deck with ngspice's `rusage`. Device evaluation took
+650 of 874 s of analysis (5,847 time points with a 50 ps step limit, 4.7 iterations a point), so
+a coarser step limit saves little. Device bypass (`.options bypass=1`) brought the same deck with
+its own 20 ps limit to 624 s, 408 s of it device evaluation, with the eye, bit and energy figures
+unchanged to 0.02 mV, 0.002 UI and 0.01 pJ. The block measurements stay over the 3 CPU minutes a
+corner at ff, and CI stays over its 30 minute aim; both are listed in `signoff/pending`.
 
 ## Tools
 
