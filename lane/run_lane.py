@@ -320,7 +320,8 @@ print last
 .endc
 .end
 """)
-    text = run_checked("the channel phase deck", ["ngspice", "-b", deck_file], run_dir / "channel_phase.log", run_dir)
+    text = run_checked("the channel phase deck", ["ngspice", "-b", deck_file],
+                       run_dir / "channel_phase.log", run_dir)
     found = [line for line in text.splitlines() if line.strip().startswith("last")]
     if len(found) != 1:
         raise LaneError("the channel phase deck printed no delay")
@@ -334,7 +335,8 @@ def characterise(run_dir, rzq, reuse):
     """Block measurements at this corner, then training on the link model with them."""
     params_file = run_dir / "params.txt"
     if not reuse:
-        run_checked("the block measurements", [sys.executable, MEASURE_BLOCKS, "--out", run_dir], run_dir / "blocks.log", ROOT)
+        run_checked("the block measurements", [sys.executable, MEASURE_BLOCKS, "--out", run_dir],
+                    run_dir / "blocks.log", ROOT)
     params = read_values(params_file)
     if not MODEL.exists():
         raise LaneError(f"{MODEL} is missing: run 'make model' first")
@@ -362,6 +364,8 @@ def is_number(text):
 def sampling_offset(params, code):
     """Where the slicers sample a read bit, after its edge at the pad, in seconds: the strobe
     path at the trained code less the data path, from the block measurements."""
+    if "dly_codes" not in params or "dly_delay_ps" not in params:
+        raise LaneError("params: no delay table")
     codes = [float(v) for v in params["dly_codes"].split()]
     delays = [float(v) for v in params["dly_delay_ps"].split()]
     if len(codes) != len(delays) or len(codes) < 2:

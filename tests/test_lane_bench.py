@@ -128,6 +128,8 @@ def test_sampling_offset():
         run_lane.sampling_offset(params, 33)
     with pytest.raises(run_lane.LaneError):
         run_lane.sampling_offset({"dly_codes": "0 16", "dly_delay_ps": "450", "rx_data_delay_ps": "0"}, 8)
+    with pytest.raises(run_lane.LaneError):
+        run_lane.sampling_offset({"rx_data_delay_ps": "0"}, 8)
 
 
 def test_channel_phase_delay(tmp_path):
