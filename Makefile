@@ -3,9 +3,9 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal lane test check signoff plots corners clean
+.PHONY: all meas model zcal layout lane test check signoff plots corners clean
 
-all: meas model zcal
+all: meas model zcal layout
 
 meas:
 	$(MAKE) -C meas all
@@ -18,6 +18,20 @@ model: meas
 zcal:
 	$(MAKE) -C zcal harness
 
+# drawn blocks: Magic runs each script in batch and carries on past a Tcl error, so the GDS and
+# LEF are removed first and a log with an error fails the target
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := padmon bstlatch
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds build/layout/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log; then grep '^Error' build/layout/$*.log >&2; exit 1; fi
+	@test -s build/layout/$*.gds && test -s build/layout/$*.lef || \
+	  { echo "layout: $< wrote no GDS or LEF (build/layout/$*.log)" >&2; exit 1; }
+
 # lane at one corner on transistors, through the sign-off tool's corner set-up
 lane: all
 	signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER)
@@ -27,10 +41,12 @@ test: all
 	$(MAKE) -C rtl all
 	$(MAKE) -C model test
 	$(MAKE) -C zcal lint tb
-	$(PYTHON) -m pytest -q chan lane tests benches model zcal
+	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/padmon.toml
+	signoff run signoff/bstlatch.toml
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

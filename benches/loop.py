@@ -12,8 +12,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # figures the two decks echo; ngspice prints its measures in the same form
 ECHOED = re.compile(r"^(pcode|ncode|padmon_|din_to_|loop_padmon_|boost_|codes_in_window|"
                     r"ring_period_ps|relring_period_ps)")
-# the last slot's falling release may run past the end of the run at the slow corner
-MAY_FAIL = {"boff"}
+# At the slow corner the longest codes hold the boost past the next din edge, and the last
+# slot's releases may run past the end of the run; the deck marks those widths unmeasured.
+MAY_FAIL = {"boff", "bofr", "bonf"}
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 

@@ -408,3 +408,93 @@ Delay line duty at fast devices and high passives
    At ff_m40c_1v89 with high poly the duty error reaches 35 ps against the 30 ps budget, because
    the falling edge gains about 7 ps a code more than the rising one inside a coarse step.
 
+
+Drawn monitor and latch
+-----------------------
+
+Generated devices drawn on top of each other
+   The kit's Magic generators draw about the origin whatever the box is, so the first padmon
+   script stacked its rows. Each device is now drawn into a cell of its own, placed, and the
+   result flattened into the block.
+
+Widths divided as integers
+   Tcl's ``$w / 2`` and ``24 / 5`` are integer divisions, so some devices sat 0.5 um off (a DRC
+   error) and some fingers were drawn narrow (an LVS size mismatch). Widths are divided as
+   doubles.
+
+Contact spacing where two guard rings share a side
+   The shared corner cell had no mcon, and the 0.17 um gap between the two mcon rows broke the
+   0.19 um spacing rule. The corner is filled with mcon.
+
+Top cell named after a path, and a stale cell drawn over
+   ``save`` with a path renamed the GDS top cell after the path, and a ``bstlatch.mag`` left in
+   the project root was loaded by the next run and drawn over. The scripts write GDS and LEF
+   before saving the ``.mag`` under ``build/layout``, and empty the cell after loading it.
+
+Monitor slowed by its drawing
+   With the wide devices split into separate fingers the o1 drains doubled and o1 carried
+   11.5 fF of wiring, and the monitor took 223 ps at ss_125c_1v71. Two-finger devices with a
+   shared o1 drain, the MIM moved off the inverters and the drains left on li1 brought it to
+   177 ps with the drawn latch, against 150 ps. The kit's models are binned by finger width, so
+   the fingered main inverter alone is 15 ps slower than the single wide device of the
+   schematic.
+
+Monitor resized for its drawing
+   Three netlist trials on the extracted monitor came first, at ss_125c_1v71. A wider output
+   pmos alone gave 163 ps, because o1's drive was the limit. A wider main nfet gave 143 ps, with
+   the falling edge now the slow one and no room left for wiring. A narrower trim with wider
+   main devices gave 128 ps but lost the threshold at ff (vb at 0.15 V, the replica 51 mV below
+   vref). The drawn monitor now has main devices of 2 x 6 um (nmos) and 2 x 9 um (pmos), a
+   2 x 7 um trim that grows with them, replicas at half size, and a 3/6 um output stage, and
+   gives 106, 129 and 82 ps at tt, ss and ff on the extracted netlists. Its schematic lists every
+   finger, so a schematic run predicts the drawn one apart from wiring. The pad now carries
+   36 um of gate instead of 15 um.
+
+Set pulse late on the first latch drawing
+   The minimum tail1 inverter had its nmos and pmos 27 um apart, which put 23 fF on tail1, and
+   the release came 430 ps late even at code 0. Lining up the pair cut tail1 to 6.7 fF.
+
+Release line routed through the channel
+   Each unit net (pass_b, take_b, line) of the first drawing went through the metal3 channel and
+   carried 7 to 9 fF, against about 2 fF of unit gates. The release step grew from 70 to 175 ps
+   a code at tt, and codes 5 to 7 released after a reflection 1.5 ns into the bit.
+
+Devices painted instead of generated
+   The first latch drawing painted its devices directly, with series pairs on shared diffusion.
+   The latch is now drawn from the kit's generators like the monitor, with each release-line
+   unit wired on li1 and metal1 beside its devices, so the unit nets carry 2.0 to 2.5 fF and the
+   step is about 108 ps at tt. relring carries the same loads as estimates, because it must
+   track the drawn line.
+
+Generator wells left notches
+   The pmos generator's well reaches 0.5 um past the gate side of the diffusion, beyond the row
+   well, which gave 85 nwell spacing errors in both checkers. The row well now reaches the widest
+   device plus 0.5 um.
+
+Drawn core slower than its schematic
+   The set and release core nets (tail2, tail3, boost_b, the arms and compares) carried 10 to
+   43 fF of wiring, and the set pulse ended 200 ps late, which made every release code 220 ps
+   longer at tt. The tail chain, arms, set and release stacks and pair heads were resized for
+   their extracted loads, and the code-0 latch width at tt came from 491 to 326 ps (schematic
+   202 ps).
+
+Boost window at slow on the drawn latch
+   On the extracted monitor and latch the loop bench gives 0.836 UI at code 0 at tt and
+   0.959 UI at code 1 at ff, but 1.120 UI already at code 0 at ss_125c_1v71. Code 1 sits 0.4 to
+   0.5 UI above code 0, against 0.24 UI on the schematic, because unit 7, mon_line and the line
+   compares carry 11 to 22 fF of wiring. The three drawings above are the attempts so far; the
+   row stays open.
+
+Latch bench reflection too early
+   The first latch bench flipped mon 1.5 ns after each din edge, earlier than the channel can
+   return a reflection (the pad crosses about 250 ps after din and the far end answers 1.6 ns
+   later), and at ss code 5 to 7 released after it. The reflection now comes 1.85 ns after din,
+   and a reflection that lands while the boost is still on (code 7 at ss, a 2.9 UI boost) is
+   printed and not counted as an event.
+
+Slow static decode
+   The minimum-size decode gates took about 1.5 ns to settle after a code change once they
+   carried their wiring (pick0_b alone 27 fF), so benches that step the code 150 to 300 ps
+   before a din edge measured the old code. The decode gates are now 1 to 2 um wide and settle
+   within the code lead (the latch bench's widths with a 0.15 ns lead equal those with 3.8 ns,
+   schematic with 12 to 15 fF of estimated decode wiring, tt).

@@ -22,17 +22,18 @@ module rel_cal #(parameter int WINDOW_CYCLES = 64) (
 
   // Code k + 1 is taken when the relring period is at most period_ps(k). In the loop bench the
   // boost width at each code grows about linearly with the relring period, and each breakpoint
-  // is the period at which codes k and k + 1 lie evenly about 0.85 UI, from a straight-line fit
-  // of the widths of the typical, slow, fast and slow-with-low-poly corners.
+  // is the period at which codes k and k + 1 lie evenly about 0.85 UI. benches/fit_release.py
+  // fits them from loop runs at the typical, slow, fast and slow-with-low-poly corners, on the
+  // extracted monitor and latch.
   function automatic int period_ps(input logic [2:0] index);
     case (index)
-      3'd0: return 34800;
-      3'd1: return 29000;
-      3'd2: return 26100;
-      3'd3: return 24100;
-      3'd4: return 22500;
-      3'd5: return 21300;
-      default: return 20400;
+      3'd0: return 39700;
+      3'd1: return 31100;
+      3'd2: return 27800;
+      3'd3: return 25300;
+      3'd4: return 23200;
+      3'd5: return 21500;
+      default: return 20100;
     endcase
   endfunction
 
