@@ -7,13 +7,13 @@ Each log is a loop bench printout (command.log of a loop run folder). For each r
 boost width is fitted as a straight line in the relring period over the corners, and breakpoint k
 is the period at which codes k and k + 1 lie evenly about the middle of the boost window.
 """
-import re
 import sys
+
+from loop import read_figures
 
 UI_PS = 625.0
 WINDOW_MIDDLE_UI = 0.85
 CODES = 8
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class FitError(Exception):
@@ -22,14 +22,7 @@ class FitError(Exception):
 
 def read_run(text, name="log"):
     """(relring period in ps, boost width in ps of each code) from one loop printout."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    figures = read_figures(text)
     if "relring_period_ps" not in figures:
         raise FitError(f"{name}: no relring_period_ps")
     widths = []

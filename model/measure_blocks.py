@@ -79,8 +79,9 @@ SLICER_FIRST = 0.2e-9
 SLICER_MEASURED = SLICER_FIRST + 2 * UI
 TCQ_MARGIN = 1.1
 
-# release ring
-RING_STOP = 55e-9
+# release ring: the divided period is 62 ns at ss with the drawn line's loads, and two
+# crossings after the enable must fall inside the run
+RING_STOP = 80e-9
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
