@@ -56,10 +56,13 @@ check: test signoff
 # model run folder
 LANE_RUN ?= build/signoff/dobbit/spec/lane/tt_25c_1v80
 MODEL_RUN ?= build/signoff/dobbit/spec/model/tt_25c_1v80
-plots: meas
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
+plots: meas layout
 	$(PYTHON) chan/plot_loss.py
-	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "schematic, $(notdir $(LANE_RUN)), sign-off lane run"
+	$(PYTHON) lane/plot_eyes.py $(LANE_RUN) --label "$(notdir $(LANE_RUN)), drawn monitor and latch"
 	$(PYTHON) model/plot_model.py $(MODEL_RUN)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/padmon.gds doc/plots/padmon_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bstlatch.gds doc/plots/bstlatch_layout.png
 
 # each block's shortest bench at the crossed corners, outside CI (about 3 CPU hours, doc/corners.rst)
 corners: all

@@ -60,50 +60,53 @@ strobe's code-0 path alone, and the interpolator meets the step and range rows a
 ## Results
 
 The figures below come from one `signoff run signoff/dobbit.toml` in a clean clone of commit
-672d5c9, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
-a read-only copy of the shared limits. Every transistor figure is a schematic figure, meaning
-transistors with junction areas and estimated wire loads. None is from an extracted layout. The
-model rows come from the link model on block figures measured from the schematic in the same run.
-The spec check of that run passed 28 of its 33 items. The five that fail are `ibis_agreement` and
-the four flow rows, whose parts are not built.
+6be6829, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
+a read-only copy of the shared limits. The pad monitor and the boost latch are simulated from
+their extracted layouts (capacitance only); every other block is a schematic, meaning transistors
+with junction areas and estimated wire loads. The model rows come from the link model on block
+figures measured in the same run, on the same netlists. The spec check of that run passed 27 of
+its 33 items. Five that fail are `ibis_agreement` and the four flow rows, whose parts are not
+built, and the sixth is the boost window at ss_125c_1v71 (see Drawn blocks).
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
 | PRBS7 errors (0) | 0 | 0 | 0 | lane |
 | bits compared (at least 127) | 128 | 128 | 128 | lane |
-| far-pad write eye height (at least 300 mV) | 440.7 mV | 411.5 mV | 457.6 mV | lane |
-| far-pad write eye width (at least 0.6 UI) | 0.819 UI | 0.800 UI | 0.824 UI | lane |
-| read eye at the controller pad, at the trained sampling point, for information | 289.1 mV, 0.658 UI | 271.0 mV, 0.648 UI | 309.0 mV, 0.656 UI | lane |
-| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 18.33 pJ/bit | 16.22 pJ/bit | 20.75 pJ/bit | lane |
-| model against transistors on write eye height (at most 20%) | 7.58% | 7.80% | 5.65% | lane |
-| model write eye height, for information | 407.3 mV | 379.4 mV | 431.7 mV | lane |
-| write plus read latency (at most 4 wclk) | 3.264 wclk | 3.281 wclk | 3.251 wclk | model |
+| far-pad write eye height (at least 300 mV) | 433.7 mV | 405.9 mV | 459.2 mV | lane |
+| far-pad write eye width (at least 0.6 UI) | 0.818 UI | 0.798 UI | 0.832 UI | lane |
+| read eye at the controller pad, at the trained sampling point, for information | 288.0 mV, 0.658 UI | 269.9 mV, 0.648 UI | 308.4 mV, 0.654 UI | lane |
+| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 19.13 pJ/bit | 16.75 pJ/bit | 22.18 pJ/bit | lane |
+| model against transistors on write eye height (at most 20%) | 8.88% | 6.79% | 3.79% | lane |
+| model write eye height, for information | 395.2 mV | 378.3 mV | 441.8 mV | lane |
+| write plus read latency (at most 4 wclk) | 3.266 wclk | 3.283 wclk | 3.252 wclk | model |
 | errors in the long PRBS7 run (0) | 0 | 0 | 0 | model |
 | bits in the long run (at least 1e6) | 1000064 | 1000064 | 1000064 | model |
-| error-rate estimate (stretch: at most -12) | -21.13 | -22.63 | -15.89 | model |
+| error-rate estimate (stretch: at most -12) | -16.06 | -22.59 | -19.66 | model |
 | driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm) | 49.87, 50.25 | 50.73, 50.46 | 49.23, 48.78 | zcal |
 | driver pull-down after calibration at -40 C and 125 C (45 to 55 ohm) | 50.04, 50.64 | 50.74, 50.55 | 49.58, 48.99 | zcal |
 | slicer decisions at +-60 mV with the data amplifier (0 wrong, at least 4 a sample) | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | slicer |
 | largest strobe delay step (at most 30 ps) | 19.8 ps | 23.9 ps | 17.1 ps | dly |
 | strobe delay range (at least 650 ps) | 1177 ps | 1562 ps | 928 ps | dly |
 | strobe against data path at code 0 (own, at most 60 ps) | 10.7 ps | 15.9 ps | 11.4 ps | match |
-| pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 119 ps | 139 ps | 79 ps | loop |
-| boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.960 UI | 0.968 UI | 0.838 UI | loop |
-| release code rel_cal picks, for information | 1 | 0 | 2 | loop |
-| relring period (own, at least 22 ns) | 33920 ps | 43588 ps | 27243 ps | relring |
+| pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 104 ps | 126 ps | 79 ps | loop |
+| boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.836 UI | 1.120 UI (missed) | 0.959 UI | loop |
+| release code rel_cal picks, for information | 0 | 0 | 1 | loop |
+| relring period (own, at least 22 ns) | 47196 ps | 62037 ps | 37788 ps | relring |
 | deserialiser errors (own, 0) | 0 | 0 | 0 | deser |
 | clk4d after the last deserialiser change (own, at least 100 ps) | 211 ps | 282 ps | 163 ps | deser |
 | clk4d before the next load (own, at least 625 ps) | 3662 ps | 3618 ps | 3688 ps | deser |
 | clk4d reset errors (own, 0) | 0 | 0 | 0 | deser |
 | logic bench failures (0), cases (at least 3), reset unknowns (0) | 0, 27, 0 | | | logic |
+| drawn monitor delay, pad to mon at 100 mV, loaded by the drawn latch (at most 150 ps) | 106.5 ps | 128.9 ps | 81.8 ps | monitor (`signoff/padmon.toml`) |
+| drawn latch errors (0) and events (at least 8) | 0, 32 | 0, 31 | 0, 32 | latch (`signoff/bstlatch.toml`) |
 
 The codes that the logic found on the model at each corner, and that the transistor lane used:
 
 | corner | pull-up, pull-down code | release code | boost pairs | delay code | Vref code |
 |---|---|---|---|---|---|
-| tt_25c_1v80 | 31, 29 | 1 | 1111 | 38 | 16 |
+| tt_25c_1v80 | 31, 29 | 0 | 1111 | 38 | 16 |
 | ss_125c_1v71 | 43, 46 | 0 | 1111 | 27 | 16 |
-| ff_m40c_1v89 | 20, 13 | 2 | 1111 | 49 | 15 |
+| ff_m40c_1v89 | 20, 13 | 1 | 1111 | 49 | 15 |
 
 The gate opened 445 ps before the first read bit at the controller pad and closed 40.18 ns after
 it at every corner. The read eye is framed on the sampling point of the trained delay code, which
@@ -142,12 +145,67 @@ duty error reaches 35 ps. The boost width at the code rel_cal picks stayed insid
 the four crossed corners where the loop bench ran, but the monitor took 198 ps at slow devices
 and -40 C.
 
+## Drawn blocks
+
+The pad monitor and the boost latch set the boost loop's timing, so they are the two blocks that
+are drawn. `layout/padmon.tcl` and `layout/bstlatch.tcl` are Magic scripts that take every device
+from the kit's generators (`sky130::sky130_fd_pr__nfet_01v8_draw` and its pfet twin, and the MIM
+generator), place them in rows with hand-drawn wells and taps, and wire them with plain paint on
+fixed tracks. `make layout` runs them and writes GDS, LEF and `.mag` into `build/layout`. The
+sign-off command extracts them (capacitance only), and every bench that lists them (the lane, the
+loop bench, the block measurements and the monitor and latch benches) simulates the extracted
+netlist. The schematics list the drawn fingers, because the kit's models are binned by finger
+width. The other blocks are not drawn and keep their estimated wire loads.
+
+| block | size | area | extracted wiring | DRC (KLayout and Magic) | LVS |
+|---|---|---|---|---|---|
+| padmon | 20.00 x 19.36 um | 387.2 um2 | 80.8 fF | clean | 15 devices match |
+| bstlatch | 63.37 x 97.02 um | 6148.2 um2 | 1054 fF | clean | 290 devices match |
+
+The monitor keeps its output `mon` on a short metal2 stub at the edge where the latch sits, and
+the latch's `mon` port is on a metal4 column over its mon input stage. The release-line units 1
+to 6 are wired on li1 and metal1 beside their devices, so each unit net carries 2.0 to 2.5 fF, and
+`relring` carries the same loads as estimates so that rel_cal still reads the line's speed. The
+mon_line taps to the seven take gates are equal. Of the latch's wiring, 186 fF is between vdd and
+vss.
+
+![pad monitor layout](doc/plots/padmon_layout.png)
+![boost latch layout](doc/plots/bstlatch_layout.png)
+
+The same sizes simulated from the schematic and from the extracted layout. The extracted figures
+are those of the clean-clone sign-off run of commit 6be6829 (monitor, latch and loop benches); the
+schematic ones come from `signoff sim ... --schematic` of the same benches on the cells of that
+commit, one run a corner:
+
+| figure | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| monitor delay, schematic / extracted (limit 150 ps) | 86.5 / 106.5 ps | 105.7 / 128.9 ps | 66.4 / 81.8 ps |
+| latch width at code 0, schematic / extracted | 202 / 326 ps | 241 / 380 ps | 207 / 265 ps |
+| latch width at code 7, schematic / extracted | 866 / 1233 ps | 1074 / 1551 ps | 739 / 1040 ps |
+| latch din to boost on, schematic / extracted | 165 / 206 ps | 210 / 265 ps | 119 / 152 ps |
+| boost width at the code rel_cal picks, schematic / extracted (0.7 to 1.0 UI) | 0.671 / 0.836 UI | 0.904 / 1.120 UI | 0.682 / 0.959 UI |
+
+rel_cal's table was refitted on the extracted loop runs (`benches/fit_release.py` on the loop
+bench at tt, ss, ff and ss with low poly), so the schematic column of the last row uses a table
+that was not made for it. Before the blocks were drawn, with the earlier sizes and estimated
+loads, the clean-clone sign-off run of commit b961e88 gave 0.960, 0.968 and 0.838 UI and a
+monitor delay of 119, 139 and 79 ps.
+
+The wiring makes the release line about 30% slower per code and the code-0 path about 60%
+longer than on the schematic. At ss_125c_1v71 code 0 already holds the boost for 1.12 UI, so the
+boost window is missed there and stays in `signoff/pending`; code 1 sits 0.4 to 0.5 UI above
+code 0 because unit 7 and the line compares still carry 11 to 22 fF each. The latch bench
+flips mon 1.85 ns after each din edge, as the far end's reflection would; at ss code 7 releases
+after that (a 2.9 UI boost), and that reflection is printed but not counted as an event.
+
 ## CPU and wall time
 
-The whole `bash .ci/run` above took 40 minutes wall and 210 CPU minutes on 8 cores: 35 minutes
-for the spec check, with every bench run side by side, and 3 minutes for the three planted faults
-after it. The wall minutes of each run in it, from the time stamps of its run folder, are below. Runs shared the cores, so a run's CPU time is at most its
-wall time.
+The whole `bash .ci/run` of commit 6be6829 took 47 minutes wall and 242 CPU minutes on 8 cores:
+39 minutes for the dobbit spec check, 3 minutes for its three planted faults, and 2 minutes each
+for the monitor and latch configurations with their DRC, LVS and extraction. The block
+measurements took 137, 130 and 214 CPU s at tt, ss and ff. The wall minutes of each run below are
+from the earlier clean-clone run of commit 672d5c9 (40 minutes in all), from the time stamps of
+its run folders. Runs shared the cores, so a run's CPU time is at most its wall time.
 
 | bench | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | what takes the time |
 |---|---|---|---|---|
@@ -173,8 +231,9 @@ corner at ff, and CI stays over its 30 minute aim; both are listed in `signoff/p
 
 The project needs `ngspice` (45), the SKY130 kit under `$PDK_ROOT`, `g++`, `make`, Verilator (5)
 and Icarus Verilog (13, or the Debian packages that `.ci/run` installs where they are missing),
-Python 3 with `numpy` and `pytest`, and the sign-off command `signoff`. `make plots` also needs
-`matplotlib`. `signoff run signoff/dobbit.toml` judges every row of the specification at the
+Python 3 with `numpy` and `pytest`, Magic (8.3) and Netgen for the drawn blocks, and the sign-off
+command `signoff`. `make plots` also needs `matplotlib`, and the layout plots the `klayout` Python
+module. `signoff run signoff/dobbit.toml` judges every row of the specification at the
 typical, slow and fast corners; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -183,8 +242,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | command | what it does |
 |---|---|
 | `make lane` | block measurements, training on the model and the transistor lane at one corner (`CORNER=tt_25c_1v80` by default), through `signoff sim` |
+| `make layout` | the drawn monitor and latch, GDS and LEF into `build/layout` |
 | `make test` | the measurement library's, logic's, model's and calibration's own tests and the Python tests |
-| `make check` | builds, runs the tests, then `signoff run signoff/dobbit.toml` (this is what CI runs) |
+| `make check` | builds, runs the tests, then `signoff run` on `signoff/dobbit.toml`, `signoff/padmon.toml` and `signoff/bstlatch.toml` (this is what CI runs) |
 | `make plots` | channel loss, eye and model plots into `doc/plots/` from run folders (`LANE_RUN`, `MODEL_RUN`) |
 | `make corners` | each block's shortest bench at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make -C zcal mismatch` | zcal with 20 mismatch samples at each corner, outside CI |
