@@ -19,12 +19,13 @@ zcal:
 	$(MAKE) -C zcal harness
 
 # drawn blocks: Magic runs each script in batch and carries on past a Tcl error, so the GDS and
-# LEF are removed first and a log with an error fails the target
+# LEF are removed first and a log with an error fails the target. A schematic change redraws
+# the cell, because bstlatch.tcl reads its sizes from cells/ and LVS holds both scripts to them.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := padmon bstlatch
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl cells/%.spice
 	@mkdir -p build/layout
 	@rm -f build/layout/$*.gds build/layout/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1

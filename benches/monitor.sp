@@ -42,7 +42,6 @@ save v(vdd) v(pad) v(mon)
 tran 5p 4.6n 0 10p
 
 let vhalf = v(vdd)[0]/2
-let worst = 0
 let rise = 0
 let fall = 0
 let found = 0
