@@ -485,6 +485,22 @@ Boost window at slow on the drawn latch
    compares carry 11 to 22 fF of wiring. The three drawings above are the attempts so far; the
    row stays open.
 
+Track table broken by a resize
+   The latch's metal3 track table stopped fitting once the core devices widened (rel_lo_b ran
+   over a neighbour on its track). The table was rewritten for the new widths, and the script
+   now stops with the net and track named when a net no longer fits.
+
+Loop bench stopped by long codes at slow
+   On the drawn latch the longest codes at ss_125c_1v71 hold the boost past the next din edge,
+   so the loop deck's rising-release and falling-set measures found nothing and the bench
+   exited. Those measures may now fail like the falling release already could, and the deck
+   prints the widths it cannot measure as unmeasured.
+
+Release ring too slow for its run
+   With the drawn line's loads the divided relring period is 62 ns at ss, and the block
+   measurements' 55 ns relring run saw one crossing, so the model and the lane failed at ss in
+   a clean-clone CI run. The run is now 80 ns long.
+
 Latch bench reflection too early
    The first latch bench flipped mon 1.5 ns after each din edge, earlier than the channel can
    return a reflection (the pad crosses about 250 ps after din and the far end answers 1.6 ns
