@@ -16,7 +16,7 @@ config=corners/crossed.toml
 corners=(${CORNERS:-ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ss_m40c_1v71_rclow
   ff_m40c_1v89_rchigh ff_125c_1v71_rchigh})
 benches=(${BENCHES:-txser deser drvleg slicer slicer_mismatch drvleg_iv vrefdac bias
-  rxstrobe_threshold dly_outb relring zcal dly loop})
+  rxstrobe_threshold dly_outb monitor relring zcal dly loop})
 samples=${SAMPLES:-20}
 jobs=${JOBS:-2}
 stamp=$(date -u +%Y%m%dT%H%MZ)
@@ -91,7 +91,7 @@ failed=0
 table=$run/table.md
 first=$(grep -h '^started' "$run"/logs/*.inputs | sort | head -1 | cut -d' ' -f2-)
 last=$(grep -h '^started' "$run"/logs/*.inputs | sort | tail -1 | cut -d' ' -f2-)
-echo "# Crossed corners, schematic, corners/run.sh, runs started $first to $last" > "$table"
+echo "# Crossed corners, schematic with padmon and bstlatch extracted, corners/run.sh, runs started $first to $last" > "$table"
 for bench in "${benches[@]}"; do
   cells=$run/logs/$bench.cells
   : > "$cells"

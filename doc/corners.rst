@@ -465,7 +465,44 @@ relring
 The table in ``rtl/rel_cal.sv`` maps these periods to release code 4 at the slow crossings and 7
 at the fast ones. Whether those codes keep the boost width inside 0.7 to 1.0 UI there is for the
 loop bench, which is listed in the configuration and in ``corners/run.sh`` but was not run at the
-crossings for this document.
+crossings for this document. These periods were measured before the latch was drawn, so the
+relring carried no estimated line loads yet.
+
+monitor (drawn padmon, loaded by the drawn bstlatch)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Unlike the rest of this page, these figures come from the extracted layouts of the pad monitor
+and the latch (capacitance only). They were made by ``BENCHES=monitor corners/run.sh`` on the
+cells and layout scripts of commit 896f9c0, on 2026-12-21 at 11:23 UTC, one run a corner of
+about 10 CPU s. The limit is the 150 ps of the sign-off corners' own row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise, fall (ps)
+     - delay_ps
+   * - ``ss_m40c_1v71``
+     - 179.4, 182.3
+     - **182.3**
+   * - ``ff_125c_1v71``
+     - 83.4, 81.4
+     - 83.4
+   * - ``ss_125c_1v71_rclow``
+     - 128.9, 125.3
+     - 128.9
+   * - ``ss_m40c_1v71_rclow``
+     - 179.5, 182.3
+     - **182.3**
+   * - ``ff_m40c_1v89_rchigh``
+     - 81.8, 55.6
+     - 81.8
+   * - ``ff_125c_1v71_rchigh``
+     - 83.4, 81.4
+     - 83.4
+
+Cold slow devices are the monitor's worst crossing. The drawn monitor takes 182 ps there against
+198 ps on the schematic before it was resized, still 32 ps over the row's 150 ps.
 
 rxstrobe_threshold and dly_outb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -142,8 +142,9 @@ blocks miss there, and each is listed in `signoff/pending`: at slow devices and 
 amplifier switches 115 mV below vref, so reads fail, the slicer alone takes 302 ps clock to q
 and the leg's pull-up moves 19% over the pad range; at fast devices with high poly the delay line's
 duty error reaches 35 ps. The boost width at the code rel_cal picks stayed inside 0.7 to 1.0 UI at
-the four crossed corners where the loop bench ran, but the monitor took 198 ps at slow devices
-and -40 C.
+the four crossed corners where the loop bench ran, before the monitor and latch were drawn. The
+drawn monitor, extracted and loaded by the drawn latch, takes 182 ps at slow devices and -40 C
+against its 150 ps (83 to 129 ps at the other crossings).
 
 ## Drawn blocks
 
