@@ -122,7 +122,7 @@ clocks, Gaussian, and is an estimate from the model, not a measured rate. The lo
 ![channel loss](doc/plots/channel_loss.png)
 
 The eyes come from the tt lane run and the training trace and margin scan from the tt model run
-of that sign-off run (`make plots` redraws them from run folders). The channel loss comes from an
+of the clean-clone sign-off run of commit 6be6829 (`make plots` redraws them from run folders). The channel loss comes from an
 AC run of `chan/channel.spice`: 10.0 dB at 800 MHz for the route alone and 10.01 dB with the pads.
 
 The block benches that carry no row were run one corner at a time with `signoff sim` on the cells
