@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal layout lane test check signoff plots corners clean
+.PHONY: all meas model zcal layout area lane test check signoff plots corners clean
 
 all: meas model zcal layout
 
@@ -32,6 +32,10 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	@if grep -q '^Error' build/layout/$*.log; then grep '^Error' build/layout/$*.log >&2; exit 1; fi
 	@test -s build/layout/$*.gds && test -s build/layout/$*.lef || \
 	  { echo "layout: $< wrote no GDS or LEF (build/layout/$*.log)" >&2; exit 1; }
+
+# drawn areas from the abstracts, the rest estimated from device area (doc/datasheet.rst)
+area: layout
+	$(PYTHON) layout/device_area.py
 
 # lane at one corner on transistors, through the sign-off tool's corner set-up
 lane: all
