@@ -1169,6 +1169,11 @@ def main():
     for name in ("tx_latency_ps", "boost_on_ps", "padmon_delay_ps", "rx_data_delay_ps", "outb_delay_ps",
                  "clk4_delay_ps", "deser_clk_to_q_ps", "energy_write_pj_per_bit", "energy_read_pj_per_bit"):
         print(f"{name} = {figures[name]}")
+    # energy parts behind the two totals, for the datasheet
+    for part in ("write_driver_j", "ser_j_per_bit", "term_j_per_bit", "dac_j_per_bit", "rx_path_j_per_bit",
+                 "deser_j_per_bit"):
+        name = part.replace("_j_per_bit", "").replace("_j", "")
+        print(f"energy_{name}_pj_per_bit = {getattr(setup, part) * 1e12:.3f}")
     print(f"dly_code0_ps = {figures['dly_delay_ps'][0]}")
     print(f"dly_code0_mismatch_ps = {figures['dly_delay_ps'][0] - figures['rx_data_delay_ps']:.2f}")
 
