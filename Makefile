@@ -3,9 +3,9 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal layout area lane test check signoff plots corners clean
+.PHONY: all meas model zcal ami layout area lane test check signoff plots corners clean
 
-all: meas model zcal layout
+all: meas model zcal ami layout
 
 meas:
 	$(MAKE) -C meas all
@@ -17,6 +17,10 @@ model: meas
 # Verilated zq_cal harness of the zcal bench
 zcal:
 	$(MAKE) -C zcal harness
+
+# IBIS-AMI transmitter library on the link model's equations
+ami:
+	$(MAKE) -C ami all
 
 # drawn blocks: Magic runs each script in batch and carries on past a Tcl error, so the GDS and
 # LEF are removed first and a log with an error fails the target. A schematic change redraws
@@ -46,7 +50,7 @@ test: all
 	$(MAKE) -C rtl all
 	$(MAKE) -C model test
 	$(MAKE) -C zcal lint tb
-	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout
+	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout ami
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
