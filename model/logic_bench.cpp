@@ -1,4 +1,5 @@
 // Self-checking bench of the logic, closed around the link model
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdarg>
@@ -10,8 +11,10 @@
 #include <string>
 #include <vector>
 
+#include "Vdobbit_byte.h"
 #include "Vdobbit_phy.h"
 #include "analog.hpp"
+#include "byte_link.hpp"
 #include "link.hpp"
 #include "params.hpp"
 #include "training.hpp"
@@ -489,6 +492,175 @@ void delay_table_cases(Tally& tally, const std::string& path, const std::string&
                  stepped_detail + format(", %d codes from the plain table's choice", stepped.dly - plain.dly));
 }
 
+// byte lane: a trained byte, then random bursts on all eight bits
+struct ByteTraffic {
+    std::array<int, byte_bits> wrong{};
+    int missing = 0;
+};
+
+ByteTraffic run_byte_traffic(ByteLink& link, int bursts, unsigned seed)
+{
+    std::mt19937 random(seed);
+    ByteTraffic traffic;
+    for (int b = 0; b < bursts; ++b) {
+        ByteWords sent{};
+        for (auto& words : sent)
+            words = random_words(random);
+        link.write_burst(sent);
+        link.run_cycles(14);
+        std::size_t before = link.read_words().size();
+        link.read_burst();
+        link.run_cycles(40);
+        const auto& words = link.read_words();
+        if (words.size() < before + 4) {
+            ++traffic.missing;
+            continue;
+        }
+        for (int w = 0; w < 4; ++w)
+            for (int k = 0; k < byte_bits; ++k)
+                traffic.wrong[k] += __builtin_popcount(static_cast<unsigned>(words[before + w].data[k] ^ sent[k][w]));
+        link.clear_history();
+    }
+    return traffic;
+}
+
+std::string describe(const ByteTraining& trained, const ByteTraffic& traffic)
+{
+    std::string codes, wrong;
+    for (int k = 0; k < byte_bits; ++k) {
+        codes += format("%s%d", k ? " " : "", trained.codes[k]);
+        wrong += format("%s%d", k ? " " : "", traffic.wrong[k]);
+    }
+    return format("status %02x, deskew time-outs %02x, codes %s, wrong bits %s", trained.status,
+                  trained.timeouts, codes.c_str(), wrong.c_str())
+           + (traffic.missing ? format(", %d reads short", traffic.missing) : std::string());
+}
+
+// With the stated board skews every bit trains, each code is within two of the code that lines
+// its arrival up with the latest bit's, and random bursts come back right on every bit.
+void byte_skew_case(Tally& tally, const std::string& corner, const std::string& path)
+{
+    std::string name = "byte lane with the stated board skews, " + corner;
+    Params params;
+    try {
+        params = Params::read(path);
+    } catch (const std::exception& problem) {
+        tally.record(name, false, problem.what());
+        return;
+    }
+    ByteSetup setup;
+    ByteLink link(params, setup);
+    link.reset();
+    link.run_cycles(settle_cycles);
+    ByteTraining trained = train_byte(link);
+    ByteTraffic traffic = run_byte_traffic(link, 16, 23);
+
+    double latest = *std::max_element(setup.board_skew_ps.begin(), setup.board_skew_ps.end());
+    int far = 0;
+    std::string ideal;
+    for (int k = 0; k < byte_bits; ++k) {
+        double code = (latest - setup.board_skew_ps[k]) / setup.deskew_step_ps;
+        far = std::max(far, static_cast<int>(std::ceil(std::fabs(trained.codes[k] - code))));
+        ideal += format("%s%.1f", k ? " " : "", code);
+    }
+    int wrong = 0;
+    for (int count : traffic.wrong)
+        wrong += count;
+    bool pass = trained.ok && trained.timeouts == 0 && far <= 2 && wrong == 0 && traffic.missing == 0;
+    tally.record(name, pass,
+                 describe(trained, traffic) + ", ideal codes " + ideal);
+}
+
+// One bit beyond what the deskew can take out: only that bit's time-out is flagged, training
+// ends with done, and the other seven bits still read right.
+void byte_beyond_case(Tally& tally, const Params& params, int bit, double skew_ps)
+{
+    ByteSetup setup;
+    setup.board_skew_ps[bit] = skew_ps;
+    ByteLink link(params, setup);
+    link.reset();
+    link.run_cycles(settle_cycles);
+    ByteTraining trained = train_byte(link);
+    ByteTraffic traffic = run_byte_traffic(link, 8, 29);
+
+    int others = 0;
+    for (int k = 0; k < byte_bits; ++k)
+        if (k != bit)
+            others += traffic.wrong[k];
+    bool pass = (trained.status & reg::status_done) && (trained.status & reg::status_train_timeout)
+                && trained.timeouts == (1 << bit) && !trained.deskew_failed && others == 0
+                && traffic.missing == 0;
+    tally.record(format("byte lane with DQ%d at %+.0f ps", bit, skew_ps), pass, describe(trained, traffic));
+}
+
+// read arrival swept over 5 ns: the deskew moves the strobe after the read offset is set, and
+// the offset must hold at every arrival
+void byte_arrival_case(Tally& tally, const Params& params)
+{
+    LinkOptions defaults;
+    std::string failed_at;
+    for (int step = 0; step <= 8; ++step) {
+        LinkOptions options;
+        options.dram_read_delay_ps = defaults.dram_read_delay_ps + step * 625.0;
+        ByteLink link(params, ByteSetup{}, options);
+        link.reset();
+        link.run_cycles(settle_cycles);
+        ByteTraining trained = train_byte(link);
+        ByteTraffic traffic = run_byte_traffic(link, 4, 31);
+        int wrong = 0;
+        for (int count : traffic.wrong)
+            wrong += count;
+        if (!trained.ok || wrong || traffic.missing)
+            failed_at += format(" +%d ps (%s)", step * 625, describe(trained, traffic).c_str());
+    }
+    tally.record("byte lane at read arrivals +0 to +5000 ps", failed_at.empty(),
+                 failed_at.empty() ? "9 arrivals trained, 4 bursts right at each" : "failed at" + failed_at);
+}
+
+// PRBS mode on the byte: every bit locks, then one bit flipped in DQ6's memory is counted by
+// DQ6's checker alone, three times as on the single bit
+void byte_prbs_case(Tally& tally, const Params& params)
+{
+    ByteSetup setup;
+    ByteLink link(params, setup);
+    link.reset();
+    link.run_cycles(settle_cycles);
+    ByteTraining trained = train_byte(link);
+    link.write_register(reg::ctrl, reg::ctrl_prbs | reg::ctrl_boost);
+    link.write_register(reg::errcnt, 0, 1);
+    link.run_cycles(4);
+    for (int b = 0; b < 4; ++b) {
+        link.write_burst({});
+        link.run_cycles(14);
+        link.read_burst();
+        link.run_cycles(40);
+    }
+    int clean = link.read_register(reg::errcnt);
+    int locked = link.read_register(reg::status) & reg::status_prbs_lock;
+
+    ByteWords memory = link.dram_memory();
+    memory[6][2] ^= 1u << 8;
+    link.set_dram_memory(memory);
+    link.read_burst();
+    link.run_cycles(40);
+    int total = link.read_register(reg::errcnt);
+    std::string counts;
+    bool only_dq6 = true;
+    for (int k = 0; k < byte_bits; ++k) {
+        int count = link.read_register(byte_reg::errcnt_first + k);
+        counts += format("%s%d", k ? " " : "", count);
+        only_dq6 = only_dq6 && count == (k == 6 ? 3 : 0);
+    }
+    link.write_register(reg::ctrl, reg::ctrl_boost);
+    link.run_cycles(4);
+    link.clear_history();
+    bool pass = trained.ok && clean == 0 && locked && total == 3 && only_dq6;
+    tally.record("byte PRBS error caught on its bit", pass,
+                 format("errors %d before and %d after one flipped bit of DQ6 (3 expected), lock %d, "
+                        "per bit %s",
+                        clean, total, locked ? 1 : 0, counts.c_str()));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -530,6 +702,15 @@ int main(int argc, char** argv)
     }
 
     delay_table_cases(tally, corner_path(corners[2]), cases_dir + "/dly_ff_m40c_1v89.txt");
+
+    for (const char* corner : corners)
+        byte_skew_case(tally, corner, corner_path(corner));
+    if (have_typical) {
+        byte_beyond_case(tally, typical, 5, -400.0);
+        byte_beyond_case(tally, typical, 2, 350.0);
+        byte_arrival_case(tally, typical);
+        byte_prbs_case(tally, typical);
+    }
 
     for (const auto& name : tally.failed)
         std::printf("failed: %s\n", name.c_str());

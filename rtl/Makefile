@@ -8,13 +8,16 @@ VVP ?= vvp -n
 
 SOURCES := dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv train.sv \
            $(ZQ_CAL) $(REL_CAL) dobbit_phy.sv
+BYTE_SOURCES := $(filter-out dobbit_phy.sv,$(SOURCES)) deskew_train.sv deskew_regs.sv dobbit_byte.sv
 
-.PHONY: all lint reset reset-run reset-selftest test logic-bench clean
+.PHONY: all lint reset reset-run reset-selftest byte-reset byte-reset-run byte-reset-selftest test \
+        logic-bench clean
 
-all: lint reset reset-selftest test
+all: lint reset reset-selftest byte-reset byte-reset-selftest test
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module dobbit_phy $(SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module dobbit_byte $(BYTE_SOURCES)
 
 $(BUILD):
 	mkdir -p $@
@@ -42,11 +45,37 @@ reset-selftest: $(BUILD)/broken/rx_gear.sv
 	$(VVP) $(BUILD)/reset_broken.vvp | tee $(BUILD)/reset_broken.txt
 	@grep -q '^reset_unknowns = [1-9]' $(BUILD)/reset_broken.txt || (echo "reset test missed the broken flop"; false)
 
+# the byte lane's reset test, and the same on a copy whose deskew codes have lost their reset
+$(BUILD)/byte_reset.vvp: $(BYTE_SOURCES) tb/byte_reset_tb.sv | $(BUILD)
+	$(IVERILOG) -o $@ -s byte_reset_tb $(BYTE_SOURCES) tb/byte_reset_tb.sv 2> $(BUILD)/byte_reset.log || (cat $(BUILD)/byte_reset.log; false)
+
+byte-reset-run: $(BUILD)/byte_reset.vvp
+	$(VVP) $< > $(BUILD)/byte_reset.txt
+	@grep '^byte_reset_unknowns =' $(BUILD)/byte_reset.txt
+
+byte-reset: byte-reset-run
+	@grep -q '^byte_reset_unknowns = 0$$' $(BUILD)/byte_reset.txt || (echo "byte reset test failed"; false)
+
+$(BUILD)/broken/deskew_regs.sv: deskew_regs.sv | $(BUILD)
+	mkdir -p $(BUILD)/broken
+	sed "s/if (!rst_n) deskew <= '0;/if (!rst_n) begin end/" $< > $@
+	@! cmp -s $< $@ || (echo "the broken copy is unchanged"; false)
+
+byte-reset-selftest: $(BUILD)/broken/deskew_regs.sv
+	$(IVERILOG) -o $(BUILD)/byte_reset_broken.vvp -s byte_reset_tb \
+	  $(subst deskew_regs.sv,$(BUILD)/broken/deskew_regs.sv,$(BYTE_SOURCES)) tb/byte_reset_tb.sv \
+	  2> $(BUILD)/byte_reset_broken.log || (cat $(BUILD)/byte_reset_broken.log; false)
+	$(VVP) $(BUILD)/byte_reset_broken.vvp | tee $(BUILD)/byte_reset_broken.txt
+	@grep -q '^byte_reset_unknowns = [1-9]' $(BUILD)/byte_reset_broken.txt || (echo "byte reset test missed the broken flop"; false)
+
 # block tests and the whole logic on an ideal link, each prints failures = N
-TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout
+TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout deskew_train
 
 $(BUILD)/%_tb.vvp: tb/%_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s $*_tb $(SOURCES) $< 2> $(BUILD)/$*_tb.log || (cat $(BUILD)/$*_tb.log; false)
+
+$(BUILD)/deskew_train_tb.vvp: tb/deskew_train_tb.sv $(BYTE_SOURCES) | $(BUILD)
+	$(IVERILOG) -o $@ -s deskew_train_tb $(BYTE_SOURCES) $< 2> $(BUILD)/deskew_train_tb.log || (cat $(BUILD)/deskew_train_tb.log; false)
 
 # the whole-logic test again with a short step limit, which must end in a time-out
 $(BUILD)/phy_timeout_tb.vvp: tb/phy_tb.sv $(SOURCES) | $(BUILD)
@@ -62,7 +91,7 @@ test: $(TESTS:%=$(BUILD)/%_tb.vvp)
 # only a run that could not finish exits non-zero.
 CASES ?= ../tests/cases
 MODEL_BUILD ?= ../build/model
-logic-bench: reset-run
+logic-bench: reset-run byte-reset-run
 	$(MAKE) -s -C ../model logic BUILD=$(MODEL_BUILD) REL_CAL=$(abspath $(REL_CAL))
 	$(MODEL_BUILD)/logic_bench $(CASES) > $(BUILD)/logic_bench.txt || true
 	@cat $(BUILD)/logic_bench.txt

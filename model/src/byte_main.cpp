@@ -1,0 +1,258 @@
+// dobbit_byte_model: byte-lane training with board skews, then a long PRBS7 on all eight bits
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "Vdobbit_byte.h"
+#include "byte_link.hpp"
+#include "meas.hpp"
+
+using namespace dobbit;
+
+namespace {
+
+struct Options {
+    std::string params;
+    std::string out;
+    long bits_per_bit = 1000000;
+    double rzq = 200.0;
+    double read_delay = 20000.0;
+    double wclk_phase = 1300.0;
+    unsigned seed = 1;
+    std::vector<std::pair<int, double>> skews;
+};
+
+[[noreturn]] void usage(const std::string& problem)
+{
+    std::cerr << "dobbit_byte_model: " << problem << "\n"
+              << "usage: dobbit_byte_model --params FILE --out DIR [--bits-per-bit N] [--skew BIT=PS ...]\n"
+              << "                         [--rzq OHM] [--read-delay PS] [--wclk-phase PS] [--seed N]\n";
+    std::exit(2);
+}
+
+double number(const std::string& text, const std::string& what)
+{
+    try {
+        return meas::parse_number(text, what);
+    } catch (const meas::Error& error) {
+        usage(error.what());
+    }
+}
+
+Options parse(int argc, char** argv)
+{
+    Options o;
+    for (int i = 1; i < argc; ++i) {
+        std::string flag = argv[i];
+        if (i + 1 >= argc)
+            usage(flag + " needs a value");
+        std::string value = argv[++i];
+        if (flag == "--params") o.params = value;
+        else if (flag == "--out") o.out = value;
+        else if (flag == "--bits-per-bit") o.bits_per_bit = static_cast<long>(number(value, flag));
+        else if (flag == "--rzq") o.rzq = number(value, flag);
+        else if (flag == "--read-delay") o.read_delay = number(value, flag);
+        else if (flag == "--wclk-phase") o.wclk_phase = number(value, flag);
+        else if (flag == "--seed") o.seed = static_cast<unsigned>(number(value, flag));
+        else if (flag == "--skew" && value.find('=') != std::string::npos) {
+            double bit = number(value.substr(0, value.find('=')), flag);
+            if (bit != std::floor(bit) || bit < 0 || bit >= byte_bits)
+                usage("--skew takes a bit from 0 to 7");
+            o.skews.push_back({static_cast<int>(bit), number(value.substr(value.find('=') + 1), flag)});
+        }
+        else usage("unknown option " + flag);
+    }
+    if (o.params.empty() || o.out.empty())
+        usage("--params and --out are required");
+    if (o.bits_per_bit < 128)
+        usage("--bits-per-bit must be at least 128");
+    return o;
+}
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+// PRBS7 words of a burst; each bit starts its stream 17 bits further on, so neighbours differ
+ByteWords burst_words(const std::string& stream, long burst)
+{
+    ByteWords words{};
+    for (int k = 0; k < byte_bits; ++k)
+        for (int i = 0; i < 64; ++i)
+            if (stream[(burst * 64 + 17 * k + i) % 127] == '1')
+                words[k][i / 16] |= 1u << (i % 16);
+    return words;
+}
+
+struct Trip {
+    bool ok = false;
+    std::array<int, byte_bits> write_errors{}, read_errors{};
+};
+
+Trip round_trip(ByteLink& link, const ByteWords& words)
+{
+    Trip trip;
+    std::size_t writes = link.writes().size();
+    link.write_burst(words);
+    bool written = link.run_until([&] {
+        return link.writes().size() > writes && link.writes().back().complete;
+    }, 40);
+    if (!written)
+        return trip;
+    const ByteWrite& write = link.writes().back();
+    for (int k = 0; k < byte_bits; ++k)
+        for (int w = 0; w < 4; ++w)
+            trip.write_errors[k] += __builtin_popcount(static_cast<unsigned>(write.captured[k][w] ^ words[k][w]));
+
+    std::size_t words_before = link.read_words().size();
+    std::size_t reads_before = link.reads().size();
+    link.read_burst();
+    bool read = link.run_until([&] { return link.read_words().size() >= words_before + 4; }, 40);
+    if (!read || link.reads().size() <= reads_before)
+        return trip;
+    const ByteRead& sent = link.reads()[reads_before];
+    for (int w = 0; w < 4; ++w) {
+        const ByteWord& got = link.read_words()[words_before + w];
+        for (int k = 0; k < byte_bits; ++k)
+            trip.read_errors[k] += __builtin_popcount(static_cast<unsigned>(got.data[k] ^ sent.sent[k][w]));
+    }
+    trip.ok = true;
+    return trip;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Options o = parse(argc, argv);
+    Params params;
+    try {
+        params = Params::read(o.params);
+    } catch (const ParamError& error) {
+        std::cerr << "dobbit_byte_model: " << error.what() << "\n";
+        return 1;
+    }
+    std::filesystem::create_directories(o.out);
+
+    ByteSetup setup;
+    for (const auto& skew : o.skews) {
+        setup.board_skew_ps[skew.first] = skew.second;
+        std::printf("board skew of DQ%d set on the command line to %.1f ps\n", skew.first, skew.second);
+    }
+    LinkOptions link_options;
+    link_options.rzq_ohm = o.rzq;
+    link_options.dram_read_delay_ps = o.read_delay;
+    link_options.wclk_phase_ps = o.wclk_phase;
+    link_options.seed = o.seed;
+
+    // training
+    double cpu_start = cpu_seconds();
+    ByteLink link(params, setup, link_options);
+    link.reset();
+    ByteTraining trained = train_byte(link);
+    auto& top = link.top();
+    std::printf("corner: %s\n", params.corner.c_str());
+    std::printf("deskew stage: %.2f ps a code, codes 0 to %d, 0 to %.1f ps\n", setup.deskew_step_ps,
+                setup.deskew_codes - 1, setup.deskew_range_ps());
+    std::printf("training_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
+    std::printf("training_wclk = %ld\n", trained.cycles);
+    std::printf("training_ok = %d\n", trained.ok ? 1 : 0);
+    if (!trained.ok)
+        std::printf("training failed: %s\n", trained.message.c_str());
+    std::printf("trained: pcode %d ncode %d release %d dly %d vref %d, strobe delay %.0f ps\n", top.p, top.n,
+                top.r, top.c, top.v, link.strobe_delay_ps());
+
+    // long PRBS7 run, every burst written and read back on all eight bits
+    long bursts = (o.bits_per_bit + 127) / 128;
+    std::string stream = meas::prbs7(127);
+    std::array<long, byte_bits> write_errors{}, read_errors{};
+    long incomplete = 0;
+    link.reset_margins();
+    double long_start = cpu_seconds();
+    for (long b = 0; b < bursts; ++b) {
+        Trip trip = round_trip(link, burst_words(stream, b));
+        incomplete += trip.ok ? 0 : 1;
+        for (int k = 0; k < byte_bits; ++k) {
+            write_errors[k] += trip.write_errors[k];
+            read_errors[k] += trip.ok ? trip.read_errors[k] : 64;
+        }
+        if (b % 64 == 63)
+            link.clear_history();
+    }
+    double long_cpu = cpu_seconds() - long_start;
+
+    // residual skew: each bit's arrival at its slicer against the mean of the bits that trained
+    std::array<double, byte_bits> arrival{};
+    double mean = 0.0;
+    int trained_bits = 0;
+    for (int k = 0; k < byte_bits; ++k) {
+        arrival[k] = setup.board_skew_ps[k] + setup.deskew_ps(link.deskew_code(k));
+        if (!(trained.timeouts >> k & 1)) {
+            mean += arrival[k];
+            ++trained_bits;
+        }
+    }
+    mean /= std::max(trained_bits, 1);
+    double earliest = 1e9, latest = -1e9;
+
+    std::ofstream saved(o.out + "/byte_figures.txt");
+    saved << "# byte-lane link model figures, corner " << params.corner << "\n";
+    auto figure = [&saved](const std::string& name, const char* format, double value) {
+        char text[64];
+        std::snprintf(text, sizeof text, format, value);
+        std::printf("%s = %s\n", name.c_str(), text);
+        saved << name << " = " << text << "\n";
+    };
+
+    std::printf("bit  skew_ps  code  deskew_ps  residual_ps  timeout  write_err  read_err  bits  "
+                "worst_write_mv  worst_read_mv  ber_log10\n");
+    long errors = 0, bits = 0;
+    double worst_ber = -400.0;
+    for (int k = 0; k < byte_bits; ++k) {
+        const BitMargins& m = link.margins()[k];
+        int code = link.deskew_code(k);
+        bool flagged = trained.timeouts >> k & 1;
+        double residual = arrival[k] - mean;
+        if (!flagged) {
+            earliest = std::min(earliest, arrival[k]);
+            latest = std::max(latest, arrival[k]);
+        }
+        double ber_write = m.write_ber.log10_mean(), ber_read = m.read_ber.log10_mean();
+        double ber = std::log10(0.5 * (std::pow(10.0, ber_write) + std::pow(10.0, ber_read)));
+        if (!std::isfinite(ber))
+            ber = std::max(ber_write, ber_read) - std::log10(2.0);
+        worst_ber = std::max(worst_ber, ber);
+        std::printf("DQ%d  %+7.1f  %4d  %9.2f  %+11.2f  %7d  %9ld  %8ld  %ld  %14.1f  %13.1f  %9.2f\n", k,
+                    setup.board_skew_ps[k], code, setup.deskew_ps(code), residual, flagged ? 1 : 0,
+                    write_errors[k], read_errors[k], bursts * 128, m.worst_write_mv, m.worst_read_mv, ber);
+        errors += write_errors[k] + read_errors[k];
+        bits += bursts * 128;
+    }
+
+    figure("byte_training_ok", "%.0f", trained.ok ? 1 : 0);
+    figure("byte_deskew_timeouts", "%.0f", trained.timeouts);
+    figure("byte_deskew_failed", "%.0f", trained.deskew_failed);
+    for (int k = 0; k < byte_bits; ++k) {
+        std::string bit = "byte_dq" + std::to_string(k);
+        figure(bit + "_skew_ps", "%.1f", setup.board_skew_ps[k]);
+        figure(bit + "_deskew_code", "%.0f", link.deskew_code(k));
+        figure(bit + "_residual_ps", "%.2f", arrival[k] - mean);
+        figure(bit + "_errors", "%.0f", write_errors[k] + read_errors[k]);
+        figure(bit + "_bits", "%.0f", bursts * 128);
+    }
+    figure("byte_residual_skew_ps", "%.2f", trained_bits ? latest - earliest : -1.0);
+    figure("byte_incomplete_bursts", "%.0f", incomplete);
+    figure("byte_errors", "%.0f", errors);
+    figure("byte_bits", "%.0f", bits);
+    figure("byte_bits_per_bit", "%.0f", bursts * 128);
+    figure("byte_ber_log10_worst_bit", "%.2f", worst_ber);
+    figure("byte_slicer_races", "%.0f", link.slicer_races());
+    figure("byte_bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));
+    figure("byte_model_cpu_s", "%.2f", cpu_seconds() - cpu_start);
+    return 0;
+}

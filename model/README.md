@@ -7,8 +7,8 @@ through its registers, as it would on the chip, and then the model sends a long 
 latency.
 
 ```
-make -C model            # build/model/dobbit_model, test_model, test_link
-make -C model test       # both test programs end with "N passed, M failed"
+make -C model            # build/model/dobbit_model, dobbit_byte_model and the three test programs
+make -C model test       # test_model, test_link and test_byte end with "N passed, M failed"
 build/model/dobbit_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/tt
 python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25c_1v80"
 ```
@@ -186,3 +186,105 @@ each of which must fail. `test_link` runs the Verilated logic on a made-up chann
 behind a 40 ps RC): training, a burst written and read back, the write launch against the ck0
 grid, the read arrival against the round-trip delay, a write driven into a read answer (one
 collision), a missing resistor and a comparator offset.
+
+## Byte lane
+
+`dobbit_byte_model` runs the byte lane of `rtl/dobbit_byte.sv`: eight DQ bits on one DQS, each with
+its own board skew. Calibration, the read gate, the strobe delay and Vref are shared, and the logic
+trains them exactly as the single bit does, judged on DQ0 alone. It then trains one deskew code a
+bit, so that every bit's eye sits on the shared strobe.
+
+```
+build/model/dobbit_byte_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/byte_tt
+build/model/dobbit_byte_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/byte_dq5 --skew 5=-400
+```
+
+### Skews and the deskew stage
+
+A board skew is the DQ trace's delay less the DQS trace's, the same for writes and reads. The
+model's byte set-up (`ByteSetup` in `src/byte_link.hpp`) holds these skews, typed in once:
+
+| bit | DQ0 | DQ1 | DQ2 | DQ3 | DQ4 | DQ5 | DQ6 | DQ7 |
+|---|---|---|---|---|---|---|---|---|
+| board skew (ps) | +10 | -95 | +60 | -40 | +100 | -70 | +25 | -15 |
+
+The deskew stage sits in each DQ bit's receive path between its pad and its slicer. It is an
+analog stage that is not built as transistors yet, so the model takes it as an added delay of
+code x 6.25 ps, codes 0 to 63 (0 to 393.75 ps), with its code-0 delay matched in the strobe path
+in the way `dlymatch` matches the data amplifier. Bit k is sampled at
+
+    t_strobe + dly(c) - rx_data_delay_ps - deskew(code_k) - skew_k
+
+on its own near-pad line, and the bench DRAM reads bit k's far-pad line `skew_k` earlier than
+the strobe crossing it samples on. Writes are not deskewed, so the DRAM sees every bit with its
+board skew.
+
+### Deskew training
+
+With the strobe centred on DQ0, the logic sweeps all deskew codes together from 0 upward. Adding
+delay to a bit moves its eye later, so the strobe walks back across the eye, and each bit notes
+the first code of a run of four fails after a run of four passes. That is the code at which its
+left edge reaches the strobe. Every bit is then set to its edge code less the smallest edge code,
+which lines the left edges up (the latest bit gets code 0), and the strobe delay is swept once more
+with all bits judged together and set to the centre of the common eye. For example, at tt DQ4
+(+100 ps) reaches its edge first and keeps code 0, and DQ1 (-95 ps) takes code 32, that is
+200 ps, which brings it to within 4 ps of DQ4.
+
+A bit whose edge is not found by code 63, or within the step's cycle limit, gets its flag in
+DESKEW_TIMEOUT, keeps code 0 and is left out of the common eye, and STATUS shows a training
+time-out. A bit can be taken out as long as the strobe sits after its left edge at code 0 and
+reaches that edge within the 64 codes. With a read eye of about 420 ps at the slicer, that is from
+about 160 ps before DQ0 to about 185 ps after it.
+
+### Registers above the single bit's
+
+The byte's register address has five bits. Addresses 0 to 9 are the single bit's, with ERRCNT
+holding the sum of the eight checkers' counts and STATUS showing done only once the deskew is
+through.
+
+| address | name | access | contents |
+|---|---|---|---|
+| 10 | DESKEW_TIMEOUT | read | one time-out flag a bit, DQ0 in bit 0 |
+| 11 | DESKEW_FAILED | read | bit 0: the strobe found no common eye after the deskew |
+| 16 to 23 | DESKEW0 to DESKEW7 | read, write | deskew code of each bit, 6 bits |
+| 24 to 31 | ERRCNT0 to ERRCNT7 | read | PRBS errors of each bit's checker |
+
+### Long run and figures
+
+After training the program writes and reads back bursts of PRBS7 on all eight bits, each bit
+starting 17 bits further into the sequence than the one before. The default run is 7814 bursts,
+1,000,064 bits a bit (writes and reads together) and 8,000,512 in all. Per bit it prints the
+skew, the deskew code and delay, the residual skew, the time-out flag, the write and read errors,
+the bits, the worst noiseless margin at the DRAM and at the slicer, and the error-rate estimate
+of the single bit's model. The residual skew of a bit is its arrival at the slicer
+(`skew_k + deskew(code_k)`) less the mean over the bits that trained, and `byte_residual_skew_ps`
+is the spread of those arrivals. The figures also go to `DIR/byte_figures.txt`.
+
+| option | default | meaning |
+|---|---|---|
+| `--bits-per-bit N` | 1000000 | bits of each DQ in the long run, writes and reads together |
+| `--skew BIT=PS` | | replaces one bit's board skew |
+| `--rzq`, `--read-delay`, `--wclk-phase`, `--seed` | | as for `dobbit_model` |
+
+At tt (`tests/cases/params_tt_25c_1v80.txt`, model) training closed with no time-out, the codes were
+15, 32, 7, 22, 0, 27, 12 and 18 for DQ0 to DQ7, the arrivals at the slicers spread over 7.5 ps,
+and the long run had no error in 8,000,512 bits, in about 10 CPU s. The worst read margin was
+123.9 mV (DQ1). Writes carry the skews, and DQ1, 95 ps early, kept only 25.3 mV at the DRAM,
+with an error-rate estimate of 10^-3.8 for that bit. With DQ1 or DQ4 moved by `--skew`, writes
+start to fail in the model between 110 and 120 ps early and between 150 and 180 ps late, while
+reads still train.
+
+### Tests
+
+`test_byte` runs on the made-up channel of `test_link`: the deskew step and its code range, a board
+skew beyond 1 ns or not a number refused, a bit one UI late on the board, which the DRAM and the
+slicers both take one bit behind the rest (and which training flags alone), and two bits 40 ps
+either side of the rest in both orders, where the later bit keeps code 0, the rest take 40 ps and
+the earlier one 80 ps. The logic bench adds seven byte cases: training with the set-up's skews at
+tt, ss and ff (every code within two of the code that lines its bit up with DQ4, and random bursts
+right on every bit), DQ5 400 ps early and DQ2 350 ps late at tt (only that bit flagged, the rest
+right), nine read arrivals over 5 ns, and a PRBS error caught by its own bit's checker.
+`rtl/tb/deskew_train_tb.sv` (in `make -C rtl test`) runs the trainer alone against a byte whose
+eyes are given as formulas, and checks the codes, the strobe code and the flags against answers
+worked out on the same eyes, including a bit beyond each end and a cycle limit that ends the scan
+before any edge.
