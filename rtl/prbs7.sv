@@ -29,24 +29,43 @@ module prbs7 (
     else if (gen_step) gen_state <= gen_next[22:16];
 
   // checker
+  // Every bit is predicted from the stream of the last history and this word at once, and the
+  // errors are added in a tree, so no chain runs through the sixteen bits of a word.
   logic [6:0] history;
   logic [2:0] seeded;
   logic [5:0] good_run;
   logic [6:0] history_next;
   logic [2:0] seeded_next;
+  logic [2:0] seeded_start;
+  logic [22:0] stream;
+  logic [15:0] wrong;
   logic [4:0] word_errors;
 
+  function automatic logic [4:0] count16(input logic [15:0] bits);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2 * i]) + 2'(bits[2 * i + 1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2 * i]) + 3'(pairs[2 * i + 1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2 * i]) + 4'(quads[2 * i + 1]);
+    return 5'(octets[0]) + 5'(octets[1]);
+  endfunction
+
   always_comb begin
-    history_next = history;
-    seeded_next = chk_first ? 3'd0 : seeded;
-    word_errors = '0;
-    for (int i = 0; i < 16; i++) begin
-      if (seeded_next == 3'd7)
-        word_errors = word_errors + 5'((history_next[6] ^ history_next[5]) != chk_word[i]);
-      else
-        seeded_next = seeded_next + 3'd1;
-      history_next = {history_next[5:0], chk_word[i]};
-    end
+    seeded_start = chk_first ? 3'd0 : seeded;
+
+    // stream[0] is the oldest history bit, stream[7 + i] is bit i of the word
+    for (int j = 0; j < 7; j++) stream[j] = history[6 - j];
+    for (int i = 0; i < 16; i++) stream[7 + i] = chk_word[i];
+
+    // the first 7 - seeded_start bits only fill the history
+    for (int i = 0; i < 16; i++)
+      wrong[i] = (5'(i) + 5'(seeded_start) >= 5'd7) && ((stream[i] ^ stream[i + 1]) != stream[i + 7]);
+    word_errors = count16(wrong);
+
+    // every word carries at least seven bits, so the history is full after it
+    seeded_next = 3'd7;
+    for (int j = 0; j < 7; j++) history_next[6 - j] = stream[16 + j];
   end
 
   always_ff @(posedge clk or negedge rst_n)
