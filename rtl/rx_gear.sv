@@ -23,21 +23,30 @@ module rx_gear (
 );
   // strobe side
   logic [3:0] write_pointer;
+  logic [15:0] write_select;
   logic [7:0] fifo [16];
   logic pointer_rst_n;
 
   // Both clk4 and clk4d are stopped whenever these resets act, so they are released directly.
   assign pointer_rst_n = rst_n & rxen;
 
+  // The entry is decoded on clk4 and held one-hot, because clk4d follows clk4 by only about
+  // 1.3 ns and a decode of the pointer behind it would not fit at the slow corner.
   always_ff @(posedge clk4 or negedge pointer_rst_n)
-    if (!pointer_rst_n) write_pointer <= '0;
-    else write_pointer <= write_pointer + 4'd1;
+    if (!pointer_rst_n) begin
+      write_pointer <= '0;
+      write_select <= '0;
+    end else begin
+      write_pointer <= write_pointer + 4'd1;
+      write_select <= 16'd1 << write_pointer;
+    end
 
   always_ff @(posedge clk4d or negedge rst_n)
     if (!rst_n) begin
       for (int i = 0; i < 16; i++) fifo[i] <= '0;
     end else begin
-      fifo[write_pointer - 4'd1] <= {fq[3], rq[3], fq[2], rq[2], fq[1], rq[1], fq[0], rq[0]};
+      for (int i = 0; i < 16; i++)
+        if (write_select[i]) fifo[i] <= {fq[3], rq[3], fq[2], rq[2], fq[1], rq[1], fq[0], rq[0]};
     end
 
   // wclk side: schedule of the four words of a read
