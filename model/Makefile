@@ -12,7 +12,8 @@ OBJ_DIR := $(BUILD)/obj_dir
 VTOP := $(OBJ_DIR)/Vdobbit_phy__ALL.a
 
 # the byte lane: the same blocks under dobbit_byte
-BYTE_RTL := $(filter-out ../rtl/dobbit_phy.sv,$(RTL)) $(addprefix ../rtl/,deskew_train.sv deskew_regs.sv dobbit_byte.sv)
+BYTE_RTL := $(filter-out ../rtl/dobbit_phy.sv,$(RTL)) $(addprefix ../rtl/,deskew_train.sv \
+            write_deskew_train.sv deskew_regs.sv dobbit_byte.sv)
 BYTE_OBJ_DIR := $(BUILD)/byte_obj_dir
 VBYTE := $(BYTE_OBJ_DIR)/Vdobbit_byte__ALL.a
 

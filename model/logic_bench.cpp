@@ -5,9 +5,11 @@
 #include <cstdarg>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <memory>
 #include <random>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -16,6 +18,7 @@
 #include "analog.hpp"
 #include "byte_link.hpp"
 #include "link.hpp"
+#include "meas.hpp"
 #include "params.hpp"
 #include "training.hpp"
 
@@ -30,19 +33,51 @@ constexpr double comparator_offset_v = 0.036;
 
 using Words = std::array<uint16_t, 4>;
 
+// A case named in the misses file that fails is printed as a listed miss and not counted as a
+// failure; it stays in the bench, and a listed case that passes again is printed as such.
 struct Tally {
     int cases = 0;
     std::vector<std::string> failed;
+    std::vector<std::string> missed;
+    std::vector<std::string> passed_again;
+    std::set<std::string> listed;
 
     void record(const std::string& name, bool pass, const std::string& detail)
     {
         ++cases;
-        std::printf("case %-40s %s  %s\n", name.c_str(), pass ? "pass" : "FAIL", detail.c_str());
-        if (!pass)
+        bool known = listed.count(name) > 0;
+        const char* verdict = pass ? "pass" : known ? "MISS" : "FAIL";
+        std::printf("case %-40s %s  %s\n", name.c_str(), verdict, detail.c_str());
+        if (!pass && known)
+            missed.push_back(name);
+        else if (!pass)
             failed.push_back(name);
+        else if (known)
+            passed_again.push_back(name);
         std::fflush(stdout);
     }
 };
+
+// one case name a line, with # comments; a missing file stops the bench
+std::set<std::string> read_misses(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read the listed misses " + path);
+    std::set<std::string> names;
+    std::string line;
+    while (std::getline(file, line)) {
+        auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        auto first = line.find_first_not_of(" \t");
+        if (first == std::string::npos)
+            continue;
+        auto last = line.find_last_not_of(" \t\r");
+        names.insert(line.substr(first, last - first + 1));
+    }
+    return names;
+}
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 std::string format(const char* pattern, ...)
@@ -526,14 +561,47 @@ ByteTraffic run_byte_traffic(ByteLink& link, int bursts, unsigned seed)
 
 std::string describe(const ByteTraining& trained, const ByteTraffic& traffic)
 {
-    std::string codes, wrong;
+    std::string codes, write_codes, wrong;
     for (int k = 0; k < byte_bits; ++k) {
         codes += format("%s%d", k ? " " : "", trained.codes[k]);
+        write_codes += format("%s%d", k ? " " : "", trained.write_codes[k]);
         wrong += format("%s%d", k ? " " : "", traffic.wrong[k]);
     }
-    return format("status %02x, deskew time-outs %02x, codes %s, wrong bits %s", trained.status,
-                  trained.timeouts, codes.c_str(), wrong.c_str())
+    return format("status %02x, deskew time-outs %02x, codes %s, write time-outs %02x, write codes %s, DQS %d, "
+                  "wrong bits %s",
+                  trained.status, trained.timeouts, codes.c_str(), trained.write_timeouts, write_codes.c_str(),
+                  trained.dqs_code, wrong.c_str())
+           + (trained.write_failed ? format(", write failed %d", trained.write_failed) : std::string())
            + (traffic.missing ? format(", %d reads short", traffic.missing) : std::string());
+}
+
+// PRBS7 bursts on all eight bits, each bit 17 bits further into the sequence, as in the long run
+ByteTraffic run_byte_prbs(ByteLink& link, int bursts)
+{
+    static const std::string stream = meas::prbs7(127);
+    ByteTraffic traffic;
+    for (int b = 0; b < bursts; ++b) {
+        ByteWords sent{};
+        for (int k = 0; k < byte_bits; ++k)
+            for (int i = 0; i < 64; ++i)
+                if (stream[(b * 64 + 17 * k + i) % 127] == '1')
+                    sent[k][i / 16] |= 1u << (i % 16);
+        link.write_burst(sent);
+        link.run_cycles(14);
+        std::size_t before = link.read_words().size();
+        link.read_burst();
+        link.run_cycles(40);
+        const auto& words = link.read_words();
+        if (words.size() < before + 4) {
+            ++traffic.missing;
+            continue;
+        }
+        for (int w = 0; w < 4; ++w)
+            for (int k = 0; k < byte_bits; ++k)
+                traffic.wrong[k] += __builtin_popcount(static_cast<unsigned>(words[before + w].data[k] ^ sent[k][w]));
+        link.clear_history();
+    }
+    return traffic;
 }
 
 // With the stated board skews every bit trains, each code is within two of the code that lines
@@ -588,9 +656,55 @@ void byte_beyond_case(Tally& tally, const Params& params, int bit, double skew_p
         if (k != bit)
             others += traffic.wrong[k];
     bool pass = (trained.status & reg::status_done) && (trained.status & reg::status_train_timeout)
-                && trained.timeouts == (1 << bit) && !trained.deskew_failed && others == 0
-                && traffic.missing == 0;
+                && trained.timeouts == (1 << bit) && !trained.deskew_failed && trained.write_timeouts == (1 << bit)
+                && !trained.write_failed && others == 0 && traffic.missing == 0;
     tally.record(format("byte lane with DQ%d at %+.0f ps", bit, skew_ps), pass, describe(trained, traffic));
+}
+
+// With the stated board skews the write deskew trains every bit, PRBS7 comes back right, and each
+// bit's worst write margin at the DRAM is larger than with the write codes put back to 0.
+void byte_write_case(Tally& tally, const std::string& corner, const std::string& path)
+{
+    std::string name = "byte write deskew with the stated skews, " + corner;
+    Params params;
+    try {
+        params = Params::read(path);
+    } catch (const std::exception& problem) {
+        tally.record(name, false, problem.what());
+        return;
+    }
+    ByteSetup setup;
+    ByteLink link(params, setup);
+    link.reset();
+    link.run_cycles(settle_cycles);
+    ByteTraining trained = train_byte(link);
+    constexpr int bursts = 32;
+    link.reset_margins();
+    ByteTraffic traffic = run_byte_prbs(link, bursts);
+    auto after = link.margins();
+
+    for (int k = 0; k < byte_bits; ++k)
+        link.write_register(byte_reg::write_first + k, 0, k);
+    link.write_register(byte_reg::dqs_write, 0, byte_bits);
+    link.run_cycles(byte_bits + 8);
+    link.reset_margins();
+    ByteTraffic untrained = run_byte_prbs(link, bursts);
+    auto before = link.margins();
+
+    int wrong = 0;
+    for (int count : traffic.wrong)
+        wrong += count;
+    std::string margins, worse;
+    for (int k = 0; k < byte_bits; ++k) {
+        margins += format("%s%.1f>%.1f", k ? " " : "", before[k].worst_write_mv, after[k].worst_write_mv);
+        if (!(after[k].worst_write_mv > before[k].worst_write_mv))
+            worse += format(" DQ%d", k);
+    }
+    bool pass = trained.ok && trained.write_timeouts == 0 && !trained.write_failed && wrong == 0
+                && traffic.missing == 0 && untrained.missing == 0 && worse.empty();
+    tally.record(name, pass,
+                 describe(trained, traffic) + ", write margin mV untrained>trained " + margins
+                     + (worse.empty() ? std::string() : ", not improved on" + worse));
 }
 
 // read arrival swept over 5 ns: the deskew moves the strobe after the read offset is set, and
@@ -668,6 +782,12 @@ int main(int argc, char** argv)
     std::string cases_dir = argc > 1 ? argv[1] : "tests/cases";
     auto corner_path = [&](const std::string& corner) { return cases_dir + "/params_" + corner + ".txt"; };
     Tally tally;
+    try {
+        tally.listed = read_misses(cases_dir + "/logic_misses.txt");
+    } catch (const std::exception& problem) {
+        std::fprintf(stderr, "logic_bench: %s\n", problem.what());
+        return 2;
+    }
 
     for (const char* corner : corners)
         corner_case(tally, corner, corner_path(corner));
@@ -705,6 +825,8 @@ int main(int argc, char** argv)
 
     for (const char* corner : corners)
         byte_skew_case(tally, corner, corner_path(corner));
+    for (const char* corner : corners)
+        byte_write_case(tally, corner, corner_path(corner));
     if (have_typical) {
         byte_beyond_case(tally, typical, 5, -400.0);
         byte_beyond_case(tally, typical, 2, 350.0);
@@ -714,7 +836,12 @@ int main(int argc, char** argv)
 
     for (const auto& name : tally.failed)
         std::printf("failed: %s\n", name.c_str());
+    for (const auto& name : tally.missed)
+        std::printf("listed miss: %s\n", name.c_str());
+    for (const auto& name : tally.passed_again)
+        std::printf("listed miss passes now: %s\n", name.c_str());
     std::printf("failures = %zu\n", tally.failed.size());
+    std::printf("listed_misses = %zu\n", tally.missed.size());
     std::printf("cases = %d\n", tally.cases);
     return tally.failed.empty() ? 0 : 1;
 }

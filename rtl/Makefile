@@ -8,7 +8,8 @@ VVP ?= vvp -n
 
 SOURCES := dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv train.sv \
            $(ZQ_CAL) $(REL_CAL) dobbit_phy.sv
-BYTE_SOURCES := $(filter-out dobbit_phy.sv,$(SOURCES)) deskew_train.sv deskew_regs.sv dobbit_byte.sv
+BYTE_SOURCES := $(filter-out dobbit_phy.sv,$(SOURCES)) deskew_train.sv write_deskew_train.sv deskew_regs.sv \
+                dobbit_byte.sv
 
 .PHONY: all lint reset reset-run reset-selftest byte-reset byte-reset-run byte-reset-selftest test \
         logic-bench clean
@@ -69,13 +70,17 @@ byte-reset-selftest: $(BUILD)/broken/deskew_regs.sv
 	@grep -q '^byte_reset_unknowns = [1-9]' $(BUILD)/byte_reset_broken.txt || (echo "byte reset test missed the broken flop"; false)
 
 # block tests and the whole logic on an ideal link, each prints failures = N
-TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout deskew_train
+TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout deskew_train write_deskew_train
 
 $(BUILD)/%_tb.vvp: tb/%_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s $*_tb $(SOURCES) $< 2> $(BUILD)/$*_tb.log || (cat $(BUILD)/$*_tb.log; false)
 
 $(BUILD)/deskew_train_tb.vvp: tb/deskew_train_tb.sv $(BYTE_SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s deskew_train_tb $(BYTE_SOURCES) $< 2> $(BUILD)/deskew_train_tb.log || (cat $(BUILD)/deskew_train_tb.log; false)
+
+$(BUILD)/write_deskew_train_tb.vvp: tb/write_deskew_train_tb.sv $(BYTE_SOURCES) | $(BUILD)
+	$(IVERILOG) -o $@ -s write_deskew_train_tb $(BYTE_SOURCES) $< 2> $(BUILD)/write_deskew_train_tb.log \
+	  || (cat $(BUILD)/write_deskew_train_tb.log; false)
 
 # the whole-logic test again with a short step limit, which must end in a time-out
 $(BUILD)/phy_timeout_tb.vvp: tb/phy_tb.sv $(SOURCES) | $(BUILD)

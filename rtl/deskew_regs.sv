@@ -1,9 +1,9 @@
-// Byte-lane registers above the single bit's map: deskew codes, their flags, per-bit errors
+// Byte-lane registers above the single bit's map: read and write deskew codes, their flags, per-bit errors
 module deskew_regs (
   input  logic              rst_n,
   input  logic              wclk,
   input  logic              clk200,
-  input  logic [4:0]        reg_addr,
+  input  logic [5:0]        reg_addr,
   input  logic [5:0]        reg_wdata,
   input  logic              reg_we,
   output logic [7:0]        reg_rdata,
@@ -14,24 +14,51 @@ module deskew_regs (
   input  logic              failed,
   input  logic [63:0]       errors,
 
+  input  logic              set_write,
+  input  logic [47:0]       new_write,
+  input  logic [5:0]        new_dqs,
+  input  logic [7:0]        write_timeout,
+  input  logic [1:0]        write_failed,
+
   input  logic              apply,
-  output logic [47:0]       deskew
+  output logic [47:0]       deskew,
+  output logic [47:0]       write_deskew,
+  output logic [5:0]        dqs_write_delay
 );
-  localparam logic [4:0] DESKEW_TIMEOUT = 5'd10;
-  localparam logic [4:0] DESKEW_FAILED = 5'd11;
-  localparam logic [1:0] DESKEW_CODES = 2'b10;
-  localparam logic [1:0] ERRCNT_BITS = 2'b11;
+  localparam logic [5:0] DESKEW_TIMEOUT = 6'd10;
+  localparam logic [5:0] DESKEW_FAILED = 6'd11;
+  localparam logic [5:0] WDESKEW_TIMEOUT = 6'd12;
+  localparam logic [5:0] WDESKEW_FAILED = 6'd13;
+  localparam logic [5:0] WDQS = 6'd14;
+  localparam logic [2:0] DESKEW_CODES = 3'b010;
+  localparam logic [2:0] ERRCNT_BITS = 3'b011;
+  localparam logic [2:0] WDESKEW_CODES = 3'b100;
 
   // register targets (wclk)
   logic [5:0] code [8];
+  logic [5:0] write_code [8];
+  logic [5:0] dqs_code;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
       for (int k = 0; k < 8; k++) code[k] <= '0;
     end else if (set_deskew) begin
       for (int k = 0; k < 8; k++) code[k] <= new_deskew[6*k +: 6];
-    end else if (reg_we && reg_addr[4:3] == DESKEW_CODES) begin
+    end else if (reg_we && reg_addr[5:3] == DESKEW_CODES) begin
       code[reg_addr[2:0]] <= reg_wdata;
+    end
+
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n) begin
+      for (int k = 0; k < 8; k++) write_code[k] <= '0;
+      dqs_code <= '0;
+    end else if (set_write) begin
+      for (int k = 0; k < 8; k++) write_code[k] <= new_write[6*k +: 6];
+      dqs_code <= new_dqs;
+    end else if (reg_we && reg_addr[5:3] == WDESKEW_CODES) begin
+      write_code[reg_addr[2:0]] <= reg_wdata;
+    end else if (reg_we && reg_addr == WDQS) begin
+      dqs_code <= reg_wdata;
     end
 
   // read back
@@ -39,8 +66,12 @@ module deskew_regs (
     reg_rdata = 8'h00;
     if (reg_addr == DESKEW_TIMEOUT) reg_rdata = 8'(timeout);
     else if (reg_addr == DESKEW_FAILED) reg_rdata = {7'b0, failed};
-    else if (reg_addr[4:3] == DESKEW_CODES) reg_rdata = {2'b0, code[reg_addr[2:0]]};
-    else if (reg_addr[4:3] == ERRCNT_BITS) reg_rdata = errors[{reg_addr[2:0], 3'b000} +: 8];
+    else if (reg_addr == WDESKEW_TIMEOUT) reg_rdata = 8'(write_timeout);
+    else if (reg_addr == WDESKEW_FAILED) reg_rdata = {6'b0, write_failed};
+    else if (reg_addr == WDQS) reg_rdata = {2'b0, dqs_code};
+    else if (reg_addr[5:3] == DESKEW_CODES) reg_rdata = {2'b0, code[reg_addr[2:0]]};
+    else if (reg_addr[5:3] == ERRCNT_BITS) reg_rdata = errors[{reg_addr[2:0], 3'b000} +: 8];
+    else if (reg_addr[5:3] == WDESKEW_CODES) reg_rdata = {2'b0, write_code[reg_addr[2:0]]};
   end
 
   // shadow copies (clk200), taken with the single bit's codes
@@ -48,5 +79,14 @@ module deskew_regs (
     if (!rst_n) deskew <= '0;
     else if (apply)
       for (int k = 0; k < 8; k++) deskew[6*k +: 6] <= code[k];
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      write_deskew <= '0;
+      dqs_write_delay <= '0;
+    end else if (apply) begin
+      for (int k = 0; k < 8; k++) write_deskew[6*k +: 6] <= write_code[k];
+      dqs_write_delay <= dqs_code;
+    end
 
 endmodule

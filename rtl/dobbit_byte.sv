@@ -2,9 +2,10 @@
 //
 // Every DQ bit has the single bit's write and read gearboxes, and calibration, the read gate,
 // the strobe delay and Vref are shared. Training runs the single bit's sequence with DQ0 as the
-// judged bit, then the deskew training gives each bit the code that centres its eye on the shared
-// strobe. Registers 0 to 9 are those of the single bit, and the deskew codes, their flags and the
-// per-bit PRBS error counts lie above them.
+// judged bit, then the read deskew gives each bit the code that centres its eye on the shared
+// strobe, and the write deskew centres each bit's write eye on the DRAM's strobe. Registers 0 to 9
+// are those of the single bit, and the deskew codes, their flags and the per-bit PRBS error counts
+// lie above them.
 module dobbit_byte (
   input  logic               rst_n,
   input  logic               wclk,
@@ -21,7 +22,7 @@ module dobbit_byte (
   output logic [127:0]       rdata,
   output logic               rdata_valid,
 
-  input  logic [4:0]         reg_addr,
+  input  logic [5:0]         reg_addr,
   input  logic [7:0]         reg_wdata,
   input  logic               reg_we,
   output logic [7:0]         reg_rdata,
@@ -38,6 +39,8 @@ module dobbit_byte (
   output logic [6:0]         c,
   output logic [4:0]         v,
   output logic [47:0]        deskew,
+  output logic [47:0]        write_deskew,
+  output logic [5:0]         dqs_write_delay,
   output logic               gate,
   output logic               rxen,
   output logic               rd_cmd,
@@ -146,12 +149,44 @@ module dobbit_byte (
     .rdata, .rdata_valid, .rdata_first
   );
 
-  // STATUS shows done only after the deskew, and a bit's deskew time-out as a training time-out
+  // The write deskew follows once the read deskew has found a common eye.
+  logic write_pending, deskew_busy_last, write_start;
+  logic write_busy;
+  logic [1:0] write_failed;
+  logic [BITS-1:0] write_timeout;
+  logic set_write;
+  logic [6*BITS-1:0] new_write;
+  logic [5:0] new_dqs;
+  logic write_wr_req, write_rd_req;
+  logic [15:0] write_wdata;
+
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n) begin
+      write_pending <= 1'b0;
+      deskew_busy_last <= 1'b0;
+    end else begin
+      deskew_busy_last <= deskew_busy;
+      if (train_start) write_pending <= 1'b1;
+      else if (cal_start || (train_busy_last && !train_busy && !deskew_start)
+               || (deskew_busy_last && !deskew_busy)) write_pending <= 1'b0;
+    end
+
+  assign write_start = write_pending && deskew_busy_last && !deskew_busy && !deskew_failed;
+
+  write_deskew_train #(.BITS(BITS)) u_write_deskew_train (
+    .clk(wclk), .rst_n, .start(write_start), .clear(cal_start | train_start), .skip(deskew_timeout),
+    .busy(write_busy), .failed(write_failed), .timeout(write_timeout),
+    .set_codes(set_write), .new_codes(new_write), .new_dqs,
+    .wr_req(write_wr_req), .wdata(write_wdata), .rd_req(write_rd_req),
+    .rdata, .rdata_valid, .rdata_first
+  );
+
+  // STATUS shows done only after both deskews, and a bit's time-out as a training time-out
   logic busy, done, timeout_seen, trainer_busy;
-  assign trainer_busy = train_busy | deskew_busy;
-  assign busy = trainer_busy | deskew_pending;
-  assign done = train_done & ~deskew_pending & ~deskew_busy;
-  assign timeout_seen = train_timeout | (|deskew_timeout);
+  assign trainer_busy = train_busy | deskew_busy | write_busy;
+  assign busy = trainer_busy | deskew_pending | write_pending;
+  assign done = train_done & ~deskew_pending & ~deskew_busy & ~write_pending & ~write_busy;
+  assign timeout_seen = train_timeout | (|deskew_timeout) | (|write_timeout);
 
   // per-bit PRBS checkers; the generator of DQ0 feeds every bit
   logic [BITS-1:0] prbs_locks;
@@ -190,6 +225,11 @@ module dobbit_byte (
     prbs_errors = (sum > 11'd255) ? 8'd255 : sum[7:0];
   end
 
+  // A new training starts from code 0 on both deskews, as after reset. The single bit's steps
+  // judge DQ0 alone and would otherwise centre the strobe on DQ0's old read code.
+  logic restart;
+  assign restart = train_start & ~busy;
+
   // registers
   logic set_dly;
   logic [6:0] new_dly;
@@ -198,11 +238,11 @@ module dobbit_byte (
 
   assign set_dly = train_set_dly | deskew_set_dly;
   assign new_dly = deskew_set_dly ? deskew_new_dly : train_new_dly;
-  assign byte_register = reg_addr[4] || reg_addr[3:0] == 4'd10 || reg_addr[3:0] == 4'd11;
+  assign byte_register = reg_addr[5] || reg_addr[4] || (reg_addr[3:0] >= 4'd10 && reg_addr[3:0] <= 4'd14);
 
   regs u_regs (
     .rst_n, .wclk, .clk200,
-    .reg_addr(reg_addr[3:0]), .reg_wdata, .reg_we(reg_we & ~reg_addr[4]), .reg_rdata(bit_rdata),
+    .reg_addr(reg_addr[3:0]), .reg_wdata, .reg_we(reg_we & ~reg_addr[5] & ~reg_addr[4]), .reg_rdata(bit_rdata),
     .cal_start, .train_start, .prbs_mode, .errors_clear,
     .done, .zq_timeout(zq_failed), .train_timeout(timeout_seen), .prbs_lock, .busy,
     .failed_step, .relring_count, .errors(prbs_errors),
@@ -214,8 +254,12 @@ module dobbit_byte (
   deskew_regs u_deskew_regs (
     .rst_n, .wclk, .clk200,
     .reg_addr, .reg_wdata(reg_wdata[5:0]), .reg_we, .reg_rdata(byte_rdata),
-    .set_deskew, .new_deskew, .timeout(deskew_timeout), .failed(deskew_failed),
-    .errors(bit_errors), .apply, .deskew
+    .set_deskew(set_deskew | restart), .new_deskew(restart ? '0 : new_deskew),
+    .timeout(deskew_timeout), .failed(deskew_failed),
+    .errors(bit_errors),
+    .set_write(set_write | restart), .new_write(restart ? '0 : new_write), .new_dqs(restart ? '0 : new_dqs),
+    .write_timeout, .write_failed,
+    .apply, .deskew, .write_deskew, .dqs_write_delay
   );
 
   assign reg_rdata = byte_register ? byte_rdata : bit_rdata;
@@ -226,9 +270,9 @@ module dobbit_byte (
   logic [15:0] trainer_word;
   logic [1:0] words_left;
 
-  assign trainer_word = deskew_busy ? deskew_wdata : train_wdata;
-  assign write_request = trainer_busy ? (train_wr_req | deskew_wr_req) : wr_req;
-  assign read_request = trainer_busy ? (train_rd_req | deskew_rd_req) : rd_req;
+  assign trainer_word = write_busy ? write_wdata : (deskew_busy ? deskew_wdata : train_wdata);
+  assign write_request = trainer_busy ? (train_wr_req | deskew_wr_req | write_wr_req) : wr_req;
+  assign read_request = trainer_busy ? (train_rd_req | deskew_rd_req | write_rd_req) : rd_req;
   assign word_valid = (words_left != 2'd0) || write_request;
   assign word = trainer_busy ? {BITS{trainer_word}} : (prbs_mode ? {BITS{prbs_word}} : wdata);
 

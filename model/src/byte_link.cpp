@@ -43,6 +43,14 @@ double ByteSetup::deskew_ps(int code) const
     return code * deskew_step_ps;
 }
 
+double ByteSetup::write_deskew_ps(int code) const
+{
+    if (code < 0 || code >= write_deskew_codes)
+        throw std::invalid_argument("write deskew code " + std::to_string(code) + " is outside 0 to " +
+                                    std::to_string(write_deskew_codes - 1));
+    return code * write_deskew_step_ps;
+}
+
 ByteLink::ByteLink(const Params& params, const ByteSetup& setup, const LinkOptions& options)
     : params_(params), setup_(setup), options_(options), context_(new VerilatedContext),
       comparator_(params_), delay_line_(params_.dly), random_(options.seed)
@@ -52,6 +60,8 @@ ByteLink::ByteLink(const Params& params, const ByteSetup& setup, const LinkOptio
             throw std::invalid_argument("board skews must lie within +-" + std::to_string(largest_skew_ps) + " ps");
     if (!(setup_.deskew_step_ps > 0.0) || setup_.deskew_codes != 64)
         throw std::invalid_argument("the deskew stage needs a positive step and the logic's 64 codes");
+    if (!(setup_.write_deskew_step_ps > 0.0) || setup_.write_deskew_codes != 64)
+        throw std::invalid_argument("the write deskew stage needs a positive step and the logic's 64 codes");
 
     top_.reset(new Vdobbit_byte(context_.get()));
     comparator_.set_rzq(options_.rzq_ohm);
@@ -96,6 +106,13 @@ ByteLink::ByteLink(const Params& params, const ByteSetup& setup, const LinkOptio
 ByteLink::~ByteLink() { top_->final(); }
 
 int ByteLink::deskew_code(int bit) const { return static_cast<int>((top_->deskew >> (6 * bit)) & 0x3F); }
+
+int ByteLink::write_deskew_code(int bit) const
+{
+    return static_cast<int>((top_->write_deskew >> (6 * bit)) & 0x3F);
+}
+
+int ByteLink::dqs_write_code() const { return top_->dqs_write_delay; }
 
 double ByteLink::strobe_delay_ps() const { return delay_line_.delay_ps(top_->c); }
 
@@ -233,8 +250,9 @@ void ByteLink::after_eval(bool wclk_rise, bool clk200_rise)
     if (top_->oe != oe_ || top_->en != en_) {
         double t = now_ + options_.control_to_pad_ps;
         for (int k = 0; k < byte_bits; ++k) {
-            dq_tx_[k].enable(t, (top_->oe >> k) & 1);
-            dq_tx_[k].boost_enable(t, (top_->en >> k) & 1);
+            double delayed = t + setup_.write_deskew_ps(write_deskew_code(k));
+            dq_tx_[k].enable(delayed, (top_->oe >> k) & 1);
+            dq_tx_[k].boost_enable(delayed, (top_->en >> k) & 1);
         }
         oe_ = top_->oe;
         en_ = top_->en;
@@ -335,16 +353,20 @@ void ByteLink::on_clk200_rise(double ck0_edge)
     uint64_t d = top_->d;
     int strobe = top_->dqs_d;
     double first = ck0_edge + params_.tx_latency_ps;
-    dqs_tx_.enable(first, top_->dqs_oe);
+    std::array<double, byte_bits> delay;
+    for (int k = 0; k < byte_bits; ++k)
+        delay[k] = setup_.write_deskew_ps(write_deskew_code(k));
+    double strobe_delay = setup_.write_deskew_ps(dqs_write_code());
+    dqs_tx_.enable(first + strobe_delay, top_->dqs_oe);
     for (int i = 0; i < 8; ++i) {
         double t = first + i * ui_ps;
         int column = 0;
         for (int k = 0; k < byte_bits; ++k) {
             int bit = (d >> (8 * k + i)) & 1;
-            dq_tx_[k].bit(t, bit);
+            dq_tx_[k].bit(t + delay[k], bit);
             column |= bit << k;
         }
-        dqs_tx_.bit(t, (strobe >> i) & 1, column);
+        dqs_tx_.bit(t + strobe_delay, (strobe >> i) & 1, column);
     }
 
     for (auto& driver : dq_tx_)
@@ -631,6 +653,11 @@ ByteTraining train_byte(ByteLink& link, int max_cycles)
     result.deskew_failed = link.read_register(byte_reg::deskew_failed) & 1;
     for (int k = 0; k < byte_bits; ++k)
         result.codes[k] = link.read_register(byte_reg::deskew_first + k);
+    result.write_timeouts = link.read_register(byte_reg::write_timeout);
+    result.write_failed = link.read_register(byte_reg::write_failed) & 3;
+    for (int k = 0; k < byte_bits; ++k)
+        result.write_codes[k] = link.read_register(byte_reg::write_first + k);
+    result.dqs_code = link.read_register(byte_reg::dqs_write);
     link.cycle(0).reg_addr = reg::status;
 
     int failed_step = result.status >> 5;
@@ -644,6 +671,12 @@ ByteTraining train_byte(ByteLink& link, int max_cycles)
         result.message = "the strobe found no common eye after the deskew";
     else if (result.timeouts)
         result.message = "deskew time-out on bits " + std::to_string(result.timeouts) + " (mask)";
+    else if (result.write_failed & byte_reg::write_failed_no_eye)
+        result.message = "the write deskew found no bit's write eye";
+    else if (result.write_timeouts)
+        result.message = "write deskew time-out on bits " + std::to_string(result.write_timeouts) + " (mask)";
+    else if (result.write_failed & byte_reg::write_failed_clamped)
+        result.message = "a bit's write eye lay beyond the write deskew range";
     else if (result.status & reg::status_train_timeout)
         result.message = "a training step timed out";
     else

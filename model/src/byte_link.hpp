@@ -25,16 +25,21 @@ namespace dobbit {
 
 constexpr int byte_bits = 8;
 
-// Board skews and the deskew stage. A skew is the DQ trace's delay less the DQS trace's, the
-// same in both directions. The deskew stage adds code x step to a DQ bit's receive path after
-// its pad, ahead of the slicer.
+// Board skews and the deskew stages. A skew is the DQ trace's delay less the DQS trace's, the
+// same in both directions. The read deskew stage adds code x step to a DQ bit's receive path
+// after its pad, ahead of the slicer. The write deskew stage adds its code x step to a pad's
+// driver inputs (din, oe and en), one on every DQ bit and one on DQS.
 struct ByteSetup {
     std::array<double, byte_bits> board_skew_ps{10.0, -95.0, 60.0, -40.0, 100.0, -70.0, 25.0, -15.0};
     double deskew_step_ps = 6.25;
     int deskew_codes = 64;
+    double write_deskew_step_ps = 6.25;
+    int write_deskew_codes = 64;
 
     double deskew_ps(int code) const;
     double deskew_range_ps() const { return (deskew_codes - 1) * deskew_step_ps; }
+    double write_deskew_ps(int code) const;
+    double write_deskew_range_ps() const { return (write_deskew_codes - 1) * write_deskew_step_ps; }
 };
 
 using ByteWords = std::array<std::array<uint16_t, 4>, byte_bits>;
@@ -105,6 +110,8 @@ public:
     void clear_history();
 
     int deskew_code(int bit) const;
+    int write_deskew_code(int bit) const;
+    int dqs_write_code() const;
     double strobe_delay_ps() const;
     const std::array<BitMargins, byte_bits>& margins() const { return margins_; }
     void reset_margins();
@@ -244,6 +251,8 @@ private:
 // registers of the byte above the single bit's map
 namespace byte_reg {
 constexpr int deskew_timeout = 10, deskew_failed = 11, deskew_first = 16, errcnt_first = 24;
+constexpr int write_timeout = 12, write_failed = 13, dqs_write = 14, write_first = 32;
+constexpr int write_failed_no_eye = 1, write_failed_clamped = 2;
 }  // namespace byte_reg
 
 struct ByteTraining {
@@ -253,10 +262,14 @@ struct ByteTraining {
     int timeouts = 0;          // DESKEW_TIMEOUT, one flag a bit
     int deskew_failed = 0;
     std::array<int, byte_bits> codes{};
+    int write_timeouts = 0;    // WDESKEW_TIMEOUT
+    int write_failed = 0;      // WDESKEW_FAILED
+    std::array<int, byte_bits> write_codes{};
+    int dqs_code = 0;
     std::string message;
 };
 
-// CTRL (train, boost on), then STATUS done with busy low, then the deskew registers
+// CTRL (train, boost on), then STATUS done with busy low, then the read and write deskew registers
 ByteTraining train_byte(ByteLink& link, int max_cycles = 800000);
 
 }  // namespace dobbit

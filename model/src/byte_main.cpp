@@ -26,6 +26,7 @@ struct Options {
     double read_delay = 20000.0;
     double wclk_phase = 1300.0;
     unsigned seed = 1;
+    bool write_deskew = true;
     std::vector<std::pair<int, double>> skews;
 };
 
@@ -33,7 +34,8 @@ struct Options {
 {
     std::cerr << "dobbit_byte_model: " << problem << "\n"
               << "usage: dobbit_byte_model --params FILE --out DIR [--bits-per-bit N] [--skew BIT=PS ...]\n"
-              << "                         [--rzq OHM] [--read-delay PS] [--wclk-phase PS] [--seed N]\n";
+              << "                         [--write-deskew on|off] [--rzq OHM] [--read-delay PS] [--wclk-phase PS]\n"
+              << "                         [--seed N]\n";
     std::exit(2);
 }
 
@@ -61,6 +63,7 @@ Options parse(int argc, char** argv)
         else if (flag == "--read-delay") o.read_delay = number(value, flag);
         else if (flag == "--wclk-phase") o.wclk_phase = number(value, flag);
         else if (flag == "--seed") o.seed = static_cast<unsigned>(number(value, flag));
+        else if (flag == "--write-deskew" && (value == "on" || value == "off")) o.write_deskew = value == "on";
         else if (flag == "--skew" && value.find('=') != std::string::npos) {
             double bit = number(value.substr(0, value.find('=')), flag);
             if (bit != std::floor(bit) || bit < 0 || bit >= byte_bits)
@@ -166,6 +169,17 @@ int main(int argc, char** argv)
         std::printf("training failed: %s\n", trained.message.c_str());
     std::printf("trained: pcode %d ncode %d release %d dly %d vref %d, strobe delay %.0f ps\n", top.p, top.n,
                 top.r, top.c, top.v, link.strobe_delay_ps());
+    std::printf("write deskew: DQS code %d (%.2f ps), time-outs %02x, failed %d\n", trained.dqs_code,
+                setup.write_deskew_ps(trained.dqs_code), trained.write_timeouts, trained.write_failed);
+
+    // The untrained write timing, for comparison: every write code back to 0 through the registers.
+    if (!o.write_deskew) {
+        for (int k = 0; k < byte_bits; ++k)
+            link.write_register(byte_reg::write_first + k, 0, k);
+        link.write_register(byte_reg::dqs_write, 0, byte_bits);
+        link.run_cycles(byte_bits + 8);
+        std::printf("write deskew codes set back to 0 for the long run\n");
+    }
 
     // long PRBS7 run, every burst written and read back on all eight bits
     long bursts = (o.bits_per_bit + 127) / 128;
@@ -200,6 +214,21 @@ int main(int argc, char** argv)
     mean /= std::max(trained_bits, 1);
     double earliest = 1e9, latest = -1e9;
 
+    // each bit's arrival at the DRAM against its strobe, less the mean over the bits that trained
+    std::array<double, byte_bits> write_arrival{};
+    double write_mean = 0.0;
+    int write_bits = 0;
+    for (int k = 0; k < byte_bits; ++k) {
+        write_arrival[k] = setup.board_skew_ps[k] + setup.write_deskew_ps(link.write_deskew_code(k)) -
+                           setup.write_deskew_ps(link.dqs_write_code());
+        if (!(trained.write_timeouts >> k & 1)) {
+            write_mean += write_arrival[k];
+            ++write_bits;
+        }
+    }
+    write_mean /= std::max(write_bits, 1);
+    double write_earliest = 1e9, write_latest = -1e9, worst_write = 1e9, worst_read = 1e9;
+
     std::ofstream saved(o.out + "/byte_figures.txt");
     saved << "# byte-lane link model figures, corner " << params.corner << "\n";
     auto figure = [&saved](const std::string& name, const char* format, double value) {
@@ -209,8 +238,8 @@ int main(int argc, char** argv)
         saved << name << " = " << text << "\n";
     };
 
-    std::printf("bit  skew_ps  code  deskew_ps  residual_ps  timeout  write_err  read_err  bits  "
-                "worst_write_mv  worst_read_mv  ber_log10\n");
+    std::printf("bit  skew_ps  code  deskew_ps  residual_ps  timeout  wcode  wdelay_ps  wresidual_ps  wtimeout  "
+                "write_err  read_err  bits  worst_write_mv  worst_read_mv  ber_log10\n");
     long errors = 0, bits = 0;
     double worst_ber = -400.0;
     for (int k = 0; k < byte_bits; ++k) {
@@ -222,14 +251,25 @@ int main(int argc, char** argv)
             earliest = std::min(earliest, arrival[k]);
             latest = std::max(latest, arrival[k]);
         }
+        int write_code = link.write_deskew_code(k);
+        bool write_flagged = trained.write_timeouts >> k & 1;
+        double write_residual = write_arrival[k] - write_mean;
+        if (!write_flagged) {
+            write_earliest = std::min(write_earliest, write_arrival[k]);
+            write_latest = std::max(write_latest, write_arrival[k]);
+        }
+        worst_write = std::min(worst_write, m.worst_write_mv);
+        worst_read = std::min(worst_read, m.worst_read_mv);
         double ber_write = m.write_ber.log10_mean(), ber_read = m.read_ber.log10_mean();
         double ber = std::log10(0.5 * (std::pow(10.0, ber_write) + std::pow(10.0, ber_read)));
         if (!std::isfinite(ber))
             ber = std::max(ber_write, ber_read) - std::log10(2.0);
         worst_ber = std::max(worst_ber, ber);
-        std::printf("DQ%d  %+7.1f  %4d  %9.2f  %+11.2f  %7d  %9ld  %8ld  %ld  %14.1f  %13.1f  %9.2f\n", k,
-                    setup.board_skew_ps[k], code, setup.deskew_ps(code), residual, flagged ? 1 : 0,
-                    write_errors[k], read_errors[k], bursts * 128, m.worst_write_mv, m.worst_read_mv, ber);
+        std::printf("DQ%d  %+7.1f  %4d  %9.2f  %+11.2f  %7d  %5d  %9.2f  %+12.2f  %8d  %9ld  %8ld  %ld  %14.1f  "
+                    "%13.1f  %9.2f\n", k,
+                    setup.board_skew_ps[k], code, setup.deskew_ps(code), residual, flagged ? 1 : 0, write_code,
+                    setup.write_deskew_ps(write_code), write_residual, write_flagged ? 1 : 0, write_errors[k],
+                    read_errors[k], bursts * 128, m.worst_write_mv, m.worst_read_mv, ber);
         errors += write_errors[k] + read_errors[k];
         bits += bursts * 128;
     }
@@ -237,15 +277,26 @@ int main(int argc, char** argv)
     figure("byte_training_ok", "%.0f", trained.ok ? 1 : 0);
     figure("byte_deskew_timeouts", "%.0f", trained.timeouts);
     figure("byte_deskew_failed", "%.0f", trained.deskew_failed);
+    figure("byte_write_deskew", "%.0f", o.write_deskew ? 1 : 0);
+    figure("byte_write_timeouts", "%.0f", trained.write_timeouts);
+    figure("byte_write_failed", "%.0f", trained.write_failed);
+    figure("byte_dqs_write_code", "%.0f", link.dqs_write_code());
     for (int k = 0; k < byte_bits; ++k) {
         std::string bit = "byte_dq" + std::to_string(k);
         figure(bit + "_skew_ps", "%.1f", setup.board_skew_ps[k]);
         figure(bit + "_deskew_code", "%.0f", link.deskew_code(k));
         figure(bit + "_residual_ps", "%.2f", arrival[k] - mean);
+        figure(bit + "_write_code", "%.0f", link.write_deskew_code(k));
+        figure(bit + "_write_residual_ps", "%.2f", write_arrival[k] - write_mean);
+        figure(bit + "_worst_write_mv", "%.1f", link.margins()[k].worst_write_mv);
+        figure(bit + "_worst_read_mv", "%.1f", link.margins()[k].worst_read_mv);
         figure(bit + "_errors", "%.0f", write_errors[k] + read_errors[k]);
         figure(bit + "_bits", "%.0f", bursts * 128);
     }
     figure("byte_residual_skew_ps", "%.2f", trained_bits ? latest - earliest : -1.0);
+    figure("byte_write_residual_skew_ps", "%.2f", write_bits ? write_latest - write_earliest : -1.0);
+    figure("byte_worst_write_mv", "%.1f", worst_write);
+    figure("byte_worst_read_mv", "%.1f", worst_read);
     figure("byte_incomplete_bursts", "%.0f", incomplete);
     figure("byte_errors", "%.0f", errors);
     figure("byte_bits", "%.0f", bits);

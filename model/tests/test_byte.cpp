@@ -1,4 +1,4 @@
-// Byte-lane tests on the made-up channel of the link tests: deskew stage, board skew signs, training
+// Byte-lane tests on the made-up channel of the link tests: deskew stages, board skew signs, training
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -90,6 +90,22 @@ std::array<uint16_t, 4> one_late(const std::array<uint16_t, 4>& words)
     return late;
 }
 
+// bit i of a burst as bit i + 1 of another: what a bit one UI early gives
+std::array<uint16_t, 4> one_early(const std::array<uint16_t, 4>& words)
+{
+    std::array<uint16_t, 4> early{};
+    for (int i = 0; i < 63; ++i)
+        if ((words[(i + 1) / 16] >> ((i + 1) % 16)) & 1)
+            early[i / 16] |= 1u << (i % 16);
+    return early;
+}
+
+// the last bit of an early burst holds what came after it
+bool early_equal(const std::array<uint16_t, 4>& a, const std::array<uint16_t, 4>& b)
+{
+    return a[0] == b[0] && a[1] == b[1] && a[2] == b[2] && (a[3] & 0x7FFF) == (b[3] & 0x7FFF);
+}
+
 bool mask_equal(const std::array<uint16_t, 4>& a, const std::array<uint16_t, 4>& b)
 {
     // bit 0 of a late burst holds what came before it
@@ -124,6 +140,82 @@ void skew_pair(const Params& p, int late_bit, int early_bit)
         if (k != late_bit && k != early_bit)
             middle = middle && std::abs(trained.codes[k] - 6.4) <= 1.5;
     check(middle, "bits without skew take 40 ps" + what);
+
+    // writes: the early bit's transmit code 80 ps above the late bit's, the rest 40 ps
+    check(trained.write_timeouts == 0 && trained.write_failed == 0, "write deskew closes" + what);
+    int late = trained.write_codes[late_bit];
+    check(std::abs(trained.write_codes[early_bit] - late - 12.8) <= 1.5, "the early bit is sent 80 ps later" + what);
+    bool write_middle = true;
+    for (int k = 0; k < byte_bits; ++k)
+        if (k != late_bit && k != early_bit)
+            write_middle = write_middle && std::abs(trained.write_codes[k] - late - 6.4) <= 1.5;
+    check(write_middle, "bits without skew are sent 40 ps later" + what);
+}
+
+// a second training starts from code 0 again and lands on the same codes
+void retrain(const Params& p)
+{
+    ByteSetup setup;
+    setup.board_skew_ps.fill(0.0);
+    setup.board_skew_ps[1] = 40.0;
+    setup.board_skew_ps[2] = -40.0;
+    ByteLink link(p, setup);
+    link.reset();
+    ByteTraining first = train_byte(link);
+    ByteTraining second = train_byte(link);
+    bool same = first.ok && second.ok && std::abs(first.dqs_code - second.dqs_code) <= 1;
+    for (int k = 0; k < byte_bits; ++k)
+        same = same && std::abs(first.codes[k] - second.codes[k]) <= 1 &&
+               std::abs(first.write_codes[k] - second.write_codes[k]) <= 1;
+    check(same, "a second training lands on the codes of the first (" + codes_text(first) + " then " +
+                    codes_text(second) + ", " + second.message + ")");
+}
+
+ByteWords written(ByteLink& link, const ByteWords& words)
+{
+    std::size_t first = link.writes().size();
+    link.write_burst(words);
+    link.run_until([&] { return link.writes().size() > first && link.writes().back().complete; }, 40);
+    return link.writes().back().complete ? link.writes().back().captured : ByteWords{};
+}
+
+// A bit code of 63 sends that bit 394 ps late, so the DRAM takes its previous bit; the DQS code
+// moves every other bit the other way.
+void write_stage_signs(const Params& p)
+{
+    ByteSetup setup;
+    setup.board_skew_ps.fill(0.0);
+    ByteLink link(p, setup);
+    link.reset();
+    ByteTraining trained = train_byte(link);
+    check(trained.ok, "training with no skew closes (" + trained.message + ")");
+
+    ByteWords words = pattern();
+    for (int k = 0; k < byte_bits; ++k)
+        link.write_register(byte_reg::write_first + k, 0, k);
+    link.write_register(byte_reg::dqs_write, 0, byte_bits);
+    link.run_cycles(16);
+    check(written(link, words) == words, "every bit written right at write codes 0");
+
+    link.write_register(byte_reg::write_first + 3, 63);
+    link.run_cycles(16);
+    check(link.write_deskew_code(3) == 63 && link.read_register(byte_reg::write_first + 3) == 63,
+          "a write code written through its register reaches the stage");
+    ByteWords late = written(link, words);
+    bool others = true;
+    for (int k = 0; k < byte_bits; ++k)
+        if (k != 3)
+            others = others && late[k] == words[k];
+    check(others && mask_equal(late[3], one_late(words[3])), "a bit sent 394 ps late is taken one UI early");
+
+    link.write_register(byte_reg::dqs_write, 63);
+    link.run_cycles(16);
+    ByteWords strobe_late = written(link, words);
+    bool early = true;
+    for (int k = 0; k < byte_bits; ++k)
+        if (k != 3)
+            early = early && early_equal(strobe_late[k], one_early(words[k]));
+    check(early && strobe_late[3] == words[3], "a strobe sent 394 ps late takes every other bit one UI late");
 }
 
 }  // namespace
@@ -141,6 +233,13 @@ int main()
         try { setup.deskew_ps(-1); } catch (const std::invalid_argument&) { low = true; }
         try { setup.deskew_ps(64); } catch (const std::invalid_argument&) { high = true; }
         check(low && high, "a deskew code outside 0 to 63 is refused");
+        check(setup.write_deskew_ps(0) == 0.0 && setup.write_deskew_ps(1) == 6.25 &&
+                  setup.write_deskew_ps(63) == 393.75,
+              "write deskew of 6.25 ps a code from 0");
+        low = high = false;
+        try { setup.write_deskew_ps(-1); } catch (const std::invalid_argument&) { low = true; }
+        try { setup.write_deskew_ps(64); } catch (const std::invalid_argument&) { high = true; }
+        check(low && high, "a write deskew code outside 0 to 63 is refused");
         setup.board_skew_ps[2] = 5000.0;
         bool refused = false;
         try { ByteLink link(p, setup); } catch (const std::invalid_argument&) { refused = true; }
@@ -161,6 +260,8 @@ int main()
         link.reset();
         ByteTraining trained = train_byte(link);
         check(trained.timeouts == 0x08 && (trained.status & reg::status_done), "a bit 1 UI late times out alone");
+        check(trained.write_timeouts == 0x08 && trained.write_codes[3] == trained.dqs_code,
+              "the write deskew leaves it out, at its untrained timing");
 
         link.run_cycles(8);
         ByteWords words = pattern();
@@ -197,6 +298,8 @@ int main()
     // the code follows the skew in both orders
     skew_pair(p, 1, 2);
     skew_pair(p, 2, 1);
+    write_stage_signs(p);
+    retrain(p);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -10,7 +10,7 @@ module byte_reset_tb;
   logic strobe_running = 1'b1;
   logic wr_req = 1'b0, rd_req = 1'b0, reg_we = 1'b0;
   logic [127:0] wdata = '0;
-  logic [4:0] reg_addr = 5'd0;
+  logic [5:0] reg_addr = 6'd0;
   logic [7:0] reg_wdata = 8'h00;
   logic [31:0] rq = {8{4'b1010}}, fq = {8{4'b0101}};
   logic zq_q = 1'b1, zq_qb = 1'b0, relring = 1'b0;
@@ -19,7 +19,8 @@ module byte_reset_tb;
   wire rdata_valid;
   wire [7:0] reg_rdata, dqs_d, oe, en;
   wire [63:0] d;
-  wire [47:0] deskew;
+  wire [47:0] deskew, write_deskew;
+  wire [5:0] dqs_write_delay;
   wire term, termdqs, gate, rxen, rd_cmd, dqs_oe;
   wire [3:0] s;
   wire [2:0] r;
@@ -55,18 +56,20 @@ module byte_reset_tb;
   always #22500 relring = ~relring;
 
   // bits ever unknown at a check
-  logic [511:0] unknown;
+  localparam int WIDTH = 640;
+  logic [WIDTH-1:0] unknown;
   int count;
 
-  function automatic logic [511:0] outputs();
-    return {rdata, rdata_valid, reg_rdata, d, oe, en, term, termdqs, s, r, p, n, c, v, deskew, gate,
-            rxen, rd_cmd, dqs_d, dqs_oe, zq_en, zq_sel, zq_swap, zq_clk, zp, zn, relring_en};
+  function automatic logic [WIDTH-1:0] outputs();
+    return WIDTH'({rdata, rdata_valid, reg_rdata, d, oe, en, term, termdqs, s, r, p, n, c, v, deskew,
+                   write_deskew, dqs_write_delay, gate, rxen, rd_cmd, dqs_d, dqs_oe, zq_en, zq_sel, zq_swap,
+                   zq_clk, zp, zn, relring_en});
   endfunction
 
   task automatic check();
-    logic [511:0] now;
+    logic [WIDTH-1:0] now;
     now = outputs();
-    for (int i = 0; i < 512; i++)
+    for (int i = 0; i < WIDTH; i++)
       if (now[i] === 1'bx || now[i] === 1'bz) unknown[i] = 1'b1;
   endtask
 
@@ -76,18 +79,18 @@ module byte_reset_tb;
     // rst_n is unknown at power-up, then asserted
     #1000 rst_n = 1'b0;
     #20000;
-    for (int a = 0; a < 32; a++) begin
-      reg_addr = 5'(a);
+    for (int a = 0; a < 64; a++) begin
+      reg_addr = 6'(a);
       #10 check();
     end
     #1234 rst_n = 1'b1;
     repeat (400) begin
       @(negedge wclk);
-      reg_addr = reg_addr + 5'd1;
+      reg_addr = reg_addr + 6'd1;
       #10 check();
     end
     count = 0;
-    for (int i = 0; i < 512; i++) count += unknown[i];
+    for (int i = 0; i < WIDTH; i++) count += unknown[i];
   endtask
 
   int total;
