@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal ami layout area lane test check signoff plots corners clean
+.PHONY: all meas model zcal ami ibis layout area lane test check signoff plots corners clean
 
 all: meas model zcal ami layout
 
@@ -37,6 +37,11 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	@test -s build/layout/$*.gds && test -s build/layout/$*.lef || \
 	  { echo "layout: $< wrote no GDS or LEF (build/layout/$*.log)" >&2; exit 1; }
 
+# IBIS model of the DQ pin at the three corners through signoff sim (about 7 minutes wall); the
+# generated ibis/dobbit.ibs is committed
+ibis: all
+	$(PYTHON) ibis/make_ibis.py
+
 # drawn areas from the abstracts, the rest estimated from device area (doc/datasheet.rst)
 area: layout
 	$(PYTHON) layout/device_area.py
@@ -50,7 +55,7 @@ test: all
 	$(MAKE) -C rtl all
 	$(MAKE) -C model test
 	$(MAKE) -C zcal lint tb
-	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout ami
+	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout ami ibis
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
