@@ -432,6 +432,12 @@ def model_text(name, kind, corners):
     lines.append("")
     lines.append(typminmax("[Temperature Range]", [c["temp"] for c in corners], lambda v: f"{v:.0f}"))
     lines.append(typminmax("[Voltage Range]", [c["vdd"] for c in corners], lambda v: f"{v:.2f}V"))
+    if kind == "driver":
+        # the boost rides on the main legs' edges as the AMI model (ami/), shipped beside this file
+        lines.append("")
+        lines.append("[Algorithmic Model]")
+        lines.append("Executable Linux_gcc_64 libdobbit_ami.so dobbit_tx.ami")
+        lines.append("[End Algorithmic Model]")
     if kind != "driver":
         lines.append("")
         lines.append("[Model Spec]")

@@ -12,7 +12,10 @@ stage (`dqpin.py`).
 | `dobbit_dq_in` | Input | reading, driver and termination off |
 | `dobbit_dq_odt` | Input | reading, legs 0 and 1 on to both rails (about 100 ohm to each) |
 
-The three models sit under the model selector `DQ`. Their typ, min and max columns are the corners
+The driver model names the transmitter's IBIS-AMI model (`[Algorithmic Model]`, the library
+`libdobbit_ami.so` and `dobbit_tx.ami` of `ami/`, shipped beside this file). The buffer holds the
+main legs alone, and the AMI model adds the boost on top of them. The three models sit under the
+model selector `DQ`. Their typ, min and max columns are the corners
 tt_25c_1v80, ss_125c_1v71 and ff_m40c_1v89. Each column is taken at the pull-up and pull-down codes
 that zq_cal finds at that corner, so every column is a calibrated 50 ohm driver. The generator gets
 the codes the way the lane bench does: it runs the block measurements and the link model
