@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal ami ibis layout area lane test check signoff plots corners clean
+.PHONY: all meas model zcal ami ibis flow layout area lane test check signoff plots corners clean
 
 all: meas model zcal ami layout
 
@@ -42,6 +42,10 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 ibis: all
 	$(PYTHON) ibis/make_ibis.py
 
+# the logic through the stock OpenROAD flow (build/flow)
+flow:
+	bash flow/run_flow.sh
+
 # drawn areas from the abstracts, the rest estimated from device area (doc/datasheet.rst)
 area: layout
 	$(PYTHON) layout/device_area.py
@@ -55,7 +59,7 @@ test: all
 	$(MAKE) -C rtl all
 	$(MAKE) -C model test
 	$(MAKE) -C zcal lint tb
-	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout ami ibis
+	$(PYTHON) -m pytest -q chan lane tests benches model zcal layout ami ibis flow
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

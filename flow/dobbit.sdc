@@ -1,0 +1,118 @@
+# Dobbit logic: clocks, analog interface and crossings
+current_design dobbit_phy
+
+# clocks
+create_clock -name wclk -period 10 [get_ports wclk]
+create_clock -name clk200 -period 5 -waveform {0 2.5} [get_ports clk200]
+create_clock -name clk200_b -period 5 -waveform {2.5 5} [get_ports clk200_b]
+create_clock -name ck0 -period 2.5 -waveform {0 1.25} [get_ports ck0]
+create_clock -name ck90 -period 2.5 -waveform {0.625 1.875} [get_ports ck90]
+create_clock -name ck180 -period 2.5 -waveform {1.25 2.5} [get_ports ck180]
+create_clock -name ck270 -period 2.5 -waveform {1.875 3.125} [get_ports ck270]
+
+# clk200 and clk200_b come from ckdiv on ck0. No bench result gives the ck0 to clk200 delay, so
+# they are taken as aligned with ck0 at the ports.
+
+# The strobe domain runs at a quarter of the 800 MHz strobe with no fixed phase to the others.
+# clk4d follows clk4 by 5 ns less "clk4d before the next load" of the deser bench: 5000 - 3688 ps
+# at ff_m40c_1v89, the shortest of the three corners (3662, 3618, 3688 ps at tt, ss, ff, clean-clone
+# sign-off run of commit 6be6829, schematic).
+create_clock -name clk4 -period 5 [get_ports clk4]
+create_clock -name clk4d -period 5 -waveform {1.312 3.812} [get_ports clk4d]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Ports whose other end is clocked by our own wclk tree (the controller, zq_clk's slicer) count
+# from the tree's mean arrival once it is built.
+source /opt/signoff/sdc.tcl
+set wclk_tree [at_mean_arrival wclk]
+
+# Controller flops sit beside the logic, so their inputs get one slow clock to q and a short
+# wire. wr_req and wdata reach stage on the take edge (below), which leaves them no more.
+set controller_inputs [get_ports {wr_req wdata[*] rd_req reg_addr[*] reg_wdata[*] reg_we rst_n}]
+set controller_outputs [get_ports {rdata[*] rdata_valid reg_rdata[*] rd_cmd}]
+set_input_delay -max 1 {*}$wclk_tree $controller_inputs
+set_input_delay -min 0 {*}$wclk_tree $controller_inputs
+set_output_delay -max 2 {*}$wclk_tree $controller_outputs
+set_output_delay -min 0 {*}$wclk_tree $controller_outputs
+
+# Transmit data: the txser bench drives da and db 0.2 to 1.5 ns after the clk200 rise, and ser2
+# takes both on the fall. Its figures (ser2 clock to q 200, 264 and 156 ps at tt, ss and ff, on
+# the cells of commit a069b26, which 6be6829 keeps, schematic) hold for that window only. The
+# write strobe goes through the same serialiser.
+set serialiser_inputs [get_ports {d[*] dqs_d[*] dqs_oe}]
+set_output_delay -max 3.5 -clock clk200 $serialiser_inputs
+set_output_delay -min -0.2 -clock clk200 $serialiser_inputs
+
+# Driver enables: oe rises half a clk200 period before the first bit leaves ser4 and falls one
+# period after the last, so it is given half a period. No bench gives the legs' enable timing.
+set_output_delay -max 2.5 -clock clk200_b [get_ports {oe en}]
+set_output_delay -min 0 -clock clk200_b [get_ports {oe en}]
+
+# Codes, termination and rxen change only with nothing in flight. No bench gives a setup for
+# them, so each is held to its clock's period.
+set_output_delay 0 -clock clk200 [get_ports {p[*] n[*] r[*] s[*] c[*] v[*] term termdqs rxen}]
+set_output_delay 0 {*}$wclk_tree [get_ports {zq_en zq_sel zq_swap zq_clk zp[*] zn[*] relring_en}]
+
+# The slicer holds zq_q and zq_qb from its decision, within about 1 ns of zq_clk (zq_cal), until
+# zq_clk falls on the edge that samples them. No sign-off run gives the slicer's clock to q.
+set_input_delay -max 1 {*}$wclk_tree [get_ports {zq_q zq_qb}]
+set_input_delay -min 0 {*}$wclk_tree [get_ports {zq_q zq_qb}]
+
+# relring is asynchronous and goes through rel_cal's two-flop synchroniser, so it has no hold check
+set_input_delay 0 {*}$wclk_tree [get_ports relring]
+set_false_path -hold -from [get_ports relring]
+
+# Deserialiser outputs: the last rq/fq change of a load comes 163 ps before clk4d at ff (211 and
+# 282 ps at tt and ss), and the next load comes at least 3618 ps after clk4d (ss; 3662 and 3688 ps
+# at tt and ff). Deser bench, clean-clone sign-off run of commit 6be6829, schematic.
+set_input_delay -max [expr {5.0 - 0.163}] -clock clk4d [get_ports {rq[*] fq[*]}]
+set_input_delay -min 3.618 -clock clk4d [get_ports {rq[*] fq[*]}]
+
+# The gate's delay is trained out with its position, so it is held only to one 400 MHz period
+# from the clock pin of its tap flop.
+set_output_delay 0 -clock ck0 [get_ports gate]
+set_max_delay 2.5 -ignore_clock_latency -from [get_clocks {ck0 ck90 ck180 ck270}] -to [get_ports gate]
+set_false_path -hold -to [get_ports gate]
+
+# crossings
+# take edges of clk200 lie 2.5 to 7.5 ns after a wclk rise (tx_gear), and every wclk signal
+# into clk200 is taken only on a take edge, so it has the 2.5 ns of the worst phase
+set_max_delay 2.5 -from [get_clocks wclk] -to [get_clocks clk200]
+set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk200]
+
+# tx_gear samples wclk itself as data on clk200_b, followed by a second stage on clk200
+set_max_delay 2.5 -from [get_clocks wclk] -to [get_clocks clk200_b]
+set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk200_b]
+
+# base toggles as the gate opens, ahead of the first FIFO write, and is read with the FIFO
+set_max_delay 5 -from [get_clocks clk200] -to [get_clocks wclk]
+set_false_path -hold -from [get_clocks clk200] -to [get_clocks wclk]
+
+# Training reads the FIFO one half wclk period later than the first offset that reads right,
+# so the read path is held to that half period.
+set_max_delay 5 -from [get_clocks clk4d] -to [get_clocks wclk]
+set_false_path -hold -from [get_clocks clk4d] -to [get_clocks wclk]
+
+# rxen releases the write pointer's reset while clk4 is stopped, at least one 2.5 ns hop before
+# the gate opens and the first strobe edge can come
+set_max_delay 2.5 -from [get_clocks clk200] -to [get_clocks clk4]
+set_false_path -hold -from [get_clocks clk200] -to [get_clocks clk4]
+
+# rst_n is released with the controller idle. Within a wclk period of the release only tx_gear's
+# phase search moves, and a cycle's difference there moves its lock by one clk200 period, so
+# the release is held to that period in every domain and has no removal check.
+set_max_delay 10 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# gate_position moves only on apply, with no read in flight, so the history is empty and both
+# toggle copies are equal: its selects can't change any flop until the next take edge brings a
+# command, and that reaches a flop three clk200 periods after the apply at the earliest
+set_max_delay 10 -from [get_cells {u_regs.gate_position*}]
+set_false_path -hold -from [get_cells {u_regs.gate_position*}]
+
+# rdlat moves only with no read in flight, and the first read that can use it is registered a
+# wclk period later at the earliest
+set_max_delay 10 -from [get_cells {u_regs.rdlat*}]
+set_false_path -hold -from [get_cells {u_regs.rdlat*}]
