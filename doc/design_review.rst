@@ -46,7 +46,8 @@ Where the part does not exist yet, the row says so, and the part stands in ``sig
        DRAM.
      - bstlatch has en and four pair enables; din is held and oe dropped outside write bursts.
      - The lane holds din still and en low through the read burst. The logic bench runs a read
-       while the PRBS generator runs and counts boost enables. The ibis bench comes later.
+       while the PRBS generator runs and counts boost enables. The ibis bench takes the pin with the
+       boost legs held off, as a read leaves them.
    * - DR-5
      - serious
      - The boost width window 0.55 to 0.9 UI gave under 300 mV at its low end at slow, and a
@@ -124,8 +125,8 @@ cases. Each is held here with its state.
        steady from one load to the next (8 UI). The FIFO must write on a clock delayed beyond
        that load, and the flow must constrain the path with measured delays.
      - rxdiv gives clk4d after the load (``deser`` bench, own rows fifo_write_margin,
-       fifo_write_before_next_load and fifo_write_reset), and rx_gear writes on it. The flow's
-       constraint on the path is not built yet.
+       fifo_write_before_next_load and fifo_write_reset), and rx_gear writes on it. The flow bench
+       times rq and fq into the FIFO from those bench figures (``flow/dobbit.sdc``).
    * - R2-4
      - The 250 ps strobe insertion cannot be met at slow, and bit 0 depends on it.
      - An amplifier matched to rxstrobe between the pad and the slicers, so the two delays cancel.
@@ -211,7 +212,7 @@ figures. Cases R3 come from the lane, cases RV from the revised plan.
        ss, inside the 0.625 ns to the ck90 edge.
      - Retime through a fixed chain ck0, ck270, ck180, ck90, each hop three quarters of a 400 MHz
        period, and take the gate from the selected tap.
-     - The gate is launched from clk200 or clk200_b and retimed through ck0, ck270, ck180 and ck90 (``rtl/gate.sv``). The logic bench sweeps the read arrival over 5 ns in 625 ps steps. The flow that times each hop is not built yet.
+     - The gate is launched from clk200 or clk200_b and retimed through ck0, ck270, ck180 and ck90 (``rtl/gate.sv``). The logic bench sweeps the read arrival over 5 ns in 625 ps steps. The flow bench times each hop as an ordinary single-cycle path at the slow and fast Liberty corners (``flow/dobbit.sdc``).
    * - RV-2
      - serious
      - CI's long chain is the slow-corner lane bench (block measurements, model, then a 15 to 20
