@@ -343,6 +343,28 @@ Eye edge from a single pass
    Taking one passing code as the eye's left edge let a noise pass train the strobe delay to 16,
    with bit errors. An edge now needs a run of four equal results.
 
+PRBS7 checker chain in the flow
+   The first flow run missed setup by 15 ns at the slow Liberty corner on the PRBS7 checker,
+   whose prediction ran bit by bit through a seeding counter and added the errors in a chain of
+   sixteen adders. Every bit is now predicted from the history and the word at once, and the
+   errors are added in a tree.
+
+FIFO select decoded behind clk4d
+   The FIFO's entry was decoded from the write pointer in the 1.3 ns between clk4 and clk4d,
+   and missed by 2.3 ns at the slow corner. The entry is now decoded on clk4 into a one-hot
+   select.
+
+Write deskew centred on a lopsided eye
+   The byte's write deskew centres every bit between the edges of its write eye at the DRAM, as a
+   DDR3 controller does. The eye's height peaks about 15 ps before its middle, so DQ0, which the
+   board skew already put near the peak, ends 14 mV below its untrained margin while the worst bit
+   gains 109 mV. The logic bench keeps the case as a listed miss.
+
+Byte retraining from stale deskew codes
+   A second training of the byte failed, because the read deskew codes of the first training
+   stayed in place while the strobe was trained on DQ0. A training now starts both deskews from
+   code 0, and a model test trains twice.
+
 Link model
 ----------
 
@@ -514,3 +536,13 @@ Slow static decode
    before a din edge measured the old code. The decode gates are now 1 to 2 um wide and settle
    within the code lead (the latch bench's widths with a 0.15 ns lead equal those with 3.8 ns,
    schematic with 12 to 15 fF of estimated decode wiring, tt).
+
+Board models
+------------
+
+False operating point at fast
+   At ff_m40c_1v89 ngspice's gmin stepping put the IBIS pin deck on a false operating point,
+   with every leg gate near mid-rail and the pad at 0.98 V instead of 0.446 V. The channel's slow
+   dielectric branches then dragged the far pad for nanoseconds, and the ibis bench read 14.26%.
+   The pin decks now step the sources instead (``gminsteps=0``). The lane and the block decks
+   were not checked for the same start.
