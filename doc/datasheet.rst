@@ -460,6 +460,10 @@ one 10.72 for transistors and 1.49 for passives. ``make area`` prints the table.
      - 39
      - 22,400 to 70,800
      - drawn and estimate
+   * - logic (``dobbit_phy``), standard cells without fill, decap and taps
+     - 4563
+     - 48,670
+     - routed by the flow (see Logic)
 
 The pads and their ESD are not part of the IP.
 
