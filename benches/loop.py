@@ -12,9 +12,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # figures the two decks echo; ngspice prints its measures in the same form
 ECHOED = re.compile(r"^(pcode|ncode|padmon_|din_to_|loop_padmon_|boost_|codes_in_window|"
                     r"ring_period_ps|relring_period_ps)")
-# At the slow corner the longest codes hold the boost past the next din edge, and the last
-# slot's releases may run past the end of the run; the deck marks those widths unmeasured.
-MAY_FAIL = {"boff", "bofr", "bonf"}
+# At the slow corner the longest codes hold the boost past the next din edge, so a slot may find
+# no rising b0 of its own, and the last slot's releases may run past the end of the run; the
+# deck marks those widths unmeasured.
+MAY_FAIL = {"boff", "bofr", "bonf", "bonr"}
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 

@@ -64,3 +64,9 @@ def test_only_expected_measures_may_fail():
     assert len(errors) == 2
     assert errors[0].startswith("Error: measure  tdr")
     assert loop.spice_errors("Note: fine\n") == []
+
+
+def test_loop_deck_may_lose_only_its_boost_edges():
+    log = ("Error: measure  bonr  when(WHEN) : out of interval\n"
+           "Error: measure  tdf  when(WHEN) : out of interval\n")
+    assert loop.spice_errors(log, loop.MAY_FAIL) == [log.splitlines()[1]]

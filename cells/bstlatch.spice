@@ -109,16 +109,17 @@ Xdec7p3 pick1_b r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 Xdec7n pick1 pick1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; drives two unit gates or the arms, and the wire
 Xdec7p pick1 pick1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; pmos twice the nmos
 
-* mon inputs, placed at the monitor, so mon carries two small gates and a short wire
+* mon inputs, placed at the monitor, so mon carries two inverters and a short wire. Each
+* inverter is skewed towards the edge that starts a release.
 Xmonlona mon_b mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; low compare of code 0 only, drawn as 3 fingers of 0.5 um
 Xmonlonb mon_b mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonlon, as drawn
 Xmonlonc mon_b mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonlon, as drawn
-Xmonlopa mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; pmos twice the nmos for equal edges, drawn as 3 fingers of 1 um
-Xmonlopb mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlop, as drawn
-Xmonlopc mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlop, as drawn
-Xmonhina mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; drives mon_r and mon_line only, drawn as 3 fingers of 0.5 um
-Xmonhinb mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonhin, as drawn
-Xmonhinc mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonhin, as drawn
+Xmonlopa mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58  ; wide pmos, because only the rising mon_b is timed, drawn as 3 fingers of 2.5 um
+Xmonlopb mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58  ; 2.5 um finger of Xmonlop, as drawn
+Xmonlopc mon_b mon vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58  ; 2.5 um finger of Xmonlop, as drawn
+Xmonhina mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; drives mon_r and mon_line only, the nmos wide for the rising mon of every code, drawn as 3 fingers of 1.5 um
+Xmonhinb mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonhin, as drawn
+Xmonhinc mon_hb mon vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonhin, as drawn
 Xmonhipa mon_hb mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; pmos twice the nmos for equal edges, drawn as 3 fingers of 1 um
 Xmonhipb mon_hb mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonhip, as drawn
 Xmonhipc mon_hb mon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonhip, as drawn
@@ -127,23 +128,23 @@ Xmonrnb mon_r mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.
 Xmonrnc mon_r mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonrn, as drawn
 Xmonrnd mon_r mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonrn, as drawn
 Xmonrne mon_r mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonrn, as drawn
-Xmonrpa mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; pmos twice the nmos for equal edges, drawn as 5 fingers of 1 um
-Xmonrpb mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonrp, as drawn
-Xmonrpc mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonrp, as drawn
-Xmonrpd mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonrp, as drawn
-Xmonrpe mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonrp, as drawn
-Xmonlna mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; the seven line inputs, drawn as 6 fingers of 0.5 um
-Xmonlnb mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonln, as drawn
-Xmonlnc mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonln, as drawn
-Xmonlnd mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonln, as drawn
-Xmonlne mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonln, as drawn
-Xmonlnf mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  ; 0.5 um finger of Xmonln, as drawn
-Xmonlpa mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; pmos twice the nmos for equal edges, drawn as 6 fingers of 1 um
-Xmonlpb mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlp, as drawn
-Xmonlpc mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlp, as drawn
-Xmonlpd mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlp, as drawn
-Xmonlpe mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlp, as drawn
-Xmonlpf mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xmonlp, as drawn
+Xmonrpa mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; wide pmos, because only the rising mon_r is timed, drawn as 5 fingers of 3 um
+Xmonrpb mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xmonrp, as drawn
+Xmonrpc mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xmonrp, as drawn
+Xmonrpd mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xmonrp, as drawn
+Xmonrpe mon_r mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xmonrp, as drawn
+Xmonlna mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; the seven line inputs, drawn as 6 fingers of 1.5 um
+Xmonlnb mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonln, as drawn
+Xmonlnc mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonln, as drawn
+Xmonlnd mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonln, as drawn
+Xmonlne mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonln, as drawn
+Xmonlnf mon_line mon_hb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonln, as drawn
+Xmonlpa mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; as wide as the nmos, because the falling mon_line of the slow codes is the later edge, drawn as 6 fingers of 1.5 um
+Xmonlpb mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonlp, as drawn
+Xmonlpc mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonlp, as drawn
+Xmonlpd mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonlp, as drawn
+Xmonlpe mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonlp, as drawn
+Xmonlpf mon_line mon_hb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; 1.5 um finger of Xmonlp, as drawn
 
 * release line: unit k passes unit k-1 or, when picked, takes mon, two NAND2 from either input
 * relring is a ring of units 1 to 6, so keep the two cells equal. Unit 7 is larger because it
@@ -228,26 +229,26 @@ Xu7ap1a pass7_b line6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 Xu7ap1b pass7_b line6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7ap1, as drawn
 Xu7ap2a pass7_b pick7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit, twice the unit size, its inner nodes drive the low compare, drawn as 2 fingers of 1 um
 Xu7ap2b pass7_b pick7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7ap2, as drawn
-Xu7bn1a take7_b mon_line u7bx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit, twice the unit size, its inner nodes drive the low compare, drawn as 2 fingers of 1 um
-Xu7bn1b take7_b mon_line u7bx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7bn1, as drawn
-Xu7bn2a u7bx pick7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit, twice the unit size, its inner nodes drive the low compare, drawn as 2 fingers of 1 um
-Xu7bn2b u7bx pick7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7bn2, as drawn
-Xu7bp1a take7_b mon_line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit, twice the unit size, its inner nodes drive the low compare, drawn as 2 fingers of 1 um
-Xu7bp1b take7_b mon_line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7bp1, as drawn
-Xu7bp2a take7_b pick7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit, twice the unit size, its inner nodes drive the low compare, drawn as 2 fingers of 1 um
-Xu7bp2b take7_b pick7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7bp2, as drawn
-Xu7on1a line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit drives the high compare, drawn as 3 fingers of 1 um
-Xu7on1b line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7on1, as drawn
-Xu7on1c line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7on1, as drawn
-Xu7on2a u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit drives the high compare, drawn as 3 fingers of 1 um
-Xu7on2b u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7on2, as drawn
-Xu7on2c u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7on2, as drawn
-Xu7op1a line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit drives the high compare, drawn as 3 fingers of 1 um
-Xu7op1b line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7op1, as drawn
-Xu7op1c line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7op1, as drawn
-Xu7op2a line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; last unit drives the high compare, drawn as 3 fingers of 1 um
-Xu7op2b line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7op2, as drawn
-Xu7op2c line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 1 um finger of Xu7op2, as drawn
+Xu7bn1a take7_b mon_line u7bx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit, six times the unit size, it drives the compares and their wire, drawn as 2 fingers of 3 um
+Xu7bn1b take7_b mon_line u7bx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7bn1, as drawn
+Xu7bn2a u7bx pick7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit, six times the unit size, it drives the compares and their wire, drawn as 2 fingers of 3 um
+Xu7bn2b u7bx pick7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7bn2, as drawn
+Xu7bp1a take7_b mon_line vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit, six times the unit size, it drives the compares and their wire, drawn as 2 fingers of 3 um
+Xu7bp1b take7_b mon_line vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7bp1, as drawn
+Xu7bp2a take7_b pick7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit, six times the unit size, it drives the compares and their wire, drawn as 2 fingers of 3 um
+Xu7bp2b take7_b pick7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7bp2, as drawn
+Xu7on1a line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit drives the high compare and its wire, drawn as 3 fingers of 3 um
+Xu7on1b line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7on1, as drawn
+Xu7on1c line7 pass7_b u7ox vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7on1, as drawn
+Xu7on2a u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit drives the high compare and its wire, drawn as 3 fingers of 3 um
+Xu7on2b u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7on2, as drawn
+Xu7on2c u7ox take7_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7on2, as drawn
+Xu7op1a line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit drives the high compare and its wire, drawn as 3 fingers of 3 um
+Xu7op1b line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7op1, as drawn
+Xu7op1c line7 pass7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7op1, as drawn
+Xu7op2a line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; last unit drives the high compare and its wire, drawn as 3 fingers of 3 um
+Xu7op2b line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7op2, as drawn
+Xu7op2c line7 take7_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; 3 um finger of Xu7op2, as drawn
 
 * compares, each armed once its own set pulse is over: tail2 low ends a rising set, tail3 low
 * a falling one
@@ -269,25 +270,25 @@ Xarmlo1p1 armlo1 tail3 armlo1x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad
 Xarmlo1p2 armlo1x pick0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  ; same as the stack partner
 Xarmlo1n1 armlo1 tail3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the arm at the next edge
 Xarmlo1n2 armlo1 pick0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the arm at the next edge
-Xrelhin1 rel_hi_b mon_r relhix1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; mon_r next to the output, drives the release gate and its wire
-Xrelhin2 relhix1 armhi0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; static during the release
-Xrelhin3 rel_hi_b line7 relhix2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=0.87 ps=12.58 pd=7.16  ; same as the code-0 branch
-Xrelhin4 relhix2 armhi1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; static during the release, wide to keep the stack fast
-Xrelhip1 relhiy mon_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
+Xrelhin1 rel_hi_b mon_r relhix1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; mon_r next to the output, drives the release gate and its wire
+Xrelhin2 relhix1 armhi0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; static during the release
+Xrelhin3 rel_hi_b line7 relhix2 vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 as=2.262 ad=1.131 ps=16.18 pd=8.96  ; narrower than the code-0 branch to spare line7
+Xrelhin4 relhix2 armhi1 vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 as=4.524 ad=2.262 ps=31.78 pd=16.76  ; static during the release, wide to keep the stack fast
+Xrelhip1 relhiy mon_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the release, kept small to spare its input
 Xrelhip2 relhiy armhi0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
-Xrelhip3 rel_hi_b line7 relhiy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
+Xrelhip3 rel_hi_b line7 relhiy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the release, kept small to spare its input
 Xrelhip4 rel_hi_b armhi1 relhiy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
 * rel_lo_b likewise from mon_b, or from the last unit's two inner nodes, which are both high
 * exactly when line7 is low, so the line needs no inverter here
-Xrellon1 rel_lo_b mon_b rellox1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; mon_b next to the output, drives the release gate and its wire
-Xrellon2 rellox1 armlo0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; static during the release
-Xrellon3 rel_lo_b take7_b rellox2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; three-high branch, wider than the code-0 branch
-Xrellon4 rellox2 pass7_b rellox3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=1.16 ps=16.58 pd=9.16  ; three-high branch, wider than the code-0 branch
-Xrellon5 rellox3 armlo1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; static during the release, wide to keep the three-high stack fast
-Xrellop1 relloy mon_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
+Xrellon1 rel_lo_b mon_b rellox1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; mon_b next to the output, drives the release gate and its wire
+Xrellon2 rellox1 armlo0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=1.74 ps=24.58 pd=13.16  ; static during the release
+Xrellon3 rel_lo_b take7_b rellox2 vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=1.508 ps=21.38 pd=11.56  ; three-high branch, narrower than the code-0 branch to spare unit 7
+Xrellon4 rellox2 pass7_b rellox3 vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 as=3.016 ad=1.508 ps=21.38 pd=11.56  ; three-high branch, narrower than the code-0 branch to spare unit 7
+Xrellon5 rellox3 armlo1 vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 as=4.524 ad=2.262 ps=31.78 pd=16.76  ; static during the release, wide to keep the three-high stack fast
+Xrellop1 relloy mon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the release, kept small to spare its input
 Xrellop2 relloy armlo0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
-Xrellop3 rel_lo_b take7_b relloy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
-Xrellop4 rel_lo_b pass7_b relloy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
+Xrellop3 rel_lo_b take7_b relloy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the release, kept small to spare its input
+Xrellop4 rel_lo_b pass7_b relloy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; only ends the release, kept small to spare its input
 Xrellop5 rel_lo_b armlo1 relloy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  ; only ends the release
 
 * pair select, static

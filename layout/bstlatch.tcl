@@ -46,8 +46,8 @@ dict for {name device} $devices {
     foreach terminal {d g s} { dict incr net_uses [dict get $device $terminal] }
 }
 
-# Fingers. The mon stage and unit 7 are cut to 1 um fingers like the other units, so their
-# shared row stays low.
+# Fingers. The mon stage and unit 7 are cut to fingers of at most 3 um, so their shared row
+# stays low.
 set fingers {
     Xhead0 6 Xhead1 6 Xhead2 6 Xhead3 6
     Xout0p 2 Xout1p 2 Xout2p 2 Xout3p 2

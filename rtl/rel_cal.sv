@@ -27,13 +27,13 @@ module rel_cal #(parameter int WINDOW_CYCLES = 64) (
   // extracted monitor and latch.
   function automatic int period_ps(input logic [2:0] index);
     case (index)
-      3'd0: return 39700;
-      3'd1: return 31100;
-      3'd2: return 27800;
-      3'd3: return 25300;
-      3'd4: return 23200;
-      3'd5: return 21500;
-      default: return 20100;
+      3'd0: return 47700;
+      3'd1: return 35000;
+      3'd2: return 30900;
+      3'd3: return 27900;
+      3'd4: return 26400;
+      3'd5: return 25800;
+      default: return 25000;
     endcase
   endfunction
 

@@ -86,7 +86,7 @@ module rel_cal_tb;
   real period_ps;
   real long_period [2] = '{80.0, 25.6};
   logic [7:0] long_count [2] = '{8'd128, 8'd255};
-  logic [2:0] long_code [2] = '{3'd0, 3'd3};
+  logic [2:0] long_code [2] = '{3'd0, 3'd6};
   logic [7:0] edges;
   logic [2:0] picked;
 
@@ -109,26 +109,24 @@ module rel_cal_tb;
 
     // The window is 640 ns, so periods that divide it give exact counts. The expected codes
     // come from the table's breakpoints written out as counts of a 640 ns window: code k + 1
-    // from 16, 21, 23, 25, 28, 30 and 32 edges (periods 39.7, 31.1, 27.8, 25.3, 23.2, 21.5 and
-    // 20.1 ns).
+    // from 13, 18, 21, 23, 24, 25 and 26 edges (periods 47.7, 35.0, 30.9, 27.9, 26.4, 25.8 and
+    // 25.0 ns).
     check(80.000000, 8, 0);
-    check(42.666667, 15, 0);
-    check(40.000000, 16, 1);
-    check(32.000000, 20, 1);
-    check(30.476190, 21, 2);
-    check(29.090909, 22, 2);
-    check(27.826087, 23, 3);
-    check(26.666667, 24, 3);
-    check(25.600000, 25, 4);
-    check(23.703704, 27, 4);
-    check(22.857143, 28, 5);
-    check(22.068966, 29, 5);
-    check(21.333333, 30, 6);
-    check(20.645161, 31, 6);
+    check(53.333333, 12, 0);
+    check(49.230769, 13, 1);
+    check(37.647059, 17, 1);
+    check(35.555556, 18, 2);
+    check(32.000000, 20, 2);
+    check(30.476190, 21, 3);
+    check(29.090909, 22, 3);
+    check(27.826087, 23, 4);
+    check(26.666667, 24, 5);
+    check(25.600000, 25, 6);
+    check(24.615385, 26, 7);
     check(20.000000, 32, 7);
     // the same neighbours of two breakpoints, in the other order
-    check(30.476190, 21, 2);
-    check(32.000000, 20, 1);
+    check(35.555556, 18, 2);
+    check(37.647059, 17, 1);
 
     // a stopped ring gives no edges and the slowest code
     ring_stuck = 1'b1;
