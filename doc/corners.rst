@@ -472,37 +472,46 @@ monitor (drawn padmon, loaded by the drawn bstlatch)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Unlike the rest of this page, these figures come from the extracted layouts of the pad monitor
-and the latch (capacitance only). They were made by ``BENCHES=monitor corners/run.sh`` on the
-cells and layout scripts of commit 896f9c0, on 2026-12-21 at 11:23 UTC, one run a corner of
-about 10 CPU s. The limit is the 150 ps of the sign-off corners' own row.
+and the latch (capacitance only). They were made by ``BENCHES=monitor corners/run.sh``, one run a
+corner of about 10 CPU s, on the cells and layout scripts of commit 896f9c0 (2026-12-21, 11:23
+UTC) and again on those of commit f2816f7 (13:56 UTC), whose latch loads mon with larger
+inverters. The limit is the 150 ps of the sign-off corners' own row.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - rise, fall (ps)
-     - delay_ps
+     - delay_ps, 896f9c0
+     - rise, fall (ps), f2816f7
+     - delay_ps, f2816f7
    * - ``ss_m40c_1v71``
-     - 179.4, 182.3
      - **182.3**
+     - 196.0, 196.1
+     - **196.1**
    * - ``ff_125c_1v71``
-     - 83.4, 81.4
      - 83.4
+     - 97.2, 93.0
+     - 97.2
    * - ``ss_125c_1v71_rclow``
-     - 128.9, 125.3
      - 128.9
+     - 142.6, 137.5
+     - 142.6
    * - ``ss_m40c_1v71_rclow``
-     - 179.5, 182.3
      - **182.3**
+     - 196.1, 196.1
+     - **196.1**
    * - ``ff_m40c_1v89_rchigh``
-     - 81.8, 55.6
      - 81.8
+     - 97.7, 65.0
+     - 97.7
    * - ``ff_125c_1v71_rchigh``
-     - 83.4, 81.4
      - 83.4
+     - 97.2, 93.0
+     - 97.2
 
-Cold slow devices are the monitor's worst crossing. The drawn monitor takes 182 ps there against
-198 ps on the schematic before it was resized, still 32 ps over the row's 150 ps.
+Cold slow devices are the monitor's worst crossing. The drawn monitor took 182 ps there against
+198 ps on the schematic before it was resized, and the latch that now holds the boost window at
+ss_125c_1v71 adds another 14 ps, so it misses the row's 150 ps by 46 ps.
 
 rxstrobe_threshold and dly_outb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -501,11 +501,46 @@ Drawn core slower than its schematic
    202 ps).
 
 Boost window at slow on the drawn latch
-   On the extracted monitor and latch the loop bench gives 0.836 UI at code 0 at tt and
-   0.959 UI at code 1 at ff, but 1.120 UI already at code 0 at ss_125c_1v71. Code 1 sits 0.4 to
+   On the extracted monitor and latch the loop bench gave 0.836 UI at code 0 at tt and
+   0.959 UI at code 1 at ff, but 1.120 UI already at code 0 at ss_125c_1v71. Code 1 sat 0.4 to
    0.5 UI above code 0, against 0.24 UI on the schematic, because unit 7, mon_line and the line
-   compares carry 11 to 22 fF of wiring. The three drawings above are the attempts so far; the
-   row stays open.
+   compares carried 11 to 22 fF of wiring. Three drawings (painted, generator with compact
+   units, core resized) did not bring it in. The fourth attempt, the two entries below, gives
+   0.736, 0.983 and 0.921 UI at tt, ss and ff.
+
+High compare on mon loaded the monitor
+   Driving the code-0 high compare from mon itself saves the mon_hb and mon_r inverters and took
+   about 0.09 UI off code 0 at ss_125c_1v71, but the compare sits two rows away, so mon carried
+   16.4 fF of wiring instead of 3.9 fF and the drawn monitor delay rose to 152.8 ps at ss. The
+   mon_r inverter was kept.
+
+Code-0 release stages skewed
+   Each stage of the code-0 release carried 13 to 43 fF of wiring and took about 85 ps at ss, and
+   on the monitor side only one edge of mon_b and mon_r is timed. The mon inverters are now skewed
+   towards the edge that starts a release (mon_hb nmos 4.5 um, mon_b pmos 7.5 um, mon_r pmos
+   15 um), the code-0 compares are 12 um, the line compares 1.3 times wider and the take and out
+   stacks of unit 7 have 3 um fingers. The extracted code-0 latch width went from 326, 380 and
+   265 ps to 281, 337 and 250 ps at tt, ss and ff, and the loop bench gives 0.736 and 0.983 UI at
+   code 0 at tt and ss. The monitor delay, loaded by the larger inverters, went from 106.5, 128.9
+   and 81.8 ps to 120.6, 142.6 and 97.7 ps, and to 196 ps at the cold slow crossing.
+
+Taller unit rows slowed the release line
+   The wider unit 7 and mon stage devices raised the shared gate channel of the unit rows, so the
+   local gates of units 1 to 6 grew longer and each unit net went from 2.2 to 2.5 fF to 2.9 to
+   3.4 fF (line6 4.2 fF). relring's estimated loads were raised to match (3.34, 3.12 and 3.12 fF),
+   and its period went from 47.2, 62.0 and 37.8 ns to 52.4, 68.9 and 42.2 ns.
+
+Loop bench stopped on a boost held over from the slot before
+   With the slower line, the falling-edge boost of code 6 at ss_125c_1v71 was still on at the
+   next slot's rising din edge, so the rising b0 measure found nothing and the bench exited. That
+   measure may now fail like the other three, and the width is printed as unmeasured.
+
+Code 1 held back by the pick0 decode in the loop bench
+   The loop bench changes the code 150 ps before a slot's rising din edge. pick0 carries 27 fF of
+   wiring and the arm gates, and its 1/2 um inverter takes about 760 ps to fall at ss, so the line
+   compares arm late and the rising code-1 width comes out about 200 ps longer than in the latch
+   bench, where the code changes long before. A pick0 inverter three times wider brings it back in
+   a netlist trial. It is not drawn yet.
 
 Track table broken by a resize
    The latch's metal3 track table stopped fitting once the core devices widened (rel_lo_b ran
