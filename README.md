@@ -65,8 +65,9 @@ a read-only copy of the shared limits. The pad monitor and the boost latch are s
 their extracted layouts (capacitance only); every other block is a schematic, meaning transistors
 with junction areas and estimated wire loads. The model rows come from the link model on block
 figures measured in the same run, on the same netlists. The spec check of that run passed 27 of
-its 33 items. Five that fail are `ibis_agreement` and the four flow rows, whose parts are not
-built, and the sixth is the boost window at ss_125c_1v71 (see Drawn blocks).
+its 33 items. Five that failed are `ibis_agreement` and the four flow rows, whose parts were not
+built then, and the sixth is the boost window at ss_125c_1v71, which the resized latch now meets
+(see Drawn blocks).
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
@@ -160,44 +161,50 @@ width. The other blocks are not drawn and keep their estimated wire loads.
 
 | block | size | area | extracted wiring | DRC (KLayout and Magic) | LVS |
 |---|---|---|---|---|---|
-| padmon | 20.00 x 19.36 um | 387.2 um2 | 80.8 fF | clean | 15 devices match |
-| bstlatch | 63.37 x 97.02 um | 6148.2 um2 | 1054 fF | clean | 290 devices match |
+| padmon | 20.00 x 19.36 um | 387.2 um2 | 80.8 fF | clean | 18 devices match |
+| bstlatch | 63.37 x 103.02 um | 6528.4 um2 | 1120 fF | clean | 290 devices match |
+
+The sizes, wiring and LVS counts come from `signoff run signoff/padmon.toml` and
+`signoff/bstlatch.toml` on the cells and scripts of commit f2816f7.
 
 The monitor keeps its output `mon` on a short metal2 stub at the edge where the latch sits, and
 the latch's `mon` port is on a metal4 column over its mon input stage. The release-line units 1
-to 6 are wired on li1 and metal1 beside their devices, so each unit net carries 2.0 to 2.5 fF, and
+to 6 are wired on li1 and metal1 beside their devices, so each unit net carries 2.9 to 3.4 fF, and
 `relring` carries the same loads as estimates so that rel_cal still reads the line's speed. The
-mon_line taps to the seven take gates are equal. Of the latch's wiring, 186 fF is between vdd and
-vss.
+mon_line taps to the seven take gates are equal.
 
 ![pad monitor layout](doc/plots/padmon_layout.png)
 ![boost latch layout](doc/plots/bstlatch_layout.png)
 
-The same sizes simulated from the schematic and from the extracted layout. The extracted figures
-are those of the clean-clone sign-off run of commit 6be6829 (monitor, latch and loop benches); the
-schematic ones come from `signoff sim ... --schematic` of the same benches on the cells of that
-commit, one run a corner:
+The latch of commit f2816f7 simulated from its schematic and from its extracted layout. The
+extracted figures come from `signoff run signoff/padmon.toml` and `signoff/bstlatch.toml` and
+from `signoff sim signoff/dobbit.toml loop` at each corner, and the schematic latch widths from
+the latch bench with `--schematic`, all on the cells of that commit. The clean-clone sign-off run
+of commit 6be6829, with the latch before it was resized, is given for comparison:
 
 | figure | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| monitor delay, schematic / extracted (limit 150 ps) | 86.5 / 106.5 ps | 105.7 / 128.9 ps | 66.4 / 81.8 ps |
-| latch width at code 0, schematic / extracted | 202 / 326 ps | 241 / 380 ps | 207 / 265 ps |
-| latch width at code 7, schematic / extracted | 866 / 1233 ps | 1074 / 1551 ps | 739 / 1040 ps |
-| latch din to boost on, schematic / extracted | 165 / 206 ps | 210 / 265 ps | 119 / 152 ps |
-| boost width at the code rel_cal picks, schematic / extracted (0.7 to 1.0 UI) | 0.671 / 0.836 UI | 0.904 / 1.120 UI | 0.682 / 0.959 UI |
+| monitor delay, extracted (limit 150 ps) | 120.6 ps | 142.6 ps | 97.7 ps |
+| monitor delay, extracted, 6be6829 | 106.5 ps | 128.9 ps | 81.8 ps |
+| latch width at code 0, schematic / extracted | 195 / 281 ps | 222 / 337 ps | 183 / 250 ps |
+| latch width at code 7, schematic / extracted | 904 / 1312 ps | 1091 / 1607 ps | 788 / 1128 ps |
+| latch din to boost on, extracted | 206 ps | 265 ps | 152 ps |
+| boost width at the code rel_cal picks, extracted (0.7 to 1.0 UI) | 0.736 UI (code 0) | 0.983 UI (code 0) | 0.921 UI (code 1) |
+| the same, extracted, 6be6829 | 0.836 UI | 1.120 UI | 0.959 UI |
+| relring period (at least 22 ns) | 52.4 ns | 68.9 ns | 42.2 ns |
 
-rel_cal's table was refitted on the extracted loop runs (`benches/fit_release.py` on the loop
-bench at tt, ss, ff and ss with low poly), so the schematic column of the last row uses a table
-that was not made for it. Before the blocks were drawn, with the earlier sizes and estimated
-loads, the clean-clone sign-off run of commit b961e88 gave 0.960, 0.968 and 0.838 UI and a
-monitor delay of 119, 139 and 79 ps.
+The wiring makes the release line slower per code and the code-0 path longer than on the
+schematic. On the first three drawings code 0 held the boost for 1.12 UI at ss_125c_1v71. The
+latch of f2816f7 skews the mon inverters towards the edge that starts a release and widens the
+code-0 compares and unit 7 (`doc/failures.rst`), which brings code 0 to 0.983 UI there, at the
+cost of 14 to 16 ps of monitor delay from the larger mon load. rel_cal's table was refitted on
+its loop runs (`benches/fit_release.py` at tt, ss, ff and ss with low poly, where code 0 gives
+0.928 UI). The margins are thin: 0.017 UI at ss and 0.036 UI above the window's floor at tt. The
+latch bench flips mon 1.85 ns after each din edge, as the far end's reflection would; a
+reflection that lands while the boost is still on is printed but not counted as an event.
 
-The wiring makes the release line about 30% slower per code and the code-0 path about 60%
-longer than on the schematic. At ss_125c_1v71 code 0 already holds the boost for 1.12 UI, so the
-boost window is missed there and stays in `signoff/pending`; code 1 sits 0.4 to 0.5 UI above
-code 0 because unit 7 and the line compares still carry 11 to 22 fF each. The latch bench
-flips mon 1.85 ns after each din edge, as the far end's reflection would; at ss code 7 releases
-after that (a 2.9 UI boost), and that reflection is printed but not counted as an event.
+The figures of the Results table above come from the latch before this resize. The lane and the
+block measurements on the resized latch run in the next CI run.
 
 ## Board models
 
