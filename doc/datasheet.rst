@@ -313,24 +313,26 @@ other block from its schematic.
      - 928 ps
      - dly bench, schematic
    * - pad monitor delay at 100 mV overdrive (at most 150 ps)
-     - 106.5 ps
-     - 128.9 ps
-     - 81.8 ps
-     - monitor bench, extracted
+     - 120.6 ps
+     - 142.6 ps
+     - 97.7 ps
+     - monitor bench, extracted, f2816f7
    * - boost width at the release code the logic picks (0.7 to 1.0 UI)
-     - 0.836 UI
-     - **1.120 UI**
-     - 0.959 UI
-     - loop bench, extracted
+     - 0.736 UI
+     - 0.983 UI
+     - 0.921 UI
+     - loop bench, extracted, f2816f7
    * - release ring period (at least 22 ns)
-     - 47.2 ns
-     - 62.0 ns
-     - 37.8 ns
-     - relring bench, schematic
+     - 52.4 ns
+     - 68.9 ns
+     - 42.2 ns
+     - loop bench, schematic, f2816f7
 
-The boost window is missed at the slow corner on the drawn latch: release code 0 already holds
-the boost for 1.12 UI there. The write eye still holds at that corner with 106 mV to spare, and
-the figure stands open in ``signoff/pending``.
+The last three rows come from runs on the latch of commit f2816f7, which was resized to hold the
+boost window at the slow corner (``signoff run`` of the monitor and latch configurations and
+``signoff sim signoff/dobbit.toml loop``, one run a corner). In the sign-off run of commit 6be6829
+the earlier latch gave 0.836, 1.120 and 0.959 UI with a monitor delay of 106.5, 128.9 and
+81.8 ps. The lane rows above were measured with that earlier latch.
 
 Energy
 ------
@@ -419,9 +421,9 @@ Area
 The two drawn blocks are measured from their layouts. The other cells are not drawn, and their
 areas are estimates from their device area (gate plus source and drain diffusion of every
 transistor, and the body of every resistor and MIM capacitor), scaled by the ratio of drawn area
-to device area of the drawn blocks: 1.49 for the pad monitor, which is mostly resistor, and 10.72
+to device area of the drawn blocks: 1.49 for the pad monitor, which is mostly resistor, and 10.33
 for the boost latch, whose wiring dominates. The low estimate takes 1.49 for everything, the high
-one 10.72 for transistors and 1.49 for passives. ``make area`` prints the table.
+one 10.33 for transistors and 1.49 for passives. ``make area`` prints the table.
 
 .. list-table::
    :header-rows: 1
@@ -437,28 +439,28 @@ one 10.72 for transistors and 1.49 for passives. ``make area`` prints the table.
      - drawn, 20.00 x 19.36 um
    * - boost latch (``bstlatch``)
      - 1
-     - 6148
-     - drawn, 63.37 x 97.02 um
+     - 6528
+     - drawn, 63.37 x 103.02 um
    * - driver legs (``drv_leg``: 12 on DQ, 2 on DQS, 3 replicas)
      - 17
-     - 306 to 1866 each
+     - 306 to 1799 each
      - estimate
    * - Vref DAC (``vrefdac``), mostly its resistor ladder
      - 1
-     - 6379 to 7270
+     - 6379 to 7232
      - estimate
    * - bias (``bias``) with its 0.8 pF MIM decoupling
      - 1
-     - 1677 to 8343
+     - 1677 to 8059
      - estimate
    * - every other cell (delay line, strobe amplifiers, slicers, serialisers, deserialisers,
        dividers, relring, zqswap)
      - 18
-     - 2616 to 16,926 together
+     - 2616 to 16,315 together
      - estimate
    * - analog macro in all
      - 39
-     - 22,400 to 70,800
+     - 22,800 to 69,100
      - drawn and estimate
    * - logic (``dobbit_phy``), standard cells without fill, decap and taps
      - 4563
@@ -660,8 +662,7 @@ Open items
 ----------
 
 Every figure that is not met, and every part that is not built, is listed in ``signoff/pending``
-and printed by CI. At the time of writing these include the boost width at the slow corner
-(1.120 UI against 1.0), the din-to-boost turn-on budget, the crossed corners of ``doc/corners.rst``
+and printed by CI. At the time of writing these include the din-to-boost turn-on budget, the crossed corners of ``doc/corners.rst``
 (the strobe amplifier and the slicer at slow devices and -40 C, the leg's linearity, the delay
 line's duty error at fast devices with high poly), the byte lane's deskew stages, which are not
 built as transistors, and CI's 30 minute aim.
