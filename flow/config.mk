@@ -18,6 +18,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export OR_SEED = 1
 
+# The figures come from report.tcl, so the flow's own stage reports are left out.
+export SKIP_REPORT_METRICS = 1
+
 # timing repair after the tree, once the port budgets can follow it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DOBBIT_FLOW)/post_cts.tcl

@@ -29,7 +29,7 @@ source /opt/signoff/sdc.tcl
 set wclk_tree [at_mean_arrival wclk]
 
 # Controller flops sit beside the logic, so their inputs get one slow clock to q and a short
-# wire. wr_req and wdata reach stage on the take edge (below), which leaves them no more.
+# wire. wr_req and wdata are sampled on the take edge (below), which leaves them no more.
 set controller_inputs [get_ports {wr_req wdata[*] rd_req reg_addr[*] reg_wdata[*] reg_we rst_n}]
 set controller_outputs [get_ports {rdata[*] rdata_valid reg_rdata[*] rd_cmd}]
 set_input_delay -max 1 {*}$wclk_tree $controller_inputs
@@ -77,8 +77,9 @@ set_max_delay 2.5 -ignore_clock_latency -from [get_clocks {ck0 ck90 ck180 ck270}
 set_false_path -hold -to [get_ports gate]
 
 # crossings
-# take edges of clk200 lie 2.5 to 7.5 ns after a wclk rise (tx_gear), and every wclk signal
-# into clk200 is taken only on a take edge, so it has the 2.5 ns of the worst phase
+# Take edges of clk200 lie 2.5 to 7.5 ns after a wclk rise (tx_gear). Every wclk signal into
+# clk200 is either taken only on a take edge or sampled on every edge and used only from a take
+# edge's sample, so it has the 2.5 ns of the worst phase.
 set_max_delay 2.5 -from [get_clocks wclk] -to [get_clocks clk200]
 set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk200]
 
@@ -95,10 +96,10 @@ set_false_path -hold -from [get_clocks clk200] -to [get_clocks wclk]
 set_max_delay 5 -from [get_clocks clk4d] -to [get_clocks wclk]
 set_false_path -hold -from [get_clocks clk4d] -to [get_clocks wclk]
 
-# rxen releases the write pointer's reset while clk4 is stopped, at least one 2.5 ns hop before
-# the gate opens and the first strobe edge can come
-set_max_delay 2.5 -from [get_clocks clk200] -to [get_clocks clk4]
-set_false_path -hold -from [get_clocks clk200] -to [get_clocks clk4]
+# rxen releases the write pointer's reset while the strobe clocks are stopped, at least one
+# 2.5 ns hop before the gate opens and the first strobe edge can come. The pointer runs on clk4d.
+set_max_delay 2.5 -from [get_clocks clk200] -to [get_clocks clk4d]
+set_false_path -hold -from [get_clocks clk200] -to [get_clocks clk4d]
 
 # rst_n is released with the controller idle. Within a wclk period of the release only tx_gear's
 # phase search moves, and a cycle's difference there moves its lock by one clk200 period, so
@@ -106,11 +107,12 @@ set_false_path -hold -from [get_clocks clk200] -to [get_clocks clk4]
 set_max_delay 10 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# gate_position moves only on apply, with no read in flight, so the history is empty and both
-# toggle copies are equal: its selects can't change any flop until the next take edge brings a
-# command, and that reaches a flop three clk200 periods after the apply at the earliest
-set_max_delay 10 -from [get_cells {u_regs.gate_position*}]
-set_false_path -hold -from [get_cells {u_regs.gate_position*}]
+# The gate's position fields load only on apply, after a take edge that took no read and with
+# none in flight, so the history is empty, both toggle copies are equal and the gate is low
+# whatever the selects. The next take edge is the earliest to bring a command, and that reaches
+# a flop one edge later, two clk200 periods after the apply.
+set_max_delay 10 -from [get_cells {u_gate.fields*}]
+set_false_path -hold -from [get_cells {u_gate.fields*}]
 
 # rdlat moves only with no read in flight, and the first read that can use it is registered a
 # wclk period later at the earliest

@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 build=$root/build/flow
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-4}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2

@@ -74,19 +74,37 @@ module deskew_regs (
     else if (reg_addr[5:3] == WDESKEW_CODES) reg_rdata = {2'b0, write_code[reg_addr[2:0]]};
   end
 
+  // Samples on every clk200 edge: apply comes on the edge after a take edge, as in regs, so
+  // the copies below are the take edge's sample.
+  logic [47:0] code_sample, write_sample;
+  logic [5:0] dqs_sample;
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      code_sample <= '0;
+      write_sample <= '0;
+      dqs_sample <= '0;
+    end else begin
+      for (int k = 0; k < 8; k++) begin
+        code_sample[6*k +: 6] <= code[k];
+        write_sample[6*k +: 6] <= write_code[k];
+      end
+      dqs_sample <= dqs_code;
+    end
+
   // shadow copies (clk200), taken with the single bit's codes
   always_ff @(posedge clk200 or negedge rst_n)
     if (!rst_n) deskew <= '0;
     else if (apply)
-      for (int k = 0; k < 8; k++) deskew[6*k +: 6] <= code[k];
+      deskew <= code_sample;
 
   always_ff @(posedge clk200 or negedge rst_n)
     if (!rst_n) begin
       write_deskew <= '0;
       dqs_write_delay <= '0;
     end else if (apply) begin
-      for (int k = 0; k < 8; k++) write_deskew[6*k +: 6] <= write_code[k];
-      dqs_write_delay <= dqs_code;
+      write_deskew <= write_sample;
+      dqs_write_delay <= dqs_sample;
     end
 
 endmodule

@@ -71,7 +71,7 @@ module dobbit_byte (
   logic train_busy, train_done, train_timeout, zq_failed;
   logic [2:0] failed_step;
   logic [7:0] relring_count;
-  logic [7:0] rdlat, gate_position;
+  logic [7:0] rdlat, gate_next;
   logic boost_en, apply;
 
   // calibration
@@ -248,7 +248,7 @@ module dobbit_byte (
     .failed_step, .relring_count, .errors(prbs_errors),
     .set_pcode, .new_pcode, .set_ncode, .new_ncode, .set_release, .new_release,
     .set_dly, .new_dly, .set_vref, .new_vref, .set_gate, .new_gate, .set_rdlat, .new_rdlat,
-    .rdlat, .apply, .p, .n, .r, .s, .c, .v, .gate_position, .boost_en
+    .rdlat, .apply, .p, .n, .r, .s, .c, .v, .gate_next, .boost_en
   );
 
   deskew_regs u_deskew_regs (
@@ -265,16 +265,17 @@ module dobbit_byte (
   assign reg_rdata = byte_register ? byte_rdata : bit_rdata;
 
   // write requests: training has the port while it runs, PRBS mode replaces the data
-  logic write_request, read_request;
-  logic [16*BITS-1:0] word;
+  // the gears sample the sources of a word as they come and make the same choice after them
+  logic write_request, read_request, trainer_request, pending;
   logic [15:0] trainer_word;
   logic [1:0] words_left;
 
   assign trainer_word = write_busy ? write_wdata : (deskew_busy ? deskew_wdata : train_wdata);
-  assign write_request = trainer_busy ? (train_wr_req | deskew_wr_req | write_wr_req) : wr_req;
+  assign trainer_request = train_wr_req | deskew_wr_req | write_wr_req;
+  assign write_request = trainer_busy ? trainer_request : wr_req;
   assign read_request = trainer_busy ? (train_rd_req | deskew_rd_req | write_rd_req) : rd_req;
-  assign word_valid = (words_left != 2'd0) || write_request;
-  assign word = trainer_busy ? {BITS{trainer_word}} : (prbs_mode ? {BITS{prbs_word}} : wdata);
+  assign pending = words_left != 2'd0;
+  assign word_valid = pending || write_request;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -296,7 +297,9 @@ module dobbit_byte (
   for (genvar bit_index = 0; bit_index < BITS; bit_index++) begin : g_tx
     tx_gear u_tx_gear (
       .rst_n, .wclk, .clk200, .clk200_b,
-      .word_valid, .word(word[16*bit_index +: 16]), .boost_en,
+      .request(wr_req), .port_word(wdata[16*bit_index +: 16]), .pending,
+      .trainer(trainer_busy), .trainer_request, .trainer_word,
+      .prbs_mode, .prbs_word, .boost_en,
       .take(takes[bit_index]), .stage_valid(stages_valid[bit_index]), .byte_valid(bytes_valid[bit_index]), .busy(txs_busy[bit_index]),
       .d(d[8*bit_index +: 8]), .oe(oe[bit_index]), .en(en[bit_index])
     );
@@ -308,7 +311,7 @@ module dobbit_byte (
   assign tx_busy = txs_busy[0];
 
   dqs_wr u_dqs_wr (
-    .rst_n, .clk200,
+    .rst_n, .clk200, .clk200_b,
     .start(take & word_valid), .byte_next(stage_valid), .byte_now(byte_valid),
     .dqs_d, .dqs_oe
   );
@@ -318,7 +321,7 @@ module dobbit_byte (
 
   gate u_gate (
     .rst_n, .clk200, .clk200_b, .ck0, .ck90, .ck180, .ck270,
-    .take, .rd_cmd, .position(gate_position), .tx_busy,
+    .take, .rd_cmd, .apply, .position(gate_next), .tx_busy,
     .gate, .rxen, .term, .base, .busy(rx_busy)
   );
 
@@ -339,7 +342,20 @@ module dobbit_byte (
   assign rdata_valid = valids[0];
   assign rdata_first = firsts[0];
 
-  // codes move only on a take edge with nothing in flight and nothing being taken
-  assign apply = take & ~tx_busy & ~rx_busy & ~word_valid & ~rd_cmd;
+  // Codes move on the edge after a take edge that took no word and no read command, with
+  // nothing in flight before it. The decision comes from registers alone, and nothing can start
+  // before the next take edge. With quiet, oe can't be on yet, so stage_valid stands for tx_busy.
+  logic taken, quiet;
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      taken <= 1'b0;
+      quiet <= 1'b0;
+    end else begin
+      taken <= take;
+      quiet <= ~tx_busy & ~rx_busy;
+    end
+
+  assign apply = taken & quiet & ~stage_valid & ~rx_busy;
 
 endmodule

@@ -61,7 +61,7 @@ module dobbit_phy (
   logic [2:0] failed_step;
   logic prbs_lock;
   logic [7:0] prbs_errors, relring_count;
-  logic [7:0] rdlat, gate_position;
+  logic [7:0] rdlat, gate_next;
   logic boost_en, apply;
 
   // calibration
@@ -115,18 +115,19 @@ module dobbit_phy (
     .failed_step, .relring_count, .errors(prbs_errors),
     .set_pcode, .new_pcode, .set_ncode, .new_ncode, .set_release, .new_release,
     .set_dly, .new_dly, .set_vref, .new_vref, .set_gate, .new_gate, .set_rdlat, .new_rdlat,
-    .rdlat, .apply, .p, .n, .r, .s, .c, .v, .gate_position, .boost_en
+    .rdlat, .apply, .p, .n, .r, .s, .c, .v, .gate_next, .boost_en
   );
 
   // write requests: training has the port while it runs, PRBS mode replaces the data
-  logic write_request, read_request, word_valid;
-  logic [15:0] word, prbs_word;
+  // tx_gear samples the sources of a word as they come and makes the same choice after them
+  logic write_request, read_request, word_valid, pending;
+  logic [15:0] prbs_word;
   logic [1:0] words_left;
 
   assign write_request = train_busy ? train_wr_req : wr_req;
   assign read_request = train_busy ? train_rd_req : rd_req;
-  assign word_valid = (words_left != 2'd0) || write_request;
-  assign word = train_busy ? train_wdata : (prbs_mode ? prbs_word : wdata);
+  assign pending = words_left != 2'd0;
+  assign word_valid = pending || write_request;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
@@ -151,13 +152,15 @@ module dobbit_phy (
 
   tx_gear u_tx_gear (
     .rst_n, .wclk, .clk200, .clk200_b,
-    .word_valid, .word, .boost_en,
+    .request(wr_req), .port_word(wdata), .pending,
+    .trainer(train_busy), .trainer_request(train_wr_req), .trainer_word(train_wdata),
+    .prbs_mode, .prbs_word, .boost_en,
     .take, .stage_valid, .byte_valid, .busy(tx_busy),
     .d, .oe, .en
   );
 
   dqs_wr u_dqs_wr (
-    .rst_n, .clk200,
+    .rst_n, .clk200, .clk200_b,
     .start(take & word_valid), .byte_next(stage_valid), .byte_now(byte_valid),
     .dqs_d, .dqs_oe
   );
@@ -167,7 +170,7 @@ module dobbit_phy (
 
   gate u_gate (
     .rst_n, .clk200, .clk200_b, .ck0, .ck90, .ck180, .ck270,
-    .take, .rd_cmd, .position(gate_position), .tx_busy,
+    .take, .rd_cmd, .apply, .position(gate_next), .tx_busy,
     .gate, .rxen, .term, .base, .busy(rx_busy)
   );
 
@@ -179,7 +182,20 @@ module dobbit_phy (
     .rdata, .rdata_valid, .rdata_first
   );
 
-  // codes move only on a take edge with nothing in flight and nothing being taken
-  assign apply = take & ~tx_busy & ~rx_busy & ~word_valid & ~rd_cmd;
+  // Codes move on the edge after a take edge that took no word and no read command, with
+  // nothing in flight before it. The decision comes from registers alone, and nothing can start
+  // before the next take edge. With quiet, oe can't be on yet, so stage_valid stands for tx_busy.
+  logic taken, quiet;
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      taken <= 1'b0;
+      quiet <= 1'b0;
+    end else begin
+      taken <= take;
+      quiet <= ~tx_busy & ~rx_busy;
+    end
+
+  assign apply = taken & quiet & ~stage_valid & ~rx_busy;
 
 endmodule

@@ -6,6 +6,7 @@ package dobbit_pkg;
   // training counts positions as g = offset - 6.
   localparam int GATE_FIRST_OFFSET = 6;
   localparam int GATE_CLOSE_UI = 65;
+  localparam logic [7:0] GATE_POSITION_RESET = 8'h00;
 
   function automatic logic [8:0] gate_offset(input logic [5:0] coarse, input logic half,
                                              input logic [1:0] phase);

@@ -16,6 +16,7 @@ module gate (
   input  logic       ck270,
   input  logic       take,
   input  logic       rd_cmd,
+  input  logic       apply,
   input  logic [7:0] position,
   input  logic       tx_busy,
   output logic       gate,
@@ -28,35 +29,92 @@ module gate (
 
   localparam int HISTORY = 42;
 
-  // close position from the open position
-  logic [5:0] open_coarse, close_coarse;
+  // Position fields, loaded on apply with the codes. The close edge lies GATE_CLOSE_UI after
+  // the open edge, so its half and phase, the hop count behind them and the coarse step of 7 to
+  // 9 follow from the open half and phase alone, and they are read from a table of eight.
+  function automatic logic [14:0] close_of(input logic [2:0] fine);
+    logic [8:0] close_step;
+    logic [4:0] close_hop;
+    close_step = gate_fields(gate_offset(6'd0, fine[2], fine[1:0]) + 9'(GATE_CLOSE_UI));
+
+    // launch flop to close tap, in UI: 4 for the first hop, 4 more with half, 3 a hop
+    close_hop = 5'd4 + (close_step[2] ? 5'd4 : 5'd0) + 5'(close_step[1:0]) * 5'd3;
+
+    return {close_step, 3'd2 + 3'((close_hop + 5'd7) >> 3), 3'((close_hop + 5'd2 + 5'd7) >> 3)};
+  endfunction
+
+  localparam logic [119:0] CLOSE_TABLE = {close_of(3'd7), close_of(3'd6), close_of(3'd5),
+                                          close_of(3'd4), close_of(3'd3), close_of(3'd2),
+                                          close_of(3'd1), close_of(3'd0)};
+
+  function automatic logic [33:0] position_fields(input logic [7:0] sample);
+    logic [14:0] close;
+    logic [5:0] coarse;
+    close = CLOSE_TABLE[15 * sample[2:0] +: 15];
+    coarse = {1'b0, sample[7:3]};
+    return {coarse,
+            coarse + close[14:9],
+            (coarse == 6'd0) ? 6'd0 : coarse - 6'd1,
+            sample[2],
+            close[8],
+            4'd1 << sample[1:0],
+            4'd1 << close[7:6],
+            close[5:0]};
+  endfunction
+
+  localparam logic [33:0] FIELDS_RESET = position_fields(GATE_POSITION_RESET);
+
+  logic [33:0] fields;
+  logic [5:0] open_coarse, close_coarse, term_coarse;
   logic       open_half, close_half;
-  logic [1:0] open_phase, close_phase;
-  logic [8:0] close_fields;
-  logic [4:0] close_hop;
+  logic [3:0] open_select, close_select;
+  logic [2:0] rxen_hold, term_hold;
 
-  assign open_coarse = {1'b0, position[7:3]};
-  assign open_half = position[2];
-  assign open_phase = position[1:0];
-  assign close_fields = gate_fields(gate_offset(open_coarse, open_half, open_phase) + 9'(GATE_CLOSE_UI));
-  assign close_coarse = close_fields[8:3];
-  assign close_half = close_fields[2];
-  assign close_phase = close_fields[1:0];
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) fields <= FIELDS_RESET;
+    else if (apply) fields <= position_fields(position);
 
-  // launch flop to close tap, in UI: 4 for the first hop, 4 more with half, 3 a hop
-  assign close_hop = 5'd4 + (close_half ? 5'd4 : 5'd0) + 5'(close_phase) * 5'd3;
+  assign {open_coarse, close_coarse, term_coarse, open_half, close_half, open_select, close_select,
+          rxen_hold, term_hold} = fields;
 
-  // command history, one bit a clk200 period
+  // Command history, one bit a clk200 period. rd_cmd is sampled on every edge and counts only
+  // from a take edge's sample, so it reaches a flop with no logic in front.
   logic [HISTORY-1:0] history;
+  logic [HISTORY-1:1] history_older;
+  logic taken, read_sample;
   logic open_event, close_event, term_event;
 
   always_ff @(posedge clk200 or negedge rst_n)
-    if (!rst_n) history <= '0;
-    else history <= {history[HISTORY-2:0], take & rd_cmd};
+    if (!rst_n) begin
+      taken <= 1'b0;
+      read_sample <= 1'b0;
+      history_older <= '0;
+    end else begin
+      taken <= take;
+      read_sample <= rd_cmd;
+      history_older <= history[HISTORY-2:0];
+    end
 
-  assign open_event = history[open_coarse];
-  assign close_event = history[close_coarse];
-  assign term_event = history[(open_coarse == 6'd0) ? 6'd0 : open_coarse - 6'd1];
+  assign history = {history_older, taken & read_sample};
+
+  // Events are looked up a period early from the history one place back, so only a register
+  // stands between the 42-way select and the logic below. The close position is never 0.
+  logic open_early, close_early, term_early;
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      open_early <= 1'b0;
+      close_early <= 1'b0;
+      term_early <= 1'b0;
+    end else begin
+      open_early <= (open_coarse == 6'd0) ? 1'b0 : history[open_coarse - 6'd1];
+      close_early <= history[close_coarse - 6'd1];
+      term_early <= (term_coarse == 6'd0) ? 1'b0 : history[term_coarse - 6'd1];
+    end
+
+  assign open_event = (open_coarse == 6'd0) ? history[0] : open_early;
+  assign close_event = close_early;
+  assign term_event = (term_coarse == 6'd0) ? history[0] : term_early;
 
   // launch toggles
   logic open_toggle, close_toggle, open_toggle_b, close_toggle_b;
@@ -122,7 +180,7 @@ module gate (
 
   assign open_tap = {open_ck90, open_ck180, open_ck270, open_ck0};
   assign close_tap = {close_ck90, close_ck180, close_ck270, close_ck0};
-  assign gate = open_tap[open_phase] ^ close_tap[close_phase];
+  assign gate = (|(open_tap & open_select)) ^ (|(close_tap & close_select));
 
   // rxen and term
   logic [1:0] gates_open, terms_open;
@@ -151,7 +209,7 @@ module gate (
         rxen_wait <= '0;
         base <= rxen ? ~base : 1'b0;
       end else if (close_event && gates_after == 2'd0) begin
-        rxen_wait <= 3'd2 + 3'((close_hop + 5'd7) >> 3);
+        rxen_wait <= rxen_hold;
       end else if (rxen_wait != 3'd0) begin
         rxen_wait <= rxen_wait - 3'd1;
         if (rxen_wait == 3'd1) rxen <= 1'b0;
@@ -161,7 +219,7 @@ module gate (
         term_on <= 1'b1;
         term_wait <= '0;
       end else if (close_event && terms_after == 2'd0) begin
-        term_wait <= 3'((close_hop + 5'd2 + 5'd7) >> 3);
+        term_wait <= term_hold;
       end else if (term_wait != 3'd0) begin
         term_wait <= term_wait - 3'd1;
         if (term_wait == 3'd1) term_on <= 1'b0;

@@ -3,7 +3,8 @@
 // The generator runs x^7 + x^6 + 1 from 1111111 and advances one word a step. The checker
 // predicts each received bit from the seven before it, using the first seven bits of every
 // read burst as history only. Errors saturate at 255, and lock means the last two checked
-// words were right.
+// words were right. A word's error count is registered before it is added, so errors and
+// lock follow the checked word by one clock.
 module prbs7 (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,15 +19,23 @@ module prbs7 (
 );
   import dobbit_pkg::*;
 
+  // The word on offer is held in a register, because it crosses to clk200 with only the
+  // 2.5 ns of the worst take phase. gen_state is the state after that word.
+  localparam logic [22:0] GEN_FIRST = prbs7_next16(7'h7f);
+
   logic [6:0] gen_state;
   logic [22:0] gen_next;
 
   assign gen_next = prbs7_next16(gen_state);
-  assign gen_word = gen_next[15:0];
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) gen_state <= 7'h7f;
-    else if (gen_step) gen_state <= gen_next[22:16];
+    if (!rst_n) begin
+      gen_state <= GEN_FIRST[22:16];
+      gen_word <= GEN_FIRST[15:0];
+    end else if (gen_step) begin
+      gen_state <= gen_next[22:16];
+      gen_word <= gen_next[15:0];
+    end
 
   // checker
   // Every bit is predicted from the stream of the last history and this word at once, and the
@@ -40,6 +49,8 @@ module prbs7 (
   logic [22:0] stream;
   logic [15:0] wrong;
   logic [4:0] word_errors;
+  logic counted;
+  logic [4:0] counted_errors;
 
   function automatic logic [4:0] count16(input logic [15:0] bits);
     logic [1:0] pairs [8];
@@ -72,24 +83,35 @@ module prbs7 (
     if (!rst_n) begin
       history <= '0;
       seeded <= '0;
-      errors <= '0;
-      good_run <= '0;
-      lock <= 1'b0;
+      counted <= 1'b0;
+      counted_errors <= '0;
     end else begin
       if (chk_valid) begin
         history <= history_next;
         seeded <= seeded_next;
       end
 
+      // a clear drops the word checked with it, as it did before the count was registered
+      counted <= chk_valid && !clear;
+      counted_errors <= word_errors;
+    end
+
+  // count and lock
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      errors <= '0;
+      good_run <= '0;
+      lock <= 1'b0;
+    end else begin
       if (clear)
         errors <= '0;
-      else if (chk_valid)
-        errors <= (9'(errors) + 9'(word_errors) > 9'd255) ? 8'd255 : errors + 8'(word_errors);
+      else if (counted)
+        errors <= (9'(errors) + 9'(counted_errors) > 9'd255) ? 8'd255 : errors + 8'(counted_errors);
 
-      if (clear || (chk_valid && word_errors != 0)) begin
+      if (clear || (counted && counted_errors != 0)) begin
         good_run <= '0;
         lock <= 1'b0;
-      end else if (chk_valid && seeded_next == 3'd7) begin
+      end else if (counted) begin
         if (good_run >= 6'd16) lock <= 1'b1;
         else good_run <= good_run + 6'd16;
       end

@@ -1,9 +1,10 @@
 // Register block and the shadow copies of every analog code
 //
 // Registers are written on wclk and read combinationally from reg_addr, and calibration and
-// training load the same code registers. The codes that reach the analog blocks, and the gate
-// position, are shadow copies taken on a take edge with no write or read in flight, so a code
-// never changes under oe or the gate.
+// training load the same code registers. The codes that reach the analog blocks are shadow
+// copies loaded on apply with no write or read in flight, so a code never changes under oe or
+// the gate (gate loads its position on apply too). The registers are sampled on every clk200
+// edge, and apply comes on the edge after a take edge, so the copy is the take edge's sample.
 module regs (
   input  logic       rst_n,
   input  logic       wclk,
@@ -51,7 +52,7 @@ module regs (
   output logic [3:0] s,
   output logic [6:0] c,
   output logic [4:0] v,
-  output logic [7:0] gate_position,
+  output logic [7:0] gate_next,
   output logic       boost_en
 );
   localparam logic [5:0] PCODE_RESET = 6'd32;
@@ -60,7 +61,7 @@ module regs (
   localparam logic [2:0] RELEASE_RESET = 3'd3;
   localparam logic [6:0] DLY_RESET = 7'd32;
   localparam logic [4:0] VREF_RESET = 5'd16;
-  localparam logic [7:0] GATE_RESET = 8'h00;
+  localparam logic [7:0] GATE_RESET = dobbit_pkg::GATE_POSITION_RESET;
   localparam logic [7:0] RDLAT_RESET = {5'd31, 3'd0};
 
   // register targets (wclk)
@@ -137,6 +138,35 @@ module regs (
     endcase
   end
 
+  // samples (clk200)
+  logic [5:0] pcode_sample, ncode_sample;
+  logic [2:0] pairs_sample, release_sample;
+  logic [6:0] dly_sample;
+  logic [4:0] vref_sample;
+  logic [7:0] gate_sample;
+  logic       boost_sample;
+
+  always_ff @(posedge clk200 or negedge rst_n)
+    if (!rst_n) begin
+      pcode_sample <= PCODE_RESET;
+      ncode_sample <= NCODE_RESET;
+      pairs_sample <= PAIRS_RESET;
+      release_sample <= RELEASE_RESET;
+      dly_sample <= DLY_RESET;
+      vref_sample <= VREF_RESET;
+      gate_sample <= GATE_RESET;
+      boost_sample <= 1'b1;
+    end else begin
+      pcode_sample <= pcode;
+      ncode_sample <= ncode;
+      pairs_sample <= pairs;
+      release_sample <= release_code;
+      dly_sample <= dly;
+      vref_sample <= vref;
+      gate_sample <= gate_reg;
+      boost_sample <= boost_reg;
+    end
+
   // shadow copies (clk200)
   logic [2:0] pairs_applied;
 
@@ -148,19 +178,18 @@ module regs (
       pairs_applied <= PAIRS_RESET;
       c <= DLY_RESET;
       v <= VREF_RESET;
-      gate_position <= GATE_RESET;
       boost_en <= 1'b1;
     end else if (apply) begin
-      p <= pcode;
-      n <= ncode;
-      r <= release_code;
-      pairs_applied <= pairs;
-      c <= dly;
-      v <= vref;
-      gate_position <= gate_reg;
-      boost_en <= boost_reg;
+      p <= pcode_sample;
+      n <= ncode_sample;
+      r <= release_sample;
+      pairs_applied <= pairs_sample;
+      c <= dly_sample;
+      v <= vref_sample;
+      boost_en <= boost_sample;
     end
 
   assign s = 4'((5'd1 << pairs_applied) - 5'd1);
+  assign gate_next = gate_sample;
 
 endmodule

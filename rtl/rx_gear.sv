@@ -1,13 +1,15 @@
 // Read gearbox: strobe-side FIFO of nibble pairs, bit slip and 8:16 on wclk
 //
 // Each clk4d edge writes one deser4 load (rq0, fq0, rq1, ... fq3) into a 16-entry FIFO. The
-// write pointer counts clk4 and is held at zero while rxen is low, so a burst after a pause
-// fills entries 0 to 7 and one that follows without a pause fills 8 to 15. The wclk side reads
+// write pointer is a one-hot ring on clk4d, held at entry 0 while rxen is low, so a burst
+// after a pause fills entries 0 to 7 and one that follows without a pause fills 8 to 15. The wclk side reads
 // two entries a word at a trained offset after rd_cmd with no synchroniser, and odd offsets
 // sample on the falling wclk edge half a period before rdata is registered.
 module rx_gear (
   input  logic        rst_n,
+  /* verilator lint_off UNUSEDSIGNAL */
   input  logic        clk4,
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        clk4d,
   input  logic [3:0]  rq,
   input  logic [3:0]  fq,
@@ -22,7 +24,6 @@ module rx_gear (
   output logic        rdata_first
 );
   // strobe side
-  logic [3:0] write_pointer;
   logic [15:0] write_select;
   logic [7:0] fifo [16];
   logic pointer_rst_n;
@@ -30,31 +31,37 @@ module rx_gear (
   // Both clk4 and clk4d are stopped whenever these resets act, so they are released directly.
   assign pointer_rst_n = rst_n & rxen;
 
-  // The entry is decoded on clk4 and held one-hot, because clk4d follows clk4 by only about
-  // 1.3 ns and a decode of the pointer behind it would not fit at the slow corner.
-  always_ff @(posedge clk4 or negedge pointer_rst_n)
-    if (!pointer_rst_n) begin
-      write_pointer <= '0;
-      write_select <= '0;
-    end else begin
-      write_pointer <= write_pointer + 4'd1;
-      write_select <= 16'd1 << write_pointer;
-    end
+  // The ring moves on the edge that writes, so the select has a whole clk4d period.
+  always_ff @(posedge clk4d or negedge pointer_rst_n)
+    if (!pointer_rst_n) write_select <= 16'd1;
+    else write_select <= {write_select[14:0], write_select[15]};
 
-  always_ff @(posedge clk4d or negedge rst_n)
-    if (!rst_n) begin
-      for (int i = 0; i < 16; i++) fifo[i] <= '0;
-    end else begin
-      for (int i = 0; i < 16; i++)
-        if (write_select[i]) fifo[i] <= {fq[3], rq[3], fq[2], rq[2], fq[1], rq[1], fq[0], rq[0]};
-    end
+  // Each entry's clock is gated by its select, latched while clk4d is low, so rq and fq go
+  // straight to plain flops: they settle only shortly before clk4d, too late for an enable mux.
+  // The entries have no reset, and a read of an entry written since reset never sees that.
+  logic [15:0] write_enable;
+
+  always_latch
+    if (!clk4d) write_enable = write_select;
+
+  for (genvar i = 0; i < 16; i++) begin : g_entry
+    logic entry_clock;
+    logic [7:0] entry;
+
+    assign entry_clock = clk4d & write_enable[i];
+
+    always_ff @(posedge entry_clock)
+      entry <= {fq[3], rq[3], fq[2], rq[2], fq[1], rq[1], fq[0], rq[0]};
+
+    assign fifo[i] = entry;
+  end
 
   // wclk side: schedule of the four words of a read
   localparam int SCHEDULE = 15;
 
   logic [SCHEDULE-1:0] commands;
   logic [3:0] start_cycle;
-  logic start, in_burst;
+  logic start, start_early, in_burst;
   logic [1:0] word, next_word;
   logic burst_base, burst_base_fall;
 
@@ -62,9 +69,15 @@ module rx_gear (
     if (!rst_n) commands <= '0;
     else commands <= {commands[SCHEDULE-2:0], rd_cmd};
 
-  // word 0 is registered start_cycle wclk periods after the command edge
+  // Word 0 is registered start_cycle wclk periods after the command edge. From two periods on,
+  // the start is looked up a period early and registered, because the odd offsets leave it
+  // half a period to the falling-edge sample.
   assign start_cycle = (offset == 5'd0) ? 4'd1 : 4'((offset + 5'd1) >> 1);
-  assign start = (start_cycle == 4'd1) ? rd_cmd : commands[start_cycle - 4'd2];
+  assign start = (start_cycle == 4'd1) ? rd_cmd : start_early;
+
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n) start_early <= 1'b0;
+    else start_early <= (start_cycle == 4'd2) ? rd_cmd : commands[start_cycle - 4'd3];
   assign next_word = start ? 2'd0 : word;
 
   // entry window of a word
@@ -74,23 +87,34 @@ module rx_gear (
     return {fifo[first + 4'd2], fifo[first + 4'd1], fifo[first]};
   endfunction
 
-  // falling-edge sample for odd offsets
+  // Both halves' windows are formed first and the base picks between them last, because base
+  // comes from clk200 with half a wclk period.
+  logic [23:0] window_low, window_high;
+
+  always_comb begin
+    window_low = window(1'b0, next_word);
+    window_high = window(1'b1, next_word);
+  end
+
+  // Falling-edge sample for odd offsets. It is taken on every falling edge, because rdata reads
+  // it only when start or in_burst, which hold across the half period before.
   logic [23:0] fall_sample;
 
   always_ff @(negedge wclk or negedge rst_n)
     if (!rst_n) begin
       fall_sample <= '0;
       burst_base_fall <= 1'b0;
-    end else if (start || in_burst) begin
-      fall_sample <= window(start ? base : burst_base_fall, next_word);
+    end else begin
+      fall_sample <= (start ? base : burst_base_fall) ? window_high : window_low;
       if (start) burst_base_fall <= base;
     end
 
-  logic [23:0] sample;
+  logic [15:0] word_bits;
 
   always_comb begin
-    if (offset[0]) sample = fall_sample;
-    else sample = window(start ? base : burst_base, next_word);
+    if (offset[0]) word_bits = fall_sample[5'(slip) +: 16];
+    else if (start ? base : burst_base) word_bits = window_high[5'(slip) +: 16];
+    else word_bits = window_low[5'(slip) +: 16];
   end
 
   always_ff @(posedge wclk or negedge rst_n)
@@ -105,7 +129,7 @@ module rx_gear (
       rdata_valid <= start | in_burst;
       rdata_first <= start;
       if (start || in_burst) begin
-        rdata <= sample[5'(slip) +: 16];
+        rdata <= word_bits;
         word <= next_word + 2'd1;
         in_burst <= (next_word != 2'd3);
       end

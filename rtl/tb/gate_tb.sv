@@ -13,8 +13,9 @@ module gate_tb;
   logic [7:0] position = '0;
   wire gate_out, rxen, term, base, busy;
 
+  // position moves only between reads here, so it may load on every edge
   gate dut (.rst_n, .clk200, .clk200_b, .ck0, .ck90, .ck180, .ck270, .take, .rd_cmd,
-            .position, .tx_busy, .gate(gate_out), .rxen, .term, .base, .busy);
+            .apply(1'b1), .position, .tx_busy, .gate(gate_out), .rxen, .term, .base, .busy);
 
   always #(CK_PERIOD / 2) ck0 = ~ck0;
   initial begin
