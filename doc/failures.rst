@@ -351,8 +351,53 @@ PRBS7 checker chain in the flow
 
 FIFO select decoded behind clk4d
    The FIFO's entry was decoded from the write pointer in the 1.3 ns between clk4 and clk4d,
-   and missed by 2.3 ns at the slow corner. The entry is now decoded on clk4 into a one-hot
-   select.
+   and missed by 2.3 ns at the slow corner. A one-hot select made on clk4 still missed by
+   0.51 ns over 125 entry bits. The select is now a one-hot ring on clk4d itself, held at entry 0
+   while rxen is low, so it has a whole clk4d period.
+
+Deserialiser outputs into the FIFO
+   rq and fq settle 163 ps before clk4d and went through a fanout of 16 and an enable mux
+   (-0.34 ns). Each entry's clock is now gated by its select, latched while clk4d is low, so rq and
+   fq reach plain flops. The entries have no reset, which a read of an entry written since reset
+   never sees.
+
+Code shadows enabled from the controller's wr_req
+   apply was a combinational AND of take, the busy flags, wr_req and rd_cmd, and enabled 46
+   shadow flops on the take edge, which leaves a wclk signal 2.5 ns less the controller's 1 ns
+   and the 1.3 ns wclk tree (-2.16 ns). Every code register is now sampled on every clk200 edge,
+   and apply comes on the edge after a take edge from registers alone. The codes reach the analog
+   ports 5 ns later, still with nothing in flight.
+
+Write word into the gearbox
+   The choice between the training word, the PRBS word with its next-word XOR tree and wdata lay
+   between the wclk launch and the take edge (-1.68 ns). The PRBS generator now holds its next
+   word in a register, and tx_gear samples each source on every clk200 edge and makes the choice
+   on the edge after the take edge, so the bytes leave on the same edges as before.
+
+Gate position into the gate's waits
+   The close edge's arithmetic (open offset plus 65 UI, refolded into coarse, half and phase) and
+   the 42-way history select were one path (-1.61 ns). The gate now loads its position fields on
+   apply, takes the close fields from a table of eight entries, and looks each event up a period
+   early. rd_cmd, which then missed by 0.01 ns into the history, is sampled on every edge and
+   ANDed with the registered take behind the flop.
+
+Read start and base in the read path
+   The 15-way start lookup by offset lay in front of the falling-edge window select within half a
+   period (-0.82 ns), and base chose the FIFO half at the head of the read mux tree. The start is
+   now looked up a period early and registered, fall_sample loads on every falling edge, and both
+   halves' windows are formed first with base picking between them last.
+
+PRBS7 error count in one period
+   The 16-bit error count and the saturating add ran in one wclk period (-0.47 ns). The word's
+   count is now registered and added on the next edge, so errors and lock appear one wclk later.
+
+Serialiser window from the clk200 tree
+   d and dqs_d left on clk200 through its 0.8 to 1.0 ns tree, and with clock to q and the port
+   buffer missed the 1.5 ns that the ser2 bench's data window allows (-0.39 and -0.65 ns). They
+   now leave on clk200_b's fall, which ckdiv makes at the clk200 rise, from a short tree, and miss
+   by 0.03 and 0.11 ns. The strobe flop that also drove en, merged by synthesis, has a flop of its
+   own now. dqs_oe still misses by 0.53 ns, because it needs wr_req on the take edge and must
+   leave inside the same window, and stays in ``signoff/pending``.
 
 Write deskew centred on a lopsided eye
    The byte's write deskew centres every bit between the edges of its write eye at the DRAM, as a
