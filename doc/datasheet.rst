@@ -463,8 +463,8 @@ one 10.33 for transistors and 1.49 for passives. ``make area`` prints the table.
      - 22,800 to 69,100
      - drawn and estimate
    * - logic (``dobbit_phy``), standard cells without fill, decap and taps
-     - 4563
-     - 48,670
+     - 4165
+     - 45,496
      - routed by the flow (see Logic)
 
 The pads and their ESD are not part of the IP.
@@ -488,10 +488,10 @@ benches.
      - value
      - run
    * - worst setup slack, slow and fast (at least 0)
-     - **-2.163 ns** (slow), +0.017 ns (fast)
-     - flow bench, logic of commit 7b7f06f
+     - **-0.527 ns** (slow), +0.331 ns (fast)
+     - flow bench, logic of commit 224a09d
    * - worst hold slack, slow and fast (at least 0)
-     - +0.186 ns
+     - +0.189 ns
      - same run
    * - detailed-route violations (0)
      - 0
@@ -500,8 +500,17 @@ benches.
      - 0
      - same run
    * - standard cells, area without fill, decap and taps
-     - 4563 cells, 48,670 um2
+     - 4165 cells, 45,496 um2
      - same run
+   * - run time
+     - 11 minutes on 4 cores
+     - same run
+
+Every path inside the logic meets its constraint at both corners. What misses is where the
+logic hands over to the serialiser: ``dqs_oe`` must follow ``wr_req`` on the take edge and leave
+within the 1.5 ns after clk200 that the serialiser's bench data window allows, and no single clock
+latency gives both (-0.527 ns). ``dqs_d`` and ``d[7]`` miss the same window by 0.113 and
+0.032 ns. The row stays open in ``signoff/pending``.
 
 IBIS and IBIS-AMI
 -----------------
@@ -664,5 +673,6 @@ Open items
 Every figure that is not met, and every part that is not built, is listed in ``signoff/pending``
 and printed by CI. At the time of writing these include the din-to-boost turn-on budget, the crossed corners of ``doc/corners.rst``
 (the strobe amplifier and the slicer at slow devices and -40 C, the leg's linearity, the delay
-line's duty error at fast devices with high poly), the byte lane's deskew stages, which are not
+line's duty error at fast devices with high poly), the logic's setup slack at the slow Liberty
+corner, the byte lane's deskew stages, which are not
 built as transistors, and CI's 30 minute aim.
