@@ -234,7 +234,7 @@ Characteristics
 ---------------
 
 Figures of the lane and the model come from one ``signoff run signoff/dobbit.toml`` in a clean
-clone of commit 6be6829 (the sign-off run of CI), except where a row names another run. In that
+clone of commit e3b4b74 (the sign-off run of CI), except where a row names another run. In that
 run the pad monitor and the boost latch were simulated from their extracted layouts and every
 other block from its schematic.
 
@@ -253,24 +253,24 @@ other block from its schematic.
      - 0
      - lane, schematic and extracted
    * - far-pad write eye height (at least 300 mV)
-     - 433.7 mV
-     - 405.9 mV
-     - 459.2 mV
+     - 397.2 mV
+     - 404.8 mV
+     - 448.9 mV
      - lane
    * - far-pad write eye width (at least 0.6 UI)
-     - 0.818 UI
-     - 0.798 UI
-     - 0.832 UI
+     - 0.803 UI
+     - 0.802 UI
+     - 0.810 UI
      - lane
    * - read eye at the controller pad at the trained sampling point
-     - 288.0 mV, 0.658 UI
-     - 269.9 mV, 0.648 UI
-     - 308.4 mV, 0.654 UI
+     - 287.9 mV, 0.658 UI
+     - 270.1 mV, 0.648 UI
+     - 308.5 mV, 0.654 UI
      - lane
    * - energy, writes and reads with both terminations (at most 40 pJ/bit at typical)
-     - 19.13 pJ/bit
-     - 16.75 pJ/bit
-     - 22.18 pJ/bit
+     - 19.15 pJ/bit
+     - 16.85 pJ/bit
+     - 22.34 pJ/bit
      - lane
    * - write plus read latency (at most 4 wclk)
      - 3.266 wclk
@@ -283,9 +283,9 @@ other block from its schematic.
      - 0
      - model
    * - error-rate estimate, log10 (2 mV rms slicer noise, 10 ps rms jitter a clock)
-     - -16.06
-     - -22.59
-     - -19.66
+     - -13.53
+     - -22.14
+     - -14.22
      - model, an estimate
    * - driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm)
      - 49.87, 50.25 ohm
@@ -316,30 +316,28 @@ other block from its schematic.
      - 120.6 ps
      - 142.6 ps
      - 97.7 ps
-     - monitor bench, extracted, f2816f7
+     - monitor bench, extracted
    * - boost width at the release code the logic picks (0.7 to 1.0 UI)
      - 0.736 UI
      - 0.983 UI
      - 0.921 UI
-     - loop bench, extracted, f2816f7
+     - loop bench, extracted
    * - release ring period (at least 22 ns)
      - 52.4 ns
      - 68.9 ns
      - 42.2 ns
-     - loop bench, schematic, f2816f7
+     - relring deck of the loop bench, schematic
 
-The last three rows come from runs on the latch of commit f2816f7, which was resized to hold the
-boost window at the slow corner (``signoff run`` of the monitor and latch configurations and
-``signoff sim signoff/dobbit.toml loop``, one run a corner). In the sign-off run of commit 6be6829
-the earlier latch gave 0.836, 1.120 and 0.959 UI with a monitor delay of 106.5, 128.9 and
-81.8 ps. The lane rows above were measured with that earlier latch.
+The monitor delay comes from the monitor configuration (``signoff/padmon.toml``) of the same CI
+run. The latch was resized in commit f2816f7 to hold the boost window at the slow corner. In the
+sign-off run of commit 6be6829 the earlier latch gave 0.836, 1.120 and 0.959 UI with a monitor
+delay of 106.5, 128.9 and 81.8 ps, and a write eye of 433.7, 405.9 and 459.2 mV.
 
 Energy
 ------
 
 The lane's figure above is the supply energy of a whole write and read-back, divided by the bits.
-The parts below come from the block measurements of the model bench (``signoff sim
-signoff/dobbit.toml model --corner C``, one run a corner on the cells of commit 6be6829, the
+The parts below come from the block measurements of the model bench in the same CI run (the
 monitor and latch extracted), which feed the model's energy per event.
 
 .. list-table::
@@ -351,9 +349,9 @@ monitor and latch extracted), which feed the model's energy per event.
      - slow
      - fast
    * - write: driver with boost, into the terminated line
-     - 11.18
-     - 10.30
-     - 12.90
+     - 11.20
+     - 10.22
+     - 12.76
    * - write: serialisers and clock divider
      - 0.48
      - 0.45
@@ -375,9 +373,9 @@ monitor and latch extracted), which feed the model's energy per event.
      - 0.42
      - 0.49
    * - write total, read total
-     - 11.66, 22.01
-     - 10.75, 19.69
-     - 13.42, 24.43
+     - 11.67, 22.01
+     - 10.67, 19.69
+     - 13.28, 24.43
 
 The termination dominates reads, because both DQ and DQS hold 100 ohm to each rail for the whole
 burst. The lane's measured figure lies above the mean of the two totals (16.8 pJ/bit at typical)
@@ -387,7 +385,7 @@ Latency
 -------
 
 Latency is counted by the model over eight arrival phases of the read data against wclk, and the
-worst of each direction is given (same model runs as the energy parts). The flight time on the
+worst of each direction is given (model bench of the same CI run). The flight time on the
 board is left out.
 
 .. list-table::
@@ -400,7 +398,7 @@ board is left out.
      - fast
    * - ck0 launch edge to bit 0 at the near pad (serialisers and driver)
      - 5602 ps
-     - 5775 ps
+     - 5774 ps
      - 5461 ps
    * - write: wclk edge taking wr_req to the centre of bit 0 at the pad
      - 0.774 wclk
@@ -489,7 +487,7 @@ benches.
      - run
    * - worst setup slack, slow and fast (at least 0)
      - **-0.527 ns** (slow), +0.331 ns (fast)
-     - flow bench, logic of commit 224a09d
+     - flow bench of the CI run of e3b4b74
    * - worst hold slack, slow and fast (at least 0)
      - +0.189 ns
      - same run
@@ -503,7 +501,7 @@ benches.
      - 4165 cells, 45,496 um2
      - same run
    * - run time
-     - 11 minutes on 4 cores
+     - 15 minutes on 4 cores, sharing the machine with the other benches
      - same run
 
 Every path inside the logic meets its constraint at both corners. What misses is where the
@@ -664,7 +662,7 @@ Plots
    :alt: boost latch layout
 
 The eyes, the margin scan and the training trace come from the typical runs of the clean-clone
-sign-off run of commit 6be6829 (``make plots``). The channel loss is an AC run of the channel
+sign-off run of commit e3b4b74 (``make plots``). The channel loss is an AC run of the channel
 deck, 10.0 dB at 800 MHz.
 
 Open items

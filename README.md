@@ -60,46 +60,48 @@ strobe's code-0 path alone, and the interpolator meets the step and range rows a
 ## Results
 
 The figures below come from one `signoff run signoff/dobbit.toml` in a clean clone of commit
-6be6829, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
+e3b4b74, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
 a read-only copy of the shared limits. The pad monitor and the boost latch are simulated from
 their extracted layouts (capacitance only); every other block is a schematic, meaning transistors
 with junction areas and estimated wire loads. The model rows come from the link model on block
-figures measured in the same run, on the same netlists. The spec check of that run passed 27 of
-its 33 items. Five that failed are `ibis_agreement` and the four flow rows, whose parts were not
-built then, and the sixth is the boost window at ss_125c_1v71, which the resized latch now meets
-(see Drawn blocks).
+figures measured in the same run, on the same netlists. The spec check of that run passed 33 of
+its 34 items. The one that fails is the logic's setup slack at the slow Liberty corner (see Logic
+flow), which stands in `signoff/pending`. The three planted faults were caught, and the monitor
+and latch configurations passed.
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
 | PRBS7 errors (0) | 0 | 0 | 0 | lane |
 | bits compared (at least 127) | 128 | 128 | 128 | lane |
-| far-pad write eye height (at least 300 mV) | 433.7 mV | 405.9 mV | 459.2 mV | lane |
-| far-pad write eye width (at least 0.6 UI) | 0.818 UI | 0.798 UI | 0.832 UI | lane |
-| read eye at the controller pad, at the trained sampling point, for information | 288.0 mV, 0.658 UI | 269.9 mV, 0.648 UI | 308.4 mV, 0.654 UI | lane |
-| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 19.13 pJ/bit | 16.75 pJ/bit | 22.18 pJ/bit | lane |
-| model against transistors on write eye height (at most 20%) | 8.88% | 6.79% | 3.79% | lane |
-| model write eye height, for information | 395.2 mV | 378.3 mV | 441.8 mV | lane |
+| far-pad write eye height (at least 300 mV) | 397.2 mV | 404.8 mV | 448.9 mV | lane |
+| far-pad write eye width (at least 0.6 UI) | 0.803 UI | 0.802 UI | 0.810 UI | lane |
+| read eye at the controller pad, at the trained sampling point, for information | 287.9 mV, 0.658 UI | 270.1 mV, 0.648 UI | 308.5 mV, 0.654 UI | lane |
+| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 19.15 pJ/bit | 16.85 pJ/bit | 22.34 pJ/bit | lane |
+| model against transistors on write eye height (at most 20%) | 6.89% | 6.59% | 7.29% | lane |
+| model write eye height, for information | 369.8 mV | 378.1 mV | 416.2 mV | lane |
 | write plus read latency (at most 4 wclk) | 3.266 wclk | 3.283 wclk | 3.252 wclk | model |
 | errors in the long PRBS7 run (0) | 0 | 0 | 0 | model |
 | bits in the long run (at least 1e6) | 1000064 | 1000064 | 1000064 | model |
-| error-rate estimate (stretch: at most -12) | -16.06 | -22.59 | -19.66 | model |
+| error-rate estimate (stretch: at most -12) | -13.53 | -22.14 | -14.22 | model |
 | driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm) | 49.87, 50.25 | 50.73, 50.46 | 49.23, 48.78 | zcal |
 | driver pull-down after calibration at -40 C and 125 C (45 to 55 ohm) | 50.04, 50.64 | 50.74, 50.55 | 49.58, 48.99 | zcal |
 | slicer decisions at +-60 mV with the data amplifier (0 wrong, at least 4 a sample) | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | slicer |
 | largest strobe delay step (at most 30 ps) | 19.8 ps | 23.9 ps | 17.1 ps | dly |
 | strobe delay range (at least 650 ps) | 1177 ps | 1562 ps | 928 ps | dly |
 | strobe against data path at code 0 (own, at most 60 ps) | 10.7 ps | 15.9 ps | 11.4 ps | match |
-| pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 104 ps | 126 ps | 79 ps | loop |
-| boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.836 UI | 1.120 UI (missed) | 0.959 UI | loop |
+| pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 104 ps | 126 ps | 80 ps | loop |
+| boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.736 UI | 0.983 UI | 0.921 UI | loop |
 | release code rel_cal picks, for information | 0 | 0 | 1 | loop |
-| relring period (own, at least 22 ns) | 47196 ps | 62037 ps | 37788 ps | relring |
+| relring period (own, at least 22 ns) | 52391 ps | 68871 ps | 42181 ps | relring |
 | deserialiser errors (own, 0) | 0 | 0 | 0 | deser |
 | clk4d after the last deserialiser change (own, at least 100 ps) | 211 ps | 282 ps | 163 ps | deser |
 | clk4d before the next load (own, at least 625 ps) | 3662 ps | 3618 ps | 3688 ps | deser |
 | clk4d reset errors (own, 0) | 0 | 0 | 0 | deser |
-| logic bench failures (0), cases (at least 3), reset unknowns (0) | 0, 27, 0 | | | logic |
-| drawn monitor delay, pad to mon at 100 mV, loaded by the drawn latch (at most 150 ps) | 106.5 ps | 128.9 ps | 81.8 ps | monitor (`signoff/padmon.toml`) |
-| drawn latch errors (0) and events (at least 8) | 0, 32 | 0, 31 | 0, 32 | latch (`signoff/bstlatch.toml`) |
+| logic bench failures (0), cases (at least 3), reset unknowns (0), byte reset unknowns (own, 0) | 0, 37 (3 listed misses), 0, 0 | | | logic |
+| drawn monitor delay, pad to mon at 100 mV, loaded by the drawn latch (at most 150 ps) | 120.6 ps | 142.6 ps | 97.7 ps | monitor (`signoff/padmon.toml`) |
+| drawn latch errors (0) and events (at least 8) | 0, 32 | 0, 30 | 0, 32 | latch (`signoff/bstlatch.toml`) |
+| IBIS against transistors at the far pad (at most 10%) | 0.52% | 0.82% | 0.28% | ibis |
+| logic setup slack at the slow and fast Liberty corners (at least 0), hold slack (at least 0), route and antenna violations (0) | -0.527 ns (missed), 0.189 ns, 0, 0 | | | flow |
 
 The codes that the logic found on the model at each corner, and that the transistor lane used:
 
@@ -123,7 +125,7 @@ clocks, Gaussian, and is an estimate from the model, not a measured rate. The lo
 ![channel loss](doc/plots/channel_loss.png)
 
 The eyes come from the tt lane run and the training trace and margin scan from the tt model run
-of the clean-clone sign-off run of commit 6be6829 (`make plots` redraws them from run folders). The channel loss comes from an
+of the clean-clone sign-off run of commit e3b4b74 (`make plots` redraws them from run folders). The channel loss comes from an
 AC run of `chan/channel.spice`: 10.0 dB at 800 MHz for the route alone and 10.01 dB with the pads.
 
 The block benches that carry no row were run one corner at a time with `signoff sim` on the cells
@@ -203,8 +205,8 @@ its loop runs (`benches/fit_release.py` at tt, ss, ff and ss with low poly, wher
 latch bench flips mon 1.85 ns after each din edge, as the far end's reflection would; a
 reflection that lands while the boost is still on is printed but not counted as an event.
 
-The figures of the Results table above come from the latch before this resize. The lane and the
-block measurements on the resized latch run in the next CI run.
+The Results table above comes from the clean-clone sign-off run of commit e3b4b74, which
+simulates this latch in the lane and the loop bench.
 
 ## Logic flow
 
@@ -257,32 +259,32 @@ margin, so those three cases are listed misses (`tests/cases/logic_misses.txt`).
 
 ## CPU and wall time
 
-The whole `bash .ci/run` of commit 6be6829 took 47 minutes wall and 242 CPU minutes on 8 cores:
-39 minutes for the dobbit spec check, 3 minutes for its three planted faults, and 2 minutes each
-for the monitor and latch configurations with their DRC, LVS and extraction. The block
-measurements took 137, 130 and 214 CPU s at tt, ss and ff. The wall minutes of each run below are
-from the earlier clean-clone run of commit 672d5c9 (40 minutes in all), from the time stamps of
-its run folders. Runs shared the cores, so a run's CPU time is at most its wall time.
+The whole `bash .ci/run` of commit e3b4b74 took 37 minutes wall and 210 CPU minutes on 8 cores:
+30 minutes for the dobbit spec check, 3 minutes for its three planted faults, and 1 to 2 minutes
+each for the monitor and latch configurations with their DRC, LVS and extraction. The block
+measurements took 101, 94 and 165 CPU s at tt, ss and ff in the lane bench and 108, 103 and 184
+CPU s in the model bench. The wall minutes of each run below come from the time stamps of its run
+folder. Runs shared the cores, so a run's CPU time is at most its wall time.
 
 | bench | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | what takes the time |
 |---|---|---|---|---|
-| lane | 28.5 | 21.1 | 25.5 | block measurements (127, 118 and 204 CPU s), the model (5.5 to 8.4 CPU s), then the transient |
-| loop | 15.5 | 14.0 | 18.9 | the loop deck with 14 legs; the relring deck runs after it |
-| dly | 8.0 | 8.2 | 16.9 | 128 codes in four ngspice runs at once |
-| model | 2.8 | 2.7 | 4.4 | the same block measurements and the model |
-| deser | 5.4 | 4.6 | 5.8 | |
-| zcal, each of -40 and 125 C | 2.4, 1.8 | 1.9, 1.9 | 3.2, 1.3 | |
-| relring | 1.6 | 1.1 | 1.8 | |
-| match | 0.6 | 0.6 | 1.6 | |
-| slicer, each of 20 samples | 0.2 | 0.2 | 0.3 | |
-| logic (no corner) | 0.3 | | | |
+| lane | 18.9 | 18.3 | 21.8 | block measurements, the model (a few CPU s), then the transient |
+| flow (no corner) | 15.2 | | | synthesis, placement and routing on 4 cores, then the final timing |
+| loop | 12.2 | 11.4 | 13.9 | the loop deck with 14 legs; the relring deck runs after it |
+| dly | 6.4 | 6.6 | 13.3 | 128 codes in four ngspice runs at once |
+| ibis | 4.4 | 2.8 | 3.0 | the transistor pin on 64 bits |
+| model | 2.3 | 2.3 | 4.2 | the same block measurements and the model |
+| zcal, each of -40 and 125 C | 1.4, 1.1 | 1.2, 1.2 | 1.8, 0.8 | |
+| logic (no corner) | 1.4 | | | |
+| match | 0.3 | 0.3 | 0.9 | |
 
 The lane's transient was profiled on the tt deck with ngspice's `rusage`. Device evaluation took
 650 of 874 s of analysis (5,847 time points with a 50 ps step limit, 4.7 iterations a point), so
 a coarser step limit saves little. Device bypass (`.options bypass=1`) brought the same deck with
 its own 20 ps limit to 624 s, 408 s of it device evaluation, with the eye, bit and energy figures
 unchanged to 0.02 mV, 0.002 UI and 0.01 pJ. The block measurements stay over the 3 CPU minutes a
-corner at ff, and CI stays over its 30 minute aim; both are listed in `signoff/pending`.
+corner at ff in the model bench, and CI stays over its 30 minute aim; both are listed in
+`signoff/pending`.
 
 ## Tools
 
