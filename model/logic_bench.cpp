@@ -533,14 +533,12 @@ struct ByteTraffic {
     int missing = 0;
 };
 
-ByteTraffic run_byte_traffic(ByteLink& link, int bursts, unsigned seed)
+// write and read back one burst a call of make_words, and count the wrong bits of each DQ
+ByteTraffic run_byte_bursts(ByteLink& link, int bursts, const std::function<ByteWords(int)>& make_words)
 {
-    std::mt19937 random(seed);
     ByteTraffic traffic;
     for (int b = 0; b < bursts; ++b) {
-        ByteWords sent{};
-        for (auto& words : sent)
-            words = random_words(random);
+        ByteWords sent = make_words(b);
         link.write_burst(sent);
         link.run_cycles(14);
         std::size_t before = link.read_words().size();
@@ -557,6 +555,17 @@ ByteTraffic run_byte_traffic(ByteLink& link, int bursts, unsigned seed)
         link.clear_history();
     }
     return traffic;
+}
+
+ByteTraffic run_byte_traffic(ByteLink& link, int bursts, unsigned seed)
+{
+    std::mt19937 random(seed);
+    return run_byte_bursts(link, bursts, [&random](int) {
+        ByteWords sent{};
+        for (auto& words : sent)
+            words = random_words(random);
+        return sent;
+    });
 }
 
 std::string describe(const ByteTraining& trained, const ByteTraffic& traffic)
@@ -579,29 +588,14 @@ std::string describe(const ByteTraining& trained, const ByteTraffic& traffic)
 ByteTraffic run_byte_prbs(ByteLink& link, int bursts)
 {
     static const std::string stream = meas::prbs7(127);
-    ByteTraffic traffic;
-    for (int b = 0; b < bursts; ++b) {
+    return run_byte_bursts(link, bursts, [](int b) {
         ByteWords sent{};
         for (int k = 0; k < byte_bits; ++k)
             for (int i = 0; i < 64; ++i)
                 if (stream[(b * 64 + 17 * k + i) % 127] == '1')
                     sent[k][i / 16] |= 1u << (i % 16);
-        link.write_burst(sent);
-        link.run_cycles(14);
-        std::size_t before = link.read_words().size();
-        link.read_burst();
-        link.run_cycles(40);
-        const auto& words = link.read_words();
-        if (words.size() < before + 4) {
-            ++traffic.missing;
-            continue;
-        }
-        for (int w = 0; w < 4; ++w)
-            for (int k = 0; k < byte_bits; ++k)
-                traffic.wrong[k] += __builtin_popcount(static_cast<unsigned>(words[before + w].data[k] ^ sent[k][w]));
-        link.clear_history();
-    }
-    return traffic;
+        return sent;
+    });
 }
 
 // With the stated board skews every bit trains, each code is within two of the code that lines
