@@ -41,11 +41,9 @@ module prbs7 (
   // Every bit is predicted from the stream of the last history and this word at once, and the
   // errors are added in a tree, so no chain runs through the sixteen bits of a word.
   logic [6:0] history;
-  logic [2:0] seeded;
+  logic history_full, full_before;
   logic [5:0] good_run;
   logic [6:0] history_next;
-  logic [2:0] seeded_next;
-  logic [2:0] seeded_start;
   logic [22:0] stream;
   logic [15:0] wrong;
   logic [4:0] word_errors;
@@ -63,32 +61,31 @@ module prbs7 (
   endfunction
 
   always_comb begin
-    seeded_start = chk_first ? 3'd0 : seeded;
+    full_before = history_full & ~chk_first;
 
     // stream[0] is the oldest history bit, stream[7 + i] is bit i of the word
     for (int j = 0; j < 7; j++) stream[j] = history[6 - j];
     for (int i = 0; i < 16; i++) stream[7 + i] = chk_word[i];
 
-    // the first 7 - seeded_start bits only fill the history
+    // the first seven bits of a burst only fill the history
     for (int i = 0; i < 16; i++)
-      wrong[i] = (5'(i) + 5'(seeded_start) >= 5'd7) && ((stream[i] ^ stream[i + 1]) != stream[i + 7]);
+      wrong[i] = (full_before || i >= 7) && ((stream[i] ^ stream[i + 1]) != stream[i + 7]);
     word_errors = count16(wrong);
 
-    // every word carries at least seven bits, so the history is full after it
-    seeded_next = 3'd7;
     for (int j = 0; j < 7; j++) history_next[6 - j] = stream[16 + j];
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
-      seeded <= '0;
+      history_full <= 1'b0;
       counted <= 1'b0;
       counted_errors <= '0;
     end else begin
       if (chk_valid) begin
         history <= history_next;
-        seeded <= seeded_next;
+        // every word carries at least seven bits, so the history is full after it
+        history_full <= 1'b1;
       end
 
       // a clear drops the word checked with it, as it did before the count was registered
