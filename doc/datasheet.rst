@@ -421,7 +421,8 @@ areas are estimates from their device area (gate plus source and drain diffusion
 transistor, and the body of every resistor and MIM capacitor), scaled by the ratio of drawn area
 to device area of the drawn blocks: 1.49 for the pad monitor, which is mostly resistor, and 10.33
 for the boost latch, whose wiring dominates. The low estimate takes 1.49 for everything, the high
-one 10.33 for transistors and 1.49 for passives. ``make area`` prints the table.
+one 10.33 for transistors and 1.49 for passives. ``make area`` prints the table, here on the
+cells and layouts of commit f2816f7.
 
 .. list-table::
    :header-rows: 1

@@ -399,6 +399,12 @@ Serialiser window from the clk200 tree
    own now. dqs_oe still misses by 0.53 ns, because it needs wr_req on the take edge and must
    leave inside the same window, and stays in ``signoff/pending``.
 
+Byte writes without deskew
+   The first byte lane deskewed reads only. With the board skews of the byte set-up, DQ1 (95 ps
+   early) kept 25.3 mV of write margin at the DRAM at tt in the link model, and writes failed
+   beyond about 115 ps early or 165 ps late. Each bit and DQS now have a write deskew code,
+   trained through the bench DRAM, and the worst bit keeps 134.4 mV.
+
 Write deskew centred on a lopsided eye
    The byte's write deskew centres every bit between the edges of its write eye at the DRAM, as a
    DDR3 controller does. The eye's height peaks about 15 ps before its middle, so DQ0, which the
@@ -626,3 +632,9 @@ False operating point at fast
    dielectric branches then dragged the far pad for nanoseconds, and the ibis bench read 14.26%.
    The pin decks now step the sources instead (``gminsteps=0``). The lane and the block decks
    were not checked for the same start.
+
+Platform name refused in the IBIS file
+   The first ``[Algorithmic Model]`` of the driver named its library for ``Linux_gcc_x86_64`` and
+   stood after the waveforms, and pyibis-ami's parser warned that it lay outside a model and
+   dropped it. The entry now stands after ``[Voltage Range]`` and names ``Linux_gcc_64``, the
+   platform, compiler and bits form that the parser reads.

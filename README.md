@@ -243,8 +243,9 @@ monitor extracted).
 | IBIS against transistors at the far pad, largest error as a share of swing (at most 10%) | 0.52% | 0.82% | 0.28% |
 | C_comp, driver off, with the channel deck's 200 fF pad estimate | 940.9 fF | 997.9 fF | 875.0 fF |
 
-The AMI tests load the library through pyibis-ami and compare it with the model's own result for
-the same bits, to within 1e-4 of the launched wave.
+The AMI tests (`make test`, on the parameter files in `tests/cases`) load the library through
+pyibis-ami and compare it with the model's own result for the same bits, to within 1e-4 of the
+launched wave.
 
 ## Byte lane
 
@@ -253,7 +254,9 @@ write deskew code on every bit and on DQS, trained by the logic through the benc
 deskew stages are delays per code in the link model (64 codes of 6.25 ps) and are not built as
 transistors, and the transistor lane stays one bit. With board skews of -95 to +100 ps the byte
 trains at every corner and runs 1,000,064 PRBS7 bits on each bit without an error, and the worst
-write margin at the DRAM goes from 25.3 to 134.4 mV at tt (link model, `model/README.md`). The
+write margin at the DRAM goes from 25.3 to 134.4 mV at tt (link model on the parameter files in
+`tests/cases`: `dobbit_byte_model` of commit 4258af3, and the logic bench of commit 141df13,
+which prints the same margins; `model/README.md`). The
 logic bench carries the byte's cases. Centring in time leaves DQ0 14 mV below its untrained
 margin, so those three cases are listed misses (`tests/cases/logic_misses.txt`).
 
