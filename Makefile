@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal ami ibis flow layout area lane test check signoff plots corners clean
+.PHONY: all meas model zcal ami ibis cases flow layout area lane test check signoff plots corners clean
 
 all: meas model zcal ami layout
 
@@ -37,10 +37,16 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	@test -s build/layout/$*.gds && test -s build/layout/$*.lef || \
 	  { echo "layout: $< wrote no GDS or LEF (build/layout/$*.log)" >&2; exit 1; }
 
-# IBIS model of the DQ pin at the three corners through signoff sim (about 7 minutes wall); the
-# generated ibis/dobbit.ibs is committed
+# IBIS model of the DQ pin at the three corners through signoff sim (about 7 minutes wall), with
+# the AMI model's .ami file and one parameter file a column; the generated files are committed
 ibis: all
 	$(PYTHON) ibis/make_ibis.py
+
+# tests/cases/params_CORNER.txt with the codes trained on them, from the model run folders that
+# signoff run leaves, or from those of signoff sim with CASE_RUNS=build/signoff/dobbit.sim.model/spec/model
+CASE_RUNS ?= build/signoff/dobbit/spec/model
+cases:
+	$(PYTHON) model/trained_params.py --runs $(CASE_RUNS)
 
 # the logic through the stock OpenROAD flow (build/flow)
 flow:
