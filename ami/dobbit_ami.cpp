@@ -3,11 +3,13 @@
 
 #include <cctype>
 #include <cerrno>
+#include <cmath>
 #include <cstdlib>
 #include <limits>
 #include <map>
 #include <memory>
 #include <new>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -19,11 +21,14 @@
 
 namespace {
 
-const char* const default_params_file = "params.txt";
+// the typical column's file, as dobbit_tx.ami names it
+const char* const default_params_file = "dobbit_tx_typ.txt";
 
+// A code left out of the parameter string is taken from the trained codes that the parameter
+// file records, so the library's defaults are those of the file it reads.
 struct Settings {
     std::string params_file = default_params_file;
-    dobbit_ami::TxCodes codes;
+    std::optional<int> pullup, pulldown, release, pairs;
 };
 
 struct Model {
@@ -136,21 +141,53 @@ Settings settings_from(const std::string& text)
                 throw std::runtime_error("AMI parameter params_file must be a quoted string, got " + value);
             settings.params_file = value.substr(1, value.size() - 2);
         } else if (name == "pullup_code") {
-            settings.codes.pullup = integer(name, value);
+            settings.pullup = integer(name, value);
         } else if (name == "pulldown_code") {
-            settings.codes.pulldown = integer(name, value);
+            settings.pulldown = integer(name, value);
         } else if (name == "release_code") {
-            settings.codes.release = integer(name, value);
+            settings.release = integer(name, value);
         } else if (name == "boost_pairs") {
-            settings.codes.pairs = integer(name, value);
+            settings.pairs = integer(name, value);
         } else if (!std::isupper(static_cast<unsigned char>(name[0]))) {
             throw std::runtime_error("unknown AMI parameter " + name);
         }
     }
     if (settings.params_file.empty())
         throw std::runtime_error("AMI parameter params_file is empty");
-    dobbit_ami::check_codes(settings.codes);
     return settings;
+}
+
+int recorded_code(const dobbit::ParamFile& file, const std::string& name, const std::string& parameter)
+{
+    if (!file.has(name))
+        throw dobbit::ParamError(file.origin() + " records no " + name + ", so " + parameter + " must be given");
+    double value = file.number(name);
+    if (value != std::floor(value) || value < 0.0 || value > 255.0)
+        throw dobbit::ParamError(file.origin() + ": " + name + " must be a code, got " + file.text(name));
+    return static_cast<int>(value);
+}
+
+// The trained codes are left out of what the model's reader sees, because it warns on stderr
+// about every name it does not read.
+dobbit::ParamFile block_figures(const dobbit::ParamFile& file)
+{
+    dobbit::ParamFile figures = dobbit::ParamFile::parse("", file.origin());
+    for (const std::string& name : file.names())
+        if (name.rfind("trained_", 0) != 0)
+            figures.set(name, file.text(name));
+    return figures;
+}
+
+// The file records the pair mask that the logic sets, and the driver takes the number of pairs
+dobbit_ami::TxCodes codes_from(const Settings& settings, const dobbit::ParamFile& file)
+{
+    dobbit_ami::TxCodes codes;
+    codes.pullup = settings.pullup ? *settings.pullup : recorded_code(file, "trained_pcode", "pullup_code");
+    codes.pulldown = settings.pulldown ? *settings.pulldown : recorded_code(file, "trained_ncode", "pulldown_code");
+    codes.release = settings.release ? *settings.release : recorded_code(file, "trained_release", "release_code");
+    codes.pairs = settings.pairs ? *settings.pairs
+                                 : __builtin_popcount(recorded_code(file, "trained_pairs", "boost_pairs") & 0xF);
+    return codes;
 }
 
 std::string library_folder()
@@ -177,10 +214,9 @@ std::string number(double value)
     return out.str();
 }
 
-std::string summary(const dobbit::Params& params, const std::string& path, const Settings& settings,
+std::string summary(const dobbit::Params& params, const std::string& path, const dobbit_ami::TxCodes& codes,
                     const dobbit_ami::Boost& boost, double bit_time_ps)
 {
-    const dobbit_ami::TxCodes& codes = settings.codes;
     std::string text = "dobbit_tx: " + params.corner + " from " + path + ", pull-up code " +
                        std::to_string(codes.pullup) + ", pull-down code " + std::to_string(codes.pulldown) +
                        ", release code " + std::to_string(codes.release) + ", " +
@@ -227,20 +263,24 @@ AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
         Settings settings = settings_from(AMI_parameters_in ? AMI_parameters_in : "");
 
         std::string path = params_path(settings.params_file);
+        dobbit_ami::TxCodes codes;
         try {
-            model->params = std::make_unique<dobbit::Params>(dobbit::Params::read(path));
+            dobbit::ParamFile file = dobbit::ParamFile::read(path);
+            model->params = std::make_unique<dobbit::Params>(dobbit::Params::from(block_figures(file)));
+            codes = codes_from(settings, file);
         } catch (const dobbit::ParamError& error) {
             throw std::runtime_error(std::string(error.what()) + " (params_file \"" + settings.params_file +
                                      "\", a relative name is taken from " + library_folder() + ")");
         }
+        dobbit_ami::check_codes(codes);
         double sample_ps = sample_interval * 1e12;
-        model->tx = std::make_unique<dobbit_ami::BoostedStimulus>(*model->params, settings.codes, sample_ps);
+        model->tx = std::make_unique<dobbit_ami::BoostedStimulus>(*model->params, codes, sample_ps);
 
         const dobbit_ami::Boost& boost = model->tx->boost();
         if (impulse_matrix)
             for (long row = 0; row <= aggressors; ++row)
                 dobbit_ami::apply_linear_part(boost, sample_ps, impulse_matrix + row * row_size, row_size);
-        model->message = summary(*model->params, path, settings, boost, bit_time * 1e12);
+        model->message = summary(*model->params, path, codes, boost, bit_time * 1e12);
         ok = true;
     } catch (const std::exception& error) {
         model->message = std::string("dobbit_tx: ") + error.what();

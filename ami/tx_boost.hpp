@@ -8,12 +8,12 @@
 
 namespace dobbit_ami {
 
-// codes the logic sets on the DQ driver
+// codes the logic sets on the DQ driver, pairs as a count; -1 is not set
 struct TxCodes {
-    int pullup = 31;
-    int pulldown = 29;
-    int release = 0;
-    int pairs = 4;
+    int pullup = -1;
+    int pulldown = -1;
+    int release = -1;
+    int pairs = -1;
 };
 
 // throws dobbit::ParamError for a code out of its range
