@@ -15,11 +15,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 
 import dqpin  # noqa: E402
+import trained_params  # noqa: E402
 from measure_blocks import MeasureError, Waves  # noqa: E402
+from trained_params import CaseError  # noqa: E402
 
 ROOT = dqpin.ROOT
 BUILD = ROOT / "build" / "ibis"
 IBS = ROOT / "ibis" / "dobbit.ibs"
+AMI = ROOT / "ami"
+AMI_FILE = AMI / "dobbit_tx.ami"
+AMI_PARAMS = "ami_params.txt"
 CONFIG = BUILD / "ibis_tables.toml"
 BENCH = "ibis_tables"
 COMMAND = "python3 ibis/make_ibis.py"
@@ -56,6 +61,13 @@ AC_HZ = 800e6
 
 # receiver thresholds about vref, the offset that the slicer bench decides at
 RX_OFFSET_V = 0.060
+
+# Timing test load: the DRAM's write termination, 50 ohm to vtt, which the matched 50 ohm channel
+# shows the pin at the edge. The near pad's capacitance is in C_comp, so no Cref is added. The
+# edge is timed where the DRAM's receiver decides, at its Vref of vdd/2, the same crossing at
+# which the block measurements take the transmit latency.
+TEST_LOAD_OHM = 50.0
+TEST_LOAD_FARADS = 0.0
 
 
 # Source stepping finds the operating point. Gmin stepping ends in a state with every leg's
@@ -175,19 +187,10 @@ def check_log(log, returncode):
         raise IbisError(f"ngspice exited with {returncode}, see {log}")
 
 
-def read_values(path):
-    values = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        line = line.split("#", 1)[0]
-        if line.count("=") == 1:
-            name, value = (part.strip() for part in line.split("="))
-            values[name] = value
-    return values
-
-
-def calibrated_codes(folder):
+def calibrated_codes(folder, corner, ami_params):
     """Block measurements and the link model at this corner, as the lane bench runs them; the codes
-    are those that zq_cal found on the model."""
+    are those that the logic found on the model. The block figures and the codes are also written
+    as the AMI model's parameter file of this corner."""
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "run_lane.log"
     with open(log, "w") as out:
@@ -195,14 +198,9 @@ def calibrated_codes(folder):
         done = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise IbisError(f"the block measurements and link model failed, see {log}")
-    model = read_values(folder / "model.log")
-    if model.get("training_ok") != "1":
-        raise IbisError(f"training on the link model did not finish, see {folder / 'model.log'}")
-    trained = read_values(folder / "trained.txt")
-    try:
-        return int(trained["pcode"]), int(trained["ncode"])
-    except (KeyError, ValueError):
-        raise IbisError(f"{folder / 'trained.txt'} has no pcode and ncode") from None
+    ami_params.write_text(trained_params.case_text(folder, corner, "ibis/make_ibis.py (make ibis)"))
+    codes = trained_params.recorded_codes(ami_params)
+    return codes["pcode"], codes["ncode"]
 
 
 # reduction
@@ -320,7 +318,7 @@ def corner_run(jobs):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError as missing:
         raise IbisError(f"{missing} is not set: run this through signoff (python3 ibis/make_ibis.py)") from None
-    setup["pcode"], setup["ncode"] = calibrated_codes(folder / "model")
+    setup["pcode"], setup["ncode"] = calibrated_codes(folder / "model", setup["corner"], folder / AMI_PARAMS)
     vdd = setup["vdd"]
 
     decks = {f"vt_{fixture}": fixture_deck(setup, fixture, f"vt_{fixture}.txt") for fixture in ("gnd", "vdd")}
@@ -419,11 +417,19 @@ def typminmax(label, values, fmt):
     return (f"{label:<22}" + "".join(f"{fmt(v):<14}" for v in values)).rstrip()
 
 
+def test_load(vdd):
+    """Timing test load of the driver at the typical supply; [Model Spec] gives every column's."""
+    return [f"Vref = {vdd / 2:.3f}", f"Rref = {TEST_LOAD_OHM:g}", f"Cref = {TEST_LOAD_FARADS * 1e12:.1f}pF",
+            f"Vmeas = {vdd / 2:.3f}"]
+
+
 def model_text(name, kind, corners):
     """One [Model]: the driver, the input with the termination off, or the input with it on."""
     lines = [f"[Model] {name}"]
     lines.append(f"Model_type {'3-state' if kind == 'driver' else 'Input'}")
-    if kind != "driver":
+    if kind == "driver":
+        lines += test_load(corners[0]["vdd"])
+    else:
         lines.append(f"Vinl = {corners[0]['vdd'] / 2 - RX_OFFSET_V:.3f}")
         lines.append(f"Vinh = {corners[0]['vdd'] / 2 + RX_OFFSET_V:.3f}")
     key = "c_comp_odt" if kind == "odt" else "c_comp"
@@ -438,10 +444,15 @@ def model_text(name, kind, corners):
         lines.append("[Algorithmic Model]")
         lines.append("Executable Linux_gcc_64 libdobbit_ami.so dobbit_tx.ami")
         lines.append("[End Algorithmic Model]")
-    if kind != "driver":
-        lines.append("")
-        lines.append("[Model Spec]")
-        lines.append("| subparameter          typ           min           max")
+    lines.append("")
+    lines.append("[Model Spec]")
+    lines.append("| subparameter          typ           min           max")
+    if kind == "driver":
+        lines.append(typminmax("Vref", [c["vdd"] / 2 for c in corners], lambda v: f"{v:.3f}V"))
+        lines.append(typminmax("Rref", [TEST_LOAD_OHM] * 3, lambda v: f"{v:g}"))
+        lines.append(typminmax("Cref", [TEST_LOAD_FARADS * 1e12] * 3, lambda v: f"{v:.1f}pF"))
+        lines.append(typminmax("Vmeas", [c["vdd"] / 2 for c in corners], lambda v: f"{v:.3f}V"))
+    else:
         lines.append(typminmax("Vinh", [c["vdd"] / 2 + RX_OFFSET_V for c in corners], lambda v: f"{v:.3f}V"))
         lines.append(typminmax("Vinl", [c["vdd"] / 2 - RX_OFFSET_V for c in corners], lambda v: f"{v:.3f}V"))
     grid = corners[0]["iv_grid"]
@@ -488,6 +499,10 @@ def ibis_text(corners, command):
         "| ESD, an estimate from the channel deck, not a drawn pad. The IP's own share, typ, min and max,",
         f"| is {own} fF.",
         "| No ESD diodes are modelled, so the clamp tables show the legs' drain junctions alone.",
+        "| The driver's AMI model reads one parameter file a column, "
+        + ", ".join(ami_params_name(label) for label, _ in CORNERS) + ",",
+        "| with the block figures and all the trained codes of that corner. dobbit_tx.ami selects them",
+        "| by the simulation corner.",
         "|",
         "[IBIS Ver]      5.0",
         "[File Name]     dobbit.ibs",
@@ -541,7 +556,75 @@ def header_codes(text):
     raise IbisError("the IBIS file has no calibrated codes")
 
 
+# the AMI model's parameters
+
+def ami_params_name(label):
+    return f"dobbit_tx_{label}.txt"
+
+
+AMI_CODES = (
+    ("pullup_code", "pcode", "Pull-up trim code of every leg, as zq_cal found it on the link model"),
+    ("pulldown_code", "ncode", "Pull-down trim code of every leg, as zq_cal found it on the link model"),
+    ("release_code", "release", "Boost release code, as rel_cal found it on the link model, which selects the boost width"),
+    ("boost_pairs", "pairs", "Boost pairs enabled, the number of pairs in the mask that training set (0 turns the boost off)"),
+)
+
+
+def ami_value(code, recorded):
+    value = recorded[code]
+    return bin(value & 0xF).count("1") if code == "pairs" else value
+
+
+def ami_text(codes):
+    """dobbit_tx.ami: every model-specific value follows the simulation corner, typ, min (slow) and
+    max (fast), the same columns as the IBIS file's."""
+    labels = [label for label, _ in CORNERS]
+    files = " ".join(f'"{ami_params_name(label)}"' for label in labels)
+    lines = [
+        "| Generated by ibis/make_ibis.py with dobbit.ibs; edit the generator, not this file.",
+        "| Corner columns: " + ", ".join(f"{label} = {corner}" for label, corner in CORNERS) + ".",
+        "(dobbit_tx",
+        '    (Description "Dobbit DQ transmitter: segmented SST driver of 200 ohm legs whose boost pairs switch on '
+        "at every data edge and are released after the boost width of the release code, on the block figures of "
+        'the link model")',
+        "    (Reserved_Parameters",
+        '        (AMI_Version (Usage Info) (Type String) (Value "7.1")',
+        '            (Description "IBIS-AMI version of this file"))',
+        "        (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True)",
+        '            (Description "AMI_Init filters the impulse response by the linear part of the boost"))',
+        "        (GetWave_Exists (Usage Info) (Type Boolean) (Value True)",
+        "            (Description \"AMI_GetWave applies the driver's boost to the stimulus edge by edge\"))",
+        "    )",
+        "    (Model_Specific",
+        f"        (params_file (Usage In) (Type String) (Format Corner {files})",
+        '            (Description "Block figures and trained codes of the corner, as the link model measured and '
+        'trained them; a relative name is taken from the folder of the shared library"))',
+    ]
+    for name, code, about in AMI_CODES:
+        values = " ".join(str(ami_value(code, codes[label])) for label in labels)
+        lines.append(f"        ({name} (Usage In) (Type Integer) (Format Corner {values})")
+        lines.append(f'            (Description "{about}"))')
+    lines += ["    )", ")"]
+    return "\n".join(lines) + "\n"
+
+
+def column_codes(data):
+    """Each column's trained codes, from the parameter file that its corner run wrote."""
+    codes = {}
+    for (label, corner), tables in zip(CORNERS, data):
+        recorded = trained_params.recorded_codes(corner_folder(corner) / AMI_PARAMS)
+        if (recorded["pcode"], recorded["ncode"]) != (tables["pcode"], tables["ncode"]):
+            raise IbisError(f"{corner}: the tables were taken at codes {tables['pcode']}, {tables['ncode']}, "
+                            f"the parameter file records {recorded['pcode']}, {recorded['ncode']}")
+        codes[label] = recorded
+    return codes
+
+
 # top level
+
+def corner_folder(corner):
+    return BUILD / corner / "spec" / BENCH / corner
+
 
 def write_config():
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -574,12 +657,19 @@ def generate(corners):
             raise IbisError(f"signoff sim {BENCH} at {corner} failed, see {log}")
         print(f"{corner}: {log}")
     for label, corner in CORNERS:
-        path = BUILD / corner / "spec" / BENCH / corner / "tables.json"
+        path = corner_folder(corner) / "tables.json"
         if not path.is_file():
             raise IbisError(f"{path} is missing")
         data.append(json.loads(path.read_text()))
+    codes = column_codes(data)
     IBS.write_text(ibis_text(data, "make ibis (python3 ibis/make_ibis.py)"))
     print(f"wrote {IBS}")
+    for label, corner in CORNERS:
+        target = AMI / ami_params_name(label)
+        target.write_text((corner_folder(corner) / AMI_PARAMS).read_text())
+        print(f"wrote {target}: " + ", ".join(f"{name} {value}" for name, value in codes[label].items()))
+    AMI_FILE.write_text(ami_text(codes))
+    print(f"wrote {AMI_FILE}")
 
 
 def main():
@@ -602,6 +692,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (IbisError, MeasureError, dqpin.PinError) as problem:
+    except (IbisError, MeasureError, CaseError, dqpin.PinError) as problem:
         print(f"make_ibis: {problem}", file=sys.stderr)
         sys.exit(1)
