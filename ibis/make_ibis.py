@@ -187,7 +187,7 @@ def check_log(log, returncode):
         raise IbisError(f"ngspice exited with {returncode}, see {log}")
 
 
-def calibrated_codes(folder, corner, ami_params):
+def calibrated_codes(folder, setup, ami_params):
     """Block measurements and the link model at this corner, as the lane bench runs them; the codes
     are those that the logic found on the model. The block figures and the codes are also written
     as the AMI model's parameter file of this corner."""
@@ -198,7 +198,8 @@ def calibrated_codes(folder, corner, ami_params):
         done = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise IbisError(f"the block measurements and link model failed, see {log}")
-    ami_params.write_text(trained_params.case_text(folder, corner, "ibis/make_ibis.py (make ibis)"))
+    ami_params.write_text(trained_params.case_text(folder, setup["corner"], "ibis/make_ibis.py (make ibis)",
+                                                   setup["header"]))
     codes = trained_params.recorded_codes(ami_params)
     return codes["pcode"], codes["ncode"]
 
@@ -318,7 +319,7 @@ def corner_run(jobs):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError as missing:
         raise IbisError(f"{missing} is not set: run this through signoff (python3 ibis/make_ibis.py)") from None
-    setup["pcode"], setup["ncode"] = calibrated_codes(folder / "model", setup["corner"], folder / AMI_PARAMS)
+    setup["pcode"], setup["ncode"] = calibrated_codes(folder / "model", setup, folder / AMI_PARAMS)
     vdd = setup["vdd"]
 
     decks = {f"vt_{fixture}": fixture_deck(setup, fixture, f"vt_{fixture}.txt") for fixture in ("gnd", "vdd")}

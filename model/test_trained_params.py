@@ -87,6 +87,15 @@ def test_case_fails_on_a_missing_file(tmp_path, missing):
         trained_params.case_text(folder, "tt_25c_1v80", "the test")
 
 
+def test_header_may_be_given_apart_from_the_run(tmp_path):
+    folder = run_folder(tmp_path / "run")
+    (folder / "header.spice").unlink()
+    header = tmp_path / "corner.spice"
+    header.write_text(HEADER.replace("=202", "=198"))
+    text = trained_params.case_text(folder, "tt_25c_1v80", "the test", header)
+    assert text.splitlines()[-1] == "trained_rzq_ohm = 198"
+
+
 def test_recorded_codes_need_every_code(tmp_path):
     case = tmp_path / "case.txt"
     case.write_text(PARAMS + "trained_pcode = 31\n")
