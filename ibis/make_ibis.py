@@ -500,10 +500,10 @@ def ibis_text(corners, command):
         "| ESD, an estimate from the channel deck, not a drawn pad. The IP's own share, typ, min and max,",
         f"| is {own} fF.",
         "| No ESD diodes are modelled, so the clamp tables show the legs' drain junctions alone.",
-        "| The driver's AMI model reads one parameter file a column, "
-        + ", ".join(ami_params_name(label) for label, _ in CORNERS) + ",",
-        "| with the block figures and all the trained codes of that corner. dobbit_tx.ami selects them",
-        "| by the simulation corner.",
+        "| The driver's AMI model reads one parameter file a column ({}, {}".format(
+            *(ami_params_name(label) for label, _ in CORNERS[:2])),
+        f"| and {ami_params_name(CORNERS[2][0])}) with the block figures and trained codes of that corner,",
+        "| and dobbit_tx.ami selects them by the simulation corner.",
         "|",
         "[IBIS Ver]      5.0",
         "[File Name]     dobbit.ibs",
