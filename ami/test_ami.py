@@ -2,6 +2,7 @@
 import ctypes
 import shutil
 import subprocess
+import sys
 from ctypes import byref, c_char_p, c_double, c_void_p
 from pathlib import Path
 
@@ -12,11 +13,16 @@ from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import trained_params  # noqa: E402
+
 LIBRARY = ROOT / "build" / "ami" / "libdobbit_ami.so"
 REFERENCE = ROOT / "build" / "ami" / "tx_reference"
 AMI_FILE = Path(__file__).with_name("dobbit_tx.ami")
 CASES = ROOT / "tests" / "cases"
 ROUND = CASES / "ami_params_round.txt"
+COLUMNS = {"typ": "tt_25c_1v80", "min": "ss_125c_1v71", "max": "ff_m40c_1v89"}
+CORNERS = sorted(COLUMNS.values())
 
 UI = 625e-12
 SAMPLES_PER_UI = 64
@@ -28,12 +34,12 @@ ROUND_UP = 1.5
 ROUND_DOWN = 100.0 / 60.0
 ROUND_WIDTHS = {0: 500.0, 1: 800.0, 7: -1.0}
 
-# codes the logic found at each corner
-CORNER_CODES = {
-    "tt_25c_1v80": {"pullup_code": 31, "pulldown_code": 29, "release_code": 0, "boost_pairs": 4},
-    "ss_125c_1v71": {"pullup_code": 43, "pulldown_code": 46, "release_code": 0, "boost_pairs": 4},
-    "ff_m40c_1v89": {"pullup_code": 20, "pulldown_code": 13, "release_code": 1, "boost_pairs": 4},
-}
+
+def trained_codes(path):
+    """The AMI codes of the trained codes that a parameter file records."""
+    codes = trained_params.recorded_codes(path)
+    return {"pullup_code": codes["pcode"], "pulldown_code": codes["ncode"], "release_code": codes["release"],
+            "boost_pairs": bin(codes["pairs"] & 0xF).count("1")}
 
 
 def prbs7(count, seed=0x7F):
@@ -146,18 +152,28 @@ def hand_boost(bits, width_ps, up, down):
 
 # parameter file
 
-def test_ami_file_parses_with_the_logic_defaults(ami_text):
+def test_ami_file_selects_each_columns_file_and_codes(ami_text):
     errors, warnings, root, _, reserved, specific = parse_ami_file_contents(ami_text)
     assert (errors, warnings, root) == ([], [], "dobbit_tx")
     assert reserved["AMI_Version"].pvalue == "7.1"
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is True
-    assert AMIParamConfigurator(ami_text).input_ami_params == {
-        "root_name": "dobbit_tx", "params_file": "params.txt", "pullup_code": 31,
-        "pulldown_code": 29, "release_code": 0, "boost_pairs": 4}
-    assert {name: specific[name].pmin for name in ("pullup_code", "release_code", "boost_pairs")} == \
-        {"pullup_code": 0, "release_code": 0, "boost_pairs": 0}
-    assert (specific["pullup_code"].pmax, specific["release_code"].pmax, specific["boost_pairs"].pmax) == (63, 7, 4)
+    assert {specific[name].pformat for name in specific} == {"Corner"}
+
+    configurator = AMIParamConfigurator(ami_text)
+    for column, corner in COLUMNS.items():
+        configurator.sim_corner = column
+        chosen = configurator.input_ami_params
+        params = AMI_FILE.with_name(chosen["params_file"])
+        assert chosen["params_file"] == f"dobbit_tx_{column}.txt"
+        assert trained_params.read_values(params)["corner"] == corner
+        assert chosen == {"root_name": "dobbit_tx", "params_file": params.name, **trained_codes(params)}
+
+
+def test_column_files_record_the_codes_of_the_cases():
+    for column, corner in COLUMNS.items():
+        assert trained_params.recorded_codes(AMI_FILE.with_name(f"dobbit_tx_{column}.txt")) == \
+            trained_params.recorded_codes(CASES / f"params_{corner}.txt"), column
 
 
 # known answers on round figures
@@ -215,7 +231,7 @@ def test_init_filters_every_aggressor_row(info_params):
     matrix = np.concatenate([row, 2.0 * row])
     model = AMIModel(str(LIBRARY))
     init = AMIModelInitializer(
-        {"root_name": "dobbit_tx", "params_file": str(ROUND), "release_code": 0},
+        {"root_name": "dobbit_tx", "params_file": str(ROUND), "release_code": 0, "boost_pairs": 4},
         info_params=info_params, bit_time=c_double(UI), sample_interval=c_double(DT),
         channel_response=(c_double * 400)(*matrix), row_size=200, num_aggressors=1)
     model.initialize(init)
@@ -226,10 +242,10 @@ def test_init_filters_every_aggressor_row(info_params):
 
 # against the link model
 
-@pytest.mark.parametrize("corner", sorted(CORNER_CODES))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_getwave_matches_the_link_model_driver(info_params, corner):
     params = CASES / f"params_{corner}.txt"
-    codes = CORNER_CODES[corner]
+    codes = trained_codes(params)
     expected = reference(params, PATTERN, codes)
     _, out, message = run_model(info_params, params, codes, [0.0, 1.0 / DT], stimulus(PATTERN))
     _, chunked, _ = run_model(info_params, params, codes, [0.0, 1.0 / DT], stimulus(PATTERN), bits_per_call=3)
@@ -244,10 +260,10 @@ def test_getwave_matches_the_link_model_driver(info_params, corner):
         float(expected["figures"]["boost_width_ps"]) < 0
 
 
-@pytest.mark.parametrize("corner", sorted(CORNER_CODES))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_init_and_getwave_give_the_link_model_far_pad(info_params, corner):
     params = CASES / f"params_{corner}.txt"
-    codes = CORNER_CODES[corner]
+    codes = trained_codes(params)
     # one edge time for both directions, so that the unboosted channel is linear
     edge_ps = float(read_params(params)["drv_rise_ps"][0])
     expected = reference(params, PATTERN, codes, edge_ps)
@@ -282,22 +298,41 @@ def test_missing_params_file_fails_clearly(info_params, tmp_path):
     assert np.isnan(out).all()
 
 
-def test_default_params_file_is_taken_beside_the_library(ami_text, info_params, tmp_path):
+def test_default_params_file_is_the_typical_column_beside_the_library(ami_text, info_params, tmp_path):
     library = tmp_path / LIBRARY.name
     shutil.copy(LIBRARY, library)
     _, out, message = run_model(info_params, None, {}, [0.0, 1.0 / DT], stimulus([0, 1, 0]), library=library)
-    assert f"cannot open parameter file {tmp_path}/params.txt" in message
+    assert f"cannot open parameter file {tmp_path}/dobbit_tx_typ.txt" in message
     assert np.isnan(out).all()
+    assert AMIParamConfigurator(ami_text).input_ami_params["params_file"] == "dobbit_tx_typ.txt"
 
-    shutil.copy(ROUND, tmp_path / "params.txt")
+    # Codes left out are the file's trained codes: release 1 and two pairs (mask 0011), so the
+    # boost is (50 + 50) / (50 + 25) pulling up and (50 + 75) / (50 + 37.5) pulling down for 800 ps.
+    shutil.copy(ROUND, tmp_path / "dobbit_tx_typ.txt")
     _, out, message = run_model(info_params, None, {}, [0.0, 1.0 / DT], stimulus([0, 1, 0]), library=library)
-    assert f"round_numbers from {tmp_path}/params.txt" in message
+    assert f"round_numbers from {tmp_path}/dobbit_tx_typ.txt" in message
+    assert "pull-up code 31, pull-down code 29, release code 1, 2 boost pairs" in message
+    assert "for 800 ps" in message
+    assert out[SAMPLES_PER_UI] == pytest.approx(0.5 * 100 / 75)
+    assert out[2 * SAMPLES_PER_UI] == pytest.approx(-0.5 * 125 / 87.5)
+
+    # a code given in the parameter string wins over the file's
+    _, out, message = run_model(info_params, None, {"boost_pairs": 4}, [0.0, 1.0 / DT], stimulus([0, 1, 0]),
+                                library=library)
+    assert "release code 1, 4 boost pairs" in message
     assert out[SAMPLES_PER_UI] == pytest.approx(0.75)
 
-    # the library's own defaults are those of the parameter file
-    defaults = AMIParamConfigurator(ami_text).input_ami_params
-    assert (f"pull-up code {defaults['pullup_code']}, pull-down code {defaults['pulldown_code']}, "
-            f"release code {defaults['release_code']}, {defaults['boost_pairs']} boost pairs") in message
+
+def test_codes_neither_given_nor_recorded_fail(tmp_path):
+    bare = tmp_path / "bare.txt"
+    bare.write_text("".join(line + "\n" for line in ROUND.read_text().splitlines()
+                            if not line.startswith("trained_release")))
+    status, message, wave_status, wave = direct_init(f'(dobbit_tx (params_file "{bare}"))')
+    assert (status, wave_status) == (0, 0)
+    assert f"{bare} records no trained_release, so release_code must be given" in message
+    assert all(np.isnan(wave))
+    status, message, _, _ = direct_init(f'(dobbit_tx (params_file "{bare}") (release_code 0))')
+    assert status == 1, message
 
 
 @pytest.mark.parametrize("change, error", [

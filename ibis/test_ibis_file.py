@@ -48,6 +48,45 @@ def test_dobbit_converts_at_every_column():
         assert ku[-1] == pytest.approx(0, abs=1e-9) and kd[-1] == pytest.approx(1, abs=1e-9)
 
 
+def model_spec(text, model):
+    """{subparameter: [typ, min, max]} of one model's [Model Spec], and its [Voltage Range]."""
+    lines = text.split(f"[Model] {model}\n", 1)[1].split("[Model] ", 1)[0].splitlines()
+    rows, inside = {}, False
+    for line in lines:
+        fields = line.split()
+        if line.startswith("[Voltage Range]"):
+            rows["range"] = [float(value.rstrip("V")) for value in fields[2:]]
+        elif line.startswith("[Model Spec]"):
+            inside = True
+        elif line.startswith("["):
+            inside = False
+        elif inside and fields and not line.startswith("|"):
+            rows[fields[0]] = [ibis_to_spice.value(value) for value in fields[1:]]
+    return rows
+
+
+def test_dobbit_driver_has_its_timing_test_load():
+    driver = parsed(DOBBIT)["models"]["dobbit_dq_drv"]
+    assert (driver.vref, driver.rref, driver.cref, driver.vmeas) == (0.9, 50, 0, 0.9)
+
+    # every column: 50 ohm to vdd/2, timed at vdd/2
+    spec = model_spec(DOBBIT.read_text(), "dobbit_dq_drv")
+    half = [vdd / 2 for vdd in spec["range"]]
+    assert half == pytest.approx([0.9, 0.855, 0.945])
+    assert spec["Vref"] == pytest.approx(half, abs=1e-3)
+    assert spec["Vmeas"] == pytest.approx(half, abs=1e-3)
+    assert spec["Rref"] == [50, 50, 50]
+    assert spec["Cref"] == [0, 0, 0]
+    assert "Vinl" not in spec
+
+
+def test_model_spec_reader_on_the_receiver():
+    spec = model_spec(DOBBIT.read_text(), "dobbit_dq_in")
+    assert spec["Vinh"] == pytest.approx([0.96, 0.915, 1.005], abs=1e-3)
+    assert spec["Vinl"] == pytest.approx([0.84, 0.795, 0.885], abs=1e-3)
+    assert "Vref" not in spec
+
+
 def test_header_codes_fail_on_a_garbled_line():
     good = "| Calibrated codes:\n|   typ a pull-up 31 pull-down 29\n|   min b pull-up 43 pull-down 46\n"
     assert make_ibis.header_codes(good + "|   max c pull-up 20 pull-down 13\n")["min"] == ("b", 43, 46)
