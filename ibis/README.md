@@ -22,6 +22,31 @@ the codes the way the lane bench does: it runs the block measurements and the li
 (`lane/run_lane.py --model-only`) at the corner and reads the codes from the logic's `trained.txt`.
 The file's header lists the corners and codes it was made from.
 
+The same run writes the AMI model's files, so the boost always belongs to the column it rides on.
+Each corner's block figures and all its trained codes go to one parameter file
+(`ami/dobbit_tx_typ.txt`, `dobbit_tx_min.txt` and `dobbit_tx_max.txt`), and `ami/dobbit_tx.ami`
+selects the file and the codes by the simulation corner with `(Format Corner typ min max)`. A board
+team gets `dobbit.ibs`, `dobbit_tx.ami`, the three parameter files and the library in one folder
+(`ami/README.md`).
+
+## Timing test load
+
+The driver model carries the timing test load of IBIS 5.0, at the typical supply under `[Model]`
+and for every column under `[Model Spec]`:
+
+| subparameter | typ | min | max |
+|---|---|---|---|
+| Vref | 0.900 V | 0.855 V | 0.945 V |
+| Rref | 50 ohm | 50 ohm | 50 ohm |
+| Cref | 0 pF | 0 pF | 0 pF |
+| Vmeas | 0.900 V | 0.855 V | 0.945 V |
+
+The load is the DRAM's write termination, 50 ohm to vtt at vdd/2, which the matched 50 ohm channel
+presents at the pin while an edge leaves it. No Cref is added, because the near pad and ESD
+capacitance is already in C_comp and the DRAM's pad sits behind the channel. Vmeas is vdd/2, where
+the DRAM's receiver decides and where the block measurements take the transmit latency
+(`tx_latency_ps`, din to pad).
+
 ## How the tables are taken
 
 `make_ibis.py` runs one `signoff sim` per corner on a configuration it writes into `build/ibis/`
