@@ -418,7 +418,7 @@ def typminmax(label, values, fmt):
     return (f"{label:<22}" + "".join(f"{fmt(v):<14}" for v in values)).rstrip()
 
 
-def test_load(vdd):
+def timing_load(vdd):
     """Timing test load of the driver at the typical supply; [Model Spec] gives every column's."""
     return [f"Vref = {vdd / 2:.3f}", f"Rref = {TEST_LOAD_OHM:g}", f"Cref = {TEST_LOAD_FARADS * 1e12:.1f}pF",
             f"Vmeas = {vdd / 2:.3f}"]
@@ -429,7 +429,7 @@ def model_text(name, kind, corners):
     lines = [f"[Model] {name}"]
     lines.append(f"Model_type {'3-state' if kind == 'driver' else 'Input'}")
     if kind == "driver":
-        lines += test_load(corners[0]["vdd"])
+        lines += timing_load(corners[0]["vdd"])
     else:
         lines.append(f"Vinl = {corners[0]['vdd'] / 2 - RX_OFFSET_V:.3f}")
         lines.append(f"Vinh = {corners[0]['vdd'] / 2 + RX_OFFSET_V:.3f}")
