@@ -88,14 +88,17 @@ information. A corner's bench takes about 2 CPU minutes, nearly all of it the tr
 
 ## Results
 
-The tables of the committed file come from one `make ibis` run, and the bench figures from
-`signoff sim` of the `ibis` bench at each corner on that file, both on the cells, lane and
-channel decks of commit 4258af3. Every figure is from the schematic, with the pad monitor from
-its extracted layout.
+The tables and AMI parameter files of the committed files come from one `make ibis` run at commit
+d2b00c9, and the bench figures from `signoff sim signoff/dobbit.toml ibis --corner C` at each
+corner on that file at commit 7a220e7. The tables and the bench figures are the same as those of
+the earlier run on commit 4258af3, whose cells, lane and channel decks these still are. Every
+figure is from the schematic, with the pad monitor and the boost latch from their extracted
+layouts.
 
 | figure | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | pull-up, pull-down code (zq_cal on the link model) | 31, 29 | 43, 46 | 20, 13 |
+| release code and boost width, four pairs (AMI parameter file) | 0, 479.3 ps | 0, 620.0 ps | 1, 502.2 ps |
 | pull-up, pull-down at vdd/2 | 49.81, 49.83 ohm | 50.44, 51.04 ohm | 49.25, 49.59 ohm |
 | C_comp, driver off (termination on) | 940.9 fF (917.5) | 997.9 fF (970.9) | 875.0 fF (851.5) |
 | of which the IP's own, without the 200 fF pad estimate | 740.9 fF | 797.9 fF | 675.0 fF |
