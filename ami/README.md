@@ -10,10 +10,10 @@ those of the main legs.
 
 ```
 make -C ami            # build/ami/libdobbit_ami.so and build/ami/tx_reference
-make -C ami test       # pytest of ami/test_ami.py through pyibis-ami
+make -C ami test       # pytest of ami/ through pyibis-ami
 ```
 
-The tests need `pyibis-ami` (10.1.0 runs on Python 3.11).
+The tests need `pyibis-ami` (10.1.0 runs on Python 3.11), and `test_board_files.py` needs strace.
 
 ## AMI_GetWave
 
