@@ -89,8 +89,8 @@ information. A corner's bench takes about 2 CPU minutes, nearly all of it the tr
 ## Results
 
 The tables and AMI parameter files of the committed files come from one `make ibis` run at commit
-d2b00c9, and the bench figures from `signoff sim signoff/dobbit.toml ibis --corner C` at each
-corner on that file at commit 7a220e7. The tables and the bench figures are the same as those of
+bc095fc, and the bench figures from `signoff sim signoff/dobbit.toml ibis --corner C` at each
+corner on the same tables at commit 7a220e7. The tables and the bench figures are the same as those of
 the earlier run on commit 4258af3, whose cells, lane and channel decks these still are. Every
 figure is from the schematic, with the pad monitor and the boost latch from their extracted
 layouts.
