@@ -20,7 +20,7 @@ VBYTE := $(BYTE_OBJ_DIR)/Vdobbit_byte__ALL.a
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Isrc -I../meas/include
 VFLAGS := -I$(OBJ_DIR) -I$(BYTE_OBJ_DIR) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 
-EQUATIONS := $(BUILD)/params.o $(BUILD)/analog.o
+EQUATIONS := $(BUILD)/params.o $(BUILD)/analog.o $(BUILD)/stateye.o
 LINK := $(BUILD)/link.o $(BUILD)/training.o
 
 .PHONY: all test logic clean
@@ -44,10 +44,13 @@ $(BUILD)/params.o: src/params.cpp src/params.hpp | $(BUILD)
 $(BUILD)/analog.o: src/analog.cpp src/analog.hpp src/params.hpp | $(BUILD)
 	$(CXX) $(CXXFLAGS) -c $< -o $@
 
-$(BUILD)/link.o: src/link.cpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+$(BUILD)/stateye.o: src/stateye.cpp src/stateye.hpp src/analog.hpp | $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/link.o: src/link.cpp src/link.hpp src/stateye.hpp src/analog.hpp src/params.hpp $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
-$(BUILD)/training.o: src/training.cpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+$(BUILD)/training.o: src/training.cpp src/training.hpp src/stateye.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
 $(BUILD)/main.o: src/main.cpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)

@@ -1,4 +1,5 @@
 // Unit tests of the link model's equations
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -7,6 +8,7 @@
 
 #include "analog.hpp"
 #include "params.hpp"
+#include "stateye.hpp"
 
 using namespace dobbit;
 
@@ -263,6 +265,99 @@ int main()
         near(log10_q(25.01) - log10_q(24.99), -25.0 * 0.02 / std::log(10.0), 0.005,
              "Q continuous where the tail formula takes over");
         check(log10_q(40.0) < log10_q(30.0), "Q falls in the far tail");
+    }
+
+    // statistical eye against closed forms
+    {
+        auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
+        auto grid = [](double reach, double step) {
+            std::vector<double> offsets;
+            for (double t = -reach; t <= reach + 1e-9; t += step)
+                offsets.push_back(t);
+            return offsets;
+        };
+        const double sv = 2e-3, st = 10.0;
+        const std::vector<double> offsets = grid(300.0, 5.0);
+
+        std::vector<double> flat(offsets.size(), 10e-3);
+        near(stat_eye_log10(offsets, flat, sv, st), std::log10(q(5.0)), 0.01, "stat eye: flat top, Q(m / sigma_v)");
+        near(stat_eye_log10(offsets, flat, 2.0 * sv, st), std::log10(q(2.5)), 0.01,
+             "stat eye: flat top at twice the noise");
+        near(stat_eye_log10(offsets, flat, sv, st, 0.0, -4e-3), std::log10(q(3.0)), 0.01,
+             "stat eye: a margin shift of -4 mV");
+
+        // m0 + s tau gives Q(m0 / sqrt(sigma_v^2 + s^2 sigma_t^2))
+        const double m0 = 50e-3, slope = 1e-3;
+        const double sigma = std::sqrt(sv * sv + slope * slope * st * st);
+        std::vector<double> rising, falling;
+        for (double t : offsets) {
+            rising.push_back(m0 + slope * t);
+            falling.push_back(m0 - slope * t);
+        }
+        near(stat_eye_log10(offsets, rising, sv, st), std::log10(q(m0 / sigma)), 0.02, "stat eye: linear edge");
+        near(stat_eye_log10(offsets, rising, sv, 2.0 * st), std::log10(q(m0 / std::sqrt(sv * sv + 4e-4))), 0.02,
+             "stat eye: linear edge at twice the jitter");
+        near(stat_eye_log10(offsets, rising, sv, st, 10.0), std::log10(q((m0 + 10.0 * slope) / sigma)), 0.02,
+             "stat eye: rising edge sampled 10 ps late");
+        near(stat_eye_log10(offsets, falling, sv, st, 10.0), std::log10(q((m0 - 10.0 * slope) / sigma)), 0.02,
+             "stat eye: falling edge sampled 10 ps late");
+
+        // a step from +M to -M at d, sampled at 10 ps, with almost no noise: Q((d - 10 ps) / sigma_t)
+        auto step_at = [&](double d, bool closes_late) {
+            std::vector<double> at, margins;
+            for (double t : offsets) {
+                if (std::abs(t - d) < 1.0)
+                    continue;
+                at.push_back(t);
+                margins.push_back((t < d) == closes_late ? 0.1 : -0.1);
+            }
+            at.insert(std::upper_bound(at.begin(), at.end(), d - 1e-3), {d - 1e-3, d + 1e-3});
+            std::size_t k = std::upper_bound(at.begin(), at.end(), d - 1e-3) - at.begin() - 1;
+            margins.insert(margins.begin() + k, {closes_late ? 0.1 : -0.1, closes_late ? -0.1 : 0.1});
+            return std::make_pair(at, margins);
+        };
+        auto late = step_at(40.0, true);
+        near(stat_eye_log10(late.first, late.second, 1e-5, st, 10.0), std::log10(q(3.0)), 0.01,
+             "stat eye: edge 3 sigma after the sampling point");
+        auto far = step_at(70.0, true);
+        near(stat_eye_log10(far.first, far.second, 1e-5, st, 10.0), std::log10(q(6.0)), 0.01,
+             "stat eye: edge 6 sigma after the sampling point");
+        auto early = step_at(-40.0, false);
+        near(stat_eye_log10(early.first, early.second, 1e-5, st, 10.0), std::log10(q(5.0)), 0.01,
+             "stat eye: edge 5 sigma before the sampling point");
+
+        // jitter beyond a scan of exactly +-6 sigma counts as an error: 2 Q(6)
+        std::vector<double> short_scan = grid(60.0, 5.0);
+        near(stat_eye_log10(short_scan, std::vector<double>(short_scan.size(), 0.5), sv, st),
+             std::log10(2.0 * q(6.0)), 0.01, "stat eye: jitter beyond the scan is an error");
+
+        auto refused = [](const std::function<void()>& body) {
+            try {
+                body();
+            } catch (const StatEyeError&) {
+                return true;
+            }
+            return false;
+        };
+        std::vector<double> nan_margin = flat, nan_offset = offsets, backwards = offsets;
+        nan_margin[7] = std::nan("");
+        nan_offset[7] = std::nan("");
+        std::swap(backwards[7], backwards[8]);
+        check(refused([] { stat_eye_log10({}, {}, 2e-3, 10.0); }), "stat eye: empty scan refused");
+        check(refused([&] { stat_eye_log10(offsets, std::vector<double>(3, 0.1), sv, st); }),
+              "stat eye: margins and offsets of different lengths refused");
+        check(refused([&] { stat_eye_log10(offsets, nan_margin, sv, st); }), "stat eye: NaN margin refused");
+        check(refused([&] { stat_eye_log10(nan_offset, flat, sv, st); }), "stat eye: NaN offset refused");
+        check(refused([&] { stat_eye_log10(backwards, flat, sv, st); }), "stat eye: offsets out of order refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, -sv, st); }), "stat eye: negative sigma_v refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, sv, -st); }), "stat eye: negative sigma_t refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, sv, 0.0); }), "stat eye: zero sigma_t refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, sv, std::nan("")); }), "stat eye: NaN sigma_t refused");
+        check(refused([&] { stat_eye_log10(grid(55.0, 5.0), std::vector<double>(23, 0.1), sv, st); }),
+              "stat eye: a scan short of 6 sigma refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, sv, st, 250.0); }),
+              "stat eye: a phase within 6 sigma of the scan's end refused");
+        check(refused([&] { stat_eye_log10(offsets, flat, sv, st, std::nan("")); }), "stat eye: NaN phase refused");
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);
