@@ -6,6 +6,7 @@
 #include <stdexcept>
 
 #include "Vdobbit_phy.h"
+#include "stateye.hpp"
 #include "verilated.h"
 
 namespace dobbit {
@@ -19,6 +20,9 @@ constexpr double read_lookback_ps = 4000.0;
 constexpr double record_lag_ps = 9000.0;
 constexpr double dram_lead_ps = 3000.0;
 constexpr int burst_bits = 64;
+// margin scans: the whole UI and 8 sigma of jitter beyond it either way
+constexpr double scan_step_ps = 5.0;
+constexpr double scan_reach_ps = 0.5 * ui_ps + 8.0 * Link::sampling_jitter_ps;
 // sample 0 of the measured step responses is the 50% point of their source ramp
 constexpr double reference_ramp_ps = 0.0;
 
@@ -82,6 +86,10 @@ Link::Link(const Params& params, const LinkOptions& options)
     near_dq_ = Line(read, read, vtt);
     near_dqs_ = near_dq_;
     read_flight_ps_ = half_time(read);
+
+    int reach = static_cast<int>(std::ceil(scan_reach_ps / scan_step_ps));
+    for (int i = -reach; i <= reach; ++i)
+        scan_offsets_.push_back(i * scan_step_ps);
 
     top_->rst_n = 0;
     top_->wclk = 0;
@@ -424,31 +432,24 @@ void Link::dram_capture(double horizon)
 void Link::sample_bit(BitEvent::Kind kind, double t, double volts, double threshold,
                       const Line& line, int sent, int decided, MarginScan& scan)
 {
-    double slope = (line(t + 2.0) - volts) / 2.0;
-    if (sent >= 0) {
-        double margin = (volts - threshold) * (sent ? 1.0 : -1.0);
-        double sigma = std::sqrt(sigma_v() * sigma_v() + slope * slope * sigma_t_ps() * sigma_t_ps());
-        (kind == BitEvent::write ? write_ber_ : read_ber_).add(log10_q(margin / sigma));
+    if (sent >= 0 && options_.error_rate) {
+        double sign = sent ? 1.0 : -1.0;
+        margins_.resize(scan_offsets_.size());
+        for (std::size_t i = 0; i < scan_offsets_.size(); ++i)
+            margins_[i] = (scan_offsets_[i] == 0.0 ? volts : line(t + scan_offsets_[i])) - threshold;
+        for (double& margin : margins_)
+            margin *= sign;
+        double log10_p = stat_eye_log10(scan_offsets_, margins_, sigma_v(), sigma_t_ps());
+        (kind == BitEvent::write ? write_ber_ : read_ber_).add(log10_p);
 
         if (static_cast<int>(scan.margins_v.size()) < options_.scan_bits) {
-            if (scan.offsets_ps.empty())
-                for (double offset = -0.5 * ui_ps; offset <= 0.5 * ui_ps + 1e-9; offset += 15.625)
-                    scan.offsets_ps.push_back(offset);
-            std::vector<double> margins, slopes;
-            for (double offset : scan.offsets_ps)
-                margins.push_back((line(t + offset) - threshold) * (sent ? 1.0 : -1.0));
-            std::size_t n = margins.size();
-            double step = scan.offsets_ps[1] - scan.offsets_ps[0];
-            for (std::size_t i = 0; i < n; ++i) {
-                std::size_t a = i == 0 ? 0 : i - 1, b = i + 1 == n ? i : i + 1;
-                slopes.push_back((margins[b] - margins[a]) / ((b - a) * step));
-            }
-            scan.margins_v.push_back(std::move(margins));
-            scan.slopes.push_back(std::move(slopes));
+            scan.offsets_ps = scan_offsets_;
+            scan.margins_v.push_back(margins_);
+            scan.sent.push_back(sent);
         }
     }
     if (options_.record_bits)
-        bit_events_.push_back({kind, t, volts, threshold, slope, sent, decided});
+        bit_events_.push_back({kind, t, volts, threshold, (line(t + 2.0) - volts) / 2.0, sent, decided});
 }
 
 // receive

@@ -33,7 +33,8 @@ struct LinkOptions {
     bool zq_no_decision = false;          // comparator outputs stuck equal
     unsigned seed = 1;
     bool record_bits = false;             // keep every bit-level event
-    int scan_bits = 0;                    // bits whose waveform is kept around the sample for a margin scan
+    bool error_rate = false;              // statistical eye of every bit sampled
+    int scan_bits = 0;                    // bits whose margin scan is kept, on each side
 };
 
 // Inputs the testbench presents for one wclk cycle
@@ -77,12 +78,12 @@ struct ReadWord {
     uint16_t data;
 };
 
+// Margin of each bit against sampling offset, kept for the first scan_bits bits of each side
 struct MarginScan {
     std::vector<double> offsets_ps;
-    // per bit: level minus threshold at every offset, signed so that positive is right, and
-    // its slope in V/ps from the neighbouring offsets
+    // per bit: level minus threshold at every offset, signed so that positive is right
     std::vector<std::vector<double>> margins_v;
-    std::vector<std::vector<double>> slopes;
+    std::vector<int> sent;
 };
 
 class Link {
@@ -111,6 +112,7 @@ public:
     void set_zq_no_decision(bool stuck) { options_.zq_no_decision = stuck; }
     void set_dram_memory(const std::array<uint16_t, 4>& words) { dram_memory_ = words; }
     void set_record_bits(bool on) { options_.record_bits = on; }
+    void set_error_rate(bool on) { options_.error_rate = on; }
     void set_scan_bits(int bits) { options_.scan_bits = bits; }
 
     // results
@@ -125,7 +127,7 @@ public:
     const MarginScan& read_scan() const { return read_scan_; }
     void clear_history();
 
-    // running sums of log-domain error probability, see ber_log10()
+    // running sums of log-domain error probability
     struct BerSum {
         double log_sum = -1e300;  // natural log of the sum of per-bit probabilities
         long bits = 0;
@@ -135,8 +137,15 @@ public:
     const BerSum& write_ber() const { return write_ber_; }
     const BerSum& read_ber() const { return read_ber_; }
     void reset_ber() { write_ber_ = {}; read_ber_ = {}; slicer_races_ = 0; collisions_ = 0; }
+    // Noise and jitter of the error-rate estimate. DQ and its strobe leave on the same clock edge
+    // in both directions (the controller's in a write, the DRAM's in a read), so that clock's
+    // jitter moves both alike and drops out. What is left is the sampling side's own strobe path.
+    static constexpr double launch_jitter_ps = 10.0;
+    static constexpr double sampling_jitter_ps = 10.0;
     double sigma_v() const { return 2e-3; }
-    double sigma_t_ps() const { return std::sqrt(2.0) * 10.0; }
+    double sigma_t_ps() const { return sampling_jitter_ps; }
+    // offsets of every bit's margin scan, wide enough for a bathtub across the whole UI
+    const std::vector<double>& scan_offsets_ps() const { return scan_offsets_; }
 
     // far-pad write waveform, valid back to 10 ns before now
     double far_dq_v(double t_ps) const { return dq_tx_.line()(t_ps); }
@@ -298,6 +307,7 @@ private:
 
     std::vector<BitEvent> bit_events_;
     BerSum write_ber_, read_ber_;
+    std::vector<double> scan_offsets_, margins_;
     MarginScan write_scan_, read_scan_;
 };
 

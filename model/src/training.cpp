@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "Vdobbit_phy.h"
+#include "stateye.hpp"
 
 namespace dobbit {
 
@@ -26,18 +27,29 @@ TrainingResult train(Link& link, int max_cycles)
     result.cycles = link.wclk_cycles() - start;
     result.status = top.reg_rdata;
 
-    int failed_step = result.status >> 5;
+    // a calibration time-out leaves STATUS[7:5] at 0
+    result.failed_step = result.status >> 5;
+    if (finished && (result.status & reg::status_zq_timeout) && result.failed_step == 0)
+        result.failed_step = 1;
+    std::string step = "step " + std::to_string(result.failed_step) + " (" + step_name(result.failed_step) + ")";
     if (!finished)
         result.message = "STATUS never showed done within " + std::to_string(max_cycles) + " cycles";
     else if (result.status & reg::status_zq_timeout)
-        result.message = "calibration timed out";
+        result.message = step + " timed out";
     else if (result.status & reg::status_train_timeout)
-        result.message = "training step " + std::to_string(failed_step) + " timed out";
-    else if (failed_step)
-        result.message = "training step " + std::to_string(failed_step) + " found no working point";
+        result.message = step + " timed out";
+    else if (result.failed_step)
+        result.message = step + " found no working point";
     else
         result.ok = true;
     return result;
+}
+
+std::string step_name(int step)
+{
+    static const char* const names[] = {"none", "impedance calibration", "release calibration", "read gate",
+                                        "strobe delay", "vref", "strobe re-centre", "read offset"};
+    return step >= 0 && step < 8 ? names[step] : "unknown";
 }
 
 Codes applied_codes(Link& link)
@@ -94,48 +106,63 @@ void TrainingTrace::sample(Link& link)
     out_ << link.now_ps() * 1e-6 << "," << codes << "," << errors << "\n";
 }
 
-namespace {
-
-struct ScanPoint {
-    double worst_mv = 1e9;
-    Link::BerSum ber;
-};
-
-std::vector<ScanPoint> scan(const MarginScan& scan, double sigma_v, double sigma_t)
+EyePoint eye_point(const MarginScan& scan, double sigma_v, double sigma_t_ps, double phase_ps,
+                   double vref_offset_v)
 {
-    std::vector<ScanPoint> points(scan.offsets_ps.size());
-    for (std::size_t b = 0; b < scan.margins_v.size(); ++b)
-        for (std::size_t i = 0; i < points.size(); ++i) {
-            double margin = scan.margins_v[b][i];
-            double slope = scan.slopes[b][i];
-            double sigma = std::sqrt(sigma_v * sigma_v + slope * slope * sigma_t * sigma_t);
-            points[i].worst_mv = std::min(points[i].worst_mv, margin * 1e3);
-            points[i].ber.add(log10_q(margin / sigma));
-        }
-    return points;
+    EyePoint point;
+    if (scan.margins_v.empty())
+        throw std::invalid_argument("eye point: the margin scan holds no bit");
+    const auto& offsets = scan.offsets_ps;
+    std::size_t k = std::upper_bound(offsets.begin(), offsets.end(), phase_ps) - offsets.begin();
+    if (k == 0 || k == offsets.size())
+        throw std::invalid_argument("eye point: phase " + std::to_string(phase_ps) + " ps lies outside the scan");
+    double f = (phase_ps - offsets[k - 1]) / (offsets[k] - offsets[k - 1]);
+    Link::BerSum sum;
+    for (std::size_t b = 0; b < scan.margins_v.size(); ++b) {
+        // a higher threshold takes margin from a one and gives it to a zero
+        double shift = scan.sent[b] ? -vref_offset_v : vref_offset_v;
+        const auto& margins = scan.margins_v[b];
+        double margin = margins[k - 1] + f * (margins[k] - margins[k - 1]) + shift;
+        point.worst_mv = std::min(point.worst_mv, margin * 1e3);
+        sum.add(stat_eye_log10(offsets, margins, sigma_v, sigma_t_ps, phase_ps, shift));
+    }
+    point.log10_p = sum.log10_mean();
+    return point;
 }
 
-}  // namespace
-
-void write_margin_scan(const std::string& path, const Link& link)
+void write_margin_scans(const std::string& dir, const Link& link)
 {
-    std::ofstream out(path);
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
-    auto write = scan(link.write_scan(), link.sigma_v(), link.sigma_t_ps());
-    auto read = scan(link.read_scan(), link.sigma_v(), link.sigma_t_ps());
-    out << "offset_ps,write_worst_margin_mv,write_ber_log10,read_worst_margin_mv,read_ber_log10\n";
-    const auto& offsets = link.write_scan().offsets_ps.empty() ? link.read_scan().offsets_ps
-                                                               : link.write_scan().offsets_ps;
-    for (std::size_t i = 0; i < offsets.size(); ++i) {
-        out << offsets[i];
-        for (const auto* side : {&write, &read}) {
-            if (i < side->size())
-                out << "," << (*side)[i].worst_mv << "," << (*side)[i].ber.log10_mean();
-            else
-                out << ",,";
+    const MarginScan* sides[] = {&link.write_scan(), &link.read_scan()};
+    for (const MarginScan* side : sides)
+        if (side->margins_v.empty())
+            throw std::runtime_error("margin scans: no bit was scanned");
+
+    std::ofstream phase(dir + "margin_scan.csv");
+    if (!phase)
+        throw std::runtime_error("cannot write " + dir + "margin_scan.csv");
+    phase << "offset_ps,write_worst_margin_mv,write_ber_log10,read_worst_margin_mv,read_ber_log10\n";
+    for (int i = -bathtub_phases; i <= bathtub_phases; ++i) {
+        double offset = i * 0.5 * ui_ps / bathtub_phases;
+        phase << offset;
+        for (const MarginScan* side : sides) {
+            EyePoint point = eye_point(*side, link.sigma_v(), link.sigma_t_ps(), offset, 0.0);
+            phase << "," << point.worst_mv << "," << point.log10_p;
         }
-        out << "\n";
+        phase << "\n";
+    }
+
+    std::ofstream vref(dir + "vref_scan.csv");
+    if (!vref)
+        throw std::runtime_error("cannot write " + dir + "vref_scan.csv");
+    vref << "vref_offset_mv,write_worst_margin_mv,write_ber_log10,read_worst_margin_mv,read_ber_log10\n";
+    for (int i = -bathtub_vrefs; i <= bathtub_vrefs; ++i) {
+        double offset = i * bathtub_vref_step_v;
+        vref << offset * 1e3;
+        for (const MarginScan* side : sides) {
+            EyePoint point = eye_point(*side, link.sigma_v(), link.sigma_t_ps(), 0.0, offset);
+            vref << "," << point.worst_mv << "," << point.log10_p;
+        }
+        vref << "\n";
     }
 }
 

@@ -22,8 +22,12 @@ struct TrainingResult {
     bool ok = false;
     long cycles = 0;
     int status = 0;
+    int failed_step = 0;    // STATUS[7:5]
     std::string message;
 };
+
+// the logic's name for a value of STATUS[7:5]
+std::string step_name(int step);
 
 // Writes CTRL (start training, boost on) and waits for STATUS done with busy low.
 TrainingResult train(Link& link, int max_cycles = 600000);
@@ -51,8 +55,21 @@ private:
     std::size_t reads_seen_ = 0;
 };
 
-// offset_ps, worst margin and error-rate estimate at the write and read samplers
-void write_margin_scan(const std::string& path, const Link& link);
+// Worst noiseless margin and mean error probability of the scanned bits, with the sampling
+// point moved by phase_ps and the threshold by vref_offset_v
+struct EyePoint {
+    double worst_mv = 1e9;
+    double log10_p = 0.0;
+};
+EyePoint eye_point(const MarginScan& scan, double sigma_v, double sigma_t_ps, double phase_ps,
+                   double vref_offset_v);
+
+// bathtubs at the write and read samplers: margin_scan.csv against phase across the UI and
+// vref_scan.csv against threshold offset at the trained phase
+constexpr int bathtub_phases = 25;          // a side, 0.5 UI / 25 = 12.5 ps apart
+constexpr int bathtub_vrefs = 20;           // a side
+constexpr double bathtub_vref_step_v = 10e-3;
+void write_margin_scans(const std::string& dir, const Link& link);
 
 void write_trained(const std::string& path, const Params& params, const Codes& codes,
                    std::pair<double, double> gate_window);

@@ -1,6 +1,8 @@
 // Link tests around the Verilated logic, on a made-up channel with a known delay
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -98,6 +100,8 @@ int main()
 
         link.run_cycles(8);
         link.reset_ber();
+        link.set_error_rate(true);
+        link.set_scan_bits(64);
         std::size_t first = link.writes().size();
         link.write_burst(words);
         link.run_until([&] { return link.writes().size() > first && link.writes().back().complete; }, 40);
@@ -126,6 +130,24 @@ int main()
         auto gate = link.gate_window(read);
         check(gate.first < 0.0 && gate.first > -2.0 * ui_ps, "the gate opens in the preamble");
         check(link.slicer_races() == 0, "no decision reaches deser4 late");
+
+        // every bit of the burst gets a statistical eye, and its scan reaches 8 sigma past the UI
+        check(link.write_ber().bits == 64 && link.read_ber().bits == 64,
+              "one error-rate term a bit (" + std::to_string(link.write_ber().bits) + " writes, " +
+                  std::to_string(link.read_ber().bits) + " reads)");
+        const MarginScan& scan = link.read_scan();
+        check(scan.margins_v.size() == 64 && scan.sent.size() == 64 && link.write_scan().margins_v.size() == 64,
+              "the scans keep the 64 bits asked for");
+        check(scan.offsets_ps.front() <= -0.5 * ui_ps - 8.0 * link.sigma_t_ps() &&
+                  scan.offsets_ps.back() >= 0.5 * ui_ps + 8.0 * link.sigma_t_ps(),
+              "the scan spans the UI and 8 sigma beyond");
+        std::size_t centre = std::find(scan.offsets_ps.begin(), scan.offsets_ps.end(), 0.0) - scan.offsets_ps.begin();
+        bool right = centre < scan.offsets_ps.size();
+        for (std::size_t b = 0; right && b < 64; ++b)
+            right = scan.margins_v[b][centre] > 0.1 && scan.sent[b] == ((words[b / 16] >> (b % 16)) & 1);
+        check(right, "every read bit sits well inside its eye at the sampling point, with its own bit");
+        check(link.read_ber().log10_mean() < -12.0 && link.write_ber().log10_mean() < -12.0,
+              "a clean channel estimates below 1e-12");
         check(link.collisions() == 0, "a read after its write leaves the wire free");
 
         // a write right after a read drives into the read answer
@@ -160,6 +182,8 @@ int main()
         link.reset();
         TrainingResult result = train(link);
         check(!result.ok && (result.status & reg::status_zq_timeout), "a missing resistor times out");
+        check(result.message.find("impedance calibration") != std::string::npos,
+              "the failed step is named (" + result.message + ")");
     }
 
     // comparator offset of 30 mV: the swapped search cancels it
@@ -174,6 +198,39 @@ int main()
         link.run_until([&] { return (link.top().reg_rdata & reg::status_done) != 0; }, 200000);
         link.run_cycles(40);
         check(std::abs(link.read_register(reg::pcode) - 32) <= 1, "a 30 mV offset leaves the pull-up code");
+    }
+
+    // bathtub points over two bits, in both orders: the worst margin and the mean probability
+    {
+        auto q = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
+        MarginScan scan;
+        for (double t = -400.0; t <= 400.0; t += 5.0)
+            scan.offsets_ps.push_back(t);
+        std::size_t points = scan.offsets_ps.size();
+        for (int order = 0; order < 2; ++order) {
+            scan.margins_v = {std::vector<double>(points, order ? 10e-3 : 6e-3),
+                              std::vector<double>(points, order ? 6e-3 : 10e-3)};
+            scan.sent = {1, 0};
+            EyePoint point = eye_point(scan, 2e-3, 10.0, 0.0, 0.0);
+            check(std::abs(point.worst_mv - 6.0) < 1e-9, "eye point: worst margin, order " + std::to_string(order));
+            check(std::abs(point.log10_p - std::log10(0.5 * (q(3.0) + q(5.0)))) < 0.01,
+                  "eye point: mean probability, order " + std::to_string(order));
+        }
+        // a threshold 2 mV higher takes margin from the one and gives it to the zero
+        scan.margins_v = {std::vector<double>(points, 10e-3), std::vector<double>(points, 10e-3)};
+        EyePoint high = eye_point(scan, 2e-3, 10.0, 0.0, 2e-3);
+        check(std::abs(high.worst_mv - 8.0) < 1e-9 &&
+                  std::abs(high.log10_p - std::log10(0.5 * (q(4.0) + q(6.0)))) < 0.01,
+              "eye point: a higher threshold lowers a one's margin");
+        EyePoint late = eye_point(scan, 2e-3, 10.0, 312.5, 0.0);
+        check(std::abs(late.worst_mv - 10.0) < 1e-9, "eye point: a phase between scan points");
+        bool refused = false;
+        try {
+            eye_point(MarginScan{}, 2e-3, 10.0, 0.0, 0.0);
+        } catch (const std::invalid_argument&) {
+            refused = true;
+        }
+        check(refused, "eye point: an empty scan refused");
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);
