@@ -128,6 +128,47 @@ Trip round_trip(ByteLink& link, const ByteWords& words)
     return trip;
 }
 
+// figures go to stdout and to DIR/byte_figures.txt; a figure that was not measured gets a line
+// without a number
+class Figures {
+public:
+    Figures(const std::string& path, const std::string& corner) : saved_(path)
+    {
+        saved_ << "# byte-lane link model figures, corner " << corner << "\n";
+    }
+
+    void add(const char* name, const char* format, double value)
+    {
+        char text[64];
+        std::snprintf(text, sizeof text, format, value);
+        std::printf("%s = %s\n", name, text);
+        saved_ << name << " = " << text << "\n";
+    }
+
+    void missing(const char* name, const std::string& reason)
+    {
+        std::printf("not measured: %s (%s)\n", name, reason.c_str());
+        saved_ << "# not measured: " << name << " (" << reason << ")\n";
+    }
+
+private:
+    std::ofstream saved_;
+};
+
+// figures of a trained byte, and of each trained bit
+const char* const byte_figures[] = {
+    "byte_deskew_timeouts", "byte_deskew_failed", "byte_write_deskew", "byte_write_timeouts", "byte_write_failed",
+    "byte_dqs_write_code", "byte_residual_skew_ps", "byte_write_residual_skew_ps", "byte_worst_write_mv",
+    "byte_worst_read_mv", "byte_incomplete_bursts", "byte_errors", "byte_bits", "byte_bits_per_bit",
+    "byte_ber_log10_worst_bit", "byte_slicer_races", "byte_bits_per_cpu_s"};
+const char* const bit_figures[] = {"deskew_code", "residual_ps", "write_code", "write_residual_ps",
+                                   "worst_write_mv", "worst_read_mv", "errors", "bits"};
+
+std::string bit_name(int bit, const char* figure) { return "byte_dq" + std::to_string(bit) + "_" + figure; }
+
+// exit status when training fails, on the shared steps or on a bit's deskew
+constexpr int training_failed = 3;
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -165,12 +206,34 @@ int main(int argc, char** argv)
     std::printf("training_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
     std::printf("training_wclk = %ld\n", trained.cycles);
     std::printf("training_ok = %d\n", trained.ok ? 1 : 0);
-    if (!trained.ok)
-        std::printf("training failed: %s\n", trained.message.c_str());
     std::printf("trained: pcode %d ncode %d release %d dly %d vref %d, strobe delay %.0f ps\n", top.p, top.n,
                 top.r, top.c, top.v, link.strobe_delay_ps());
     std::printf("write deskew: DQS code %d (%.2f ps), time-outs %02x, failed %d\n", trained.dqs_code,
                 setup.write_deskew_ps(trained.dqs_code), trained.write_timeouts, trained.write_failed);
+
+    // A shared step that fails leaves every bit untrained, so no figure of the byte is measured.
+    int failed_step = trained.status >> 5;
+    bool shared_failed = !(trained.status & reg::status_done) || (trained.status & reg::status_zq_timeout) ||
+                         failed_step || trained.deskew_failed ||
+                         (trained.write_failed & byte_reg::write_failed_no_eye);
+    Figures figures(o.out + "/byte_figures.txt", params.corner);
+    if (shared_failed) {
+        if (failed_step)
+            std::printf("training failed at step %d (%s): %s\n", failed_step, step_name(failed_step).c_str(),
+                        trained.message.c_str());
+        else
+            std::printf("training failed: %s\n", trained.message.c_str());
+        figures.add("byte_training_ok", "%.0f", 0);
+        for (const char* name : byte_figures)
+            figures.missing(name, "training failed");
+        for (int k = 0; k < byte_bits; ++k)
+            for (const char* name : bit_figures)
+                figures.missing(bit_name(k, name).c_str(), "training failed");
+        return training_failed;
+    }
+
+    if (!trained.ok)
+        std::printf("training failed: %s\n", trained.message.c_str());
 
     // The untrained write timing, for comparison: every write code back to 0 through the registers.
     if (!o.write_deskew) {
@@ -229,19 +292,11 @@ int main(int argc, char** argv)
     write_mean /= std::max(write_bits, 1);
     double write_earliest = 1e9, write_latest = -1e9, worst_write = 1e9, worst_read = 1e9;
 
-    std::ofstream saved(o.out + "/byte_figures.txt");
-    saved << "# byte-lane link model figures, corner " << params.corner << "\n";
-    auto figure = [&saved](const std::string& name, const char* format, double value) {
-        char text[64];
-        std::snprintf(text, sizeof text, format, value);
-        std::printf("%s = %s\n", name.c_str(), text);
-        saved << name << " = " << text << "\n";
-    };
-
     std::printf("bit  skew_ps  code  deskew_ps  residual_ps  timeout  wcode  wdelay_ps  wresidual_ps  wtimeout  "
                 "write_err  read_err  bits  worst_write_mv  worst_read_mv  ber_log10\n");
     long errors = 0, bits = 0;
     double worst_ber = -400.0;
+    int both_bits = 0;
     for (int k = 0; k < byte_bits; ++k) {
         const BitMargins& m = link.margins()[k];
         int code = link.deskew_code(k);
@@ -258,22 +313,33 @@ int main(int argc, char** argv)
             write_earliest = std::min(write_earliest, write_arrival[k]);
             write_latest = std::max(write_latest, write_arrival[k]);
         }
-        worst_write = std::min(worst_write, m.worst_write_mv);
-        worst_read = std::min(worst_read, m.worst_read_mv);
         double ber_write = m.write_ber.log10_mean(), ber_read = m.read_ber.log10_mean();
         double ber = std::log10(0.5 * (std::pow(10.0, ber_write) + std::pow(10.0, ber_read)));
         if (!std::isfinite(ber))
             ber = std::max(ber_write, ber_read) - std::log10(2.0);
-        worst_ber = std::max(worst_ber, ber);
+        // the byte's figures cover the bits that trained both ways
+        bool trained_bit = !flagged && !write_flagged;
+        if (trained_bit) {
+            worst_write = std::min(worst_write, m.worst_write_mv);
+            worst_read = std::min(worst_read, m.worst_read_mv);
+            worst_ber = std::max(worst_ber, ber);
+            errors += write_errors[k] + read_errors[k];
+            bits += bursts * 128;
+            ++both_bits;
+        }
         std::printf("DQ%d  %+7.1f  %4d  %9.2f  %+11.2f  %7d  %5d  %9.2f  %+12.2f  %8d  %9ld  %8ld  %ld  %14.1f  "
                     "%13.1f  %9.2f\n", k,
                     setup.board_skew_ps[k], code, setup.deskew_ps(code), residual, flagged ? 1 : 0, write_code,
                     setup.write_deskew_ps(write_code), write_residual, write_flagged ? 1 : 0, write_errors[k],
                     read_errors[k], bursts * 128, m.worst_write_mv, m.worst_read_mv, ber);
-        errors += write_errors[k] + read_errors[k];
-        bits += bursts * 128;
     }
+    if (both_bits < byte_bits)
+        std::printf("byte figures over the %d bits that trained both ways\n", both_bits);
 
+    // a bit flagged alone keeps the rest trained; its own figures are left out
+    auto figure = [&figures](const std::string& name, const char* format, double value) {
+        figures.add(name.c_str(), format, value);
+    };
     figure("byte_training_ok", "%.0f", trained.ok ? 1 : 0);
     figure("byte_deskew_timeouts", "%.0f", trained.timeouts);
     figure("byte_deskew_failed", "%.0f", trained.deskew_failed);
@@ -284,6 +350,11 @@ int main(int argc, char** argv)
     for (int k = 0; k < byte_bits; ++k) {
         std::string bit = "byte_dq" + std::to_string(k);
         figure(bit + "_skew_ps", "%.1f", setup.board_skew_ps[k]);
+        if ((trained.timeouts | trained.write_timeouts) >> k & 1) {
+            for (const char* name : bit_figures)
+                figures.missing(bit_name(k, name).c_str(), "its deskew training timed out");
+            continue;
+        }
         figure(bit + "_deskew_code", "%.0f", link.deskew_code(k));
         figure(bit + "_residual_ps", "%.2f", arrival[k] - mean);
         figure(bit + "_write_code", "%.0f", link.write_deskew_code(k));
@@ -293,17 +364,31 @@ int main(int argc, char** argv)
         figure(bit + "_errors", "%.0f", write_errors[k] + read_errors[k]);
         figure(bit + "_bits", "%.0f", bursts * 128);
     }
-    figure("byte_residual_skew_ps", "%.2f", trained_bits ? latest - earliest : -1.0);
-    figure("byte_write_residual_skew_ps", "%.2f", write_bits ? write_latest - write_earliest : -1.0);
-    figure("byte_worst_write_mv", "%.1f", worst_write);
-    figure("byte_worst_read_mv", "%.1f", worst_read);
+    if (trained_bits)
+        figure("byte_residual_skew_ps", "%.2f", latest - earliest);
+    else
+        figures.missing("byte_residual_skew_ps", "no bit trained its reads");
+    if (write_bits)
+        figure("byte_write_residual_skew_ps", "%.2f", write_latest - write_earliest);
+    else
+        figures.missing("byte_write_residual_skew_ps", "no bit trained its writes");
+    if (both_bits) {
+        figure("byte_worst_write_mv", "%.1f", worst_write);
+        figure("byte_worst_read_mv", "%.1f", worst_read);
+    } else {
+        for (const char* name : {"byte_worst_write_mv", "byte_worst_read_mv"})
+            figures.missing(name, "no bit trained both ways");
+    }
     figure("byte_incomplete_bursts", "%.0f", incomplete);
     figure("byte_errors", "%.0f", errors);
     figure("byte_bits", "%.0f", bits);
     figure("byte_bits_per_bit", "%.0f", bursts * 128);
-    figure("byte_ber_log10_worst_bit", "%.2f", worst_ber);
+    if (both_bits)
+        figure("byte_ber_log10_worst_bit", "%.2f", worst_ber);
+    else
+        figures.missing("byte_ber_log10_worst_bit", "no bit trained both ways");
     figure("byte_slicer_races", "%.0f", link.slicer_races());
     figure("byte_bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));
     figure("byte_model_cpu_s", "%.2f", cpu_seconds() - cpu_start);
-    return 0;
+    return trained.ok ? 0 : training_failed;
 }

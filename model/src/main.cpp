@@ -137,6 +137,46 @@ RoundTrip round_trip(Link& link, const std::array<uint16_t, 4>& words)
     return result;
 }
 
+// figures go to stdout and to DIR/model_figures.txt; a figure that was not measured gets a line
+// without a number, so its row fails as missing
+class Figures {
+public:
+    explicit Figures(const std::string& path, const std::string& corner) : saved_(path)
+    {
+        saved_ << "# link model figures, corner " << corner << "\n";
+    }
+
+    void add(const char* name, const char* format, double value)
+    {
+        char text[64];
+        std::snprintf(text, sizeof text, format, value);
+        std::printf("%s = %s\n", name, text);
+        saved_ << name << " = " << text << "\n";
+    }
+
+    void missing(const char* name, const std::string& reason)
+    {
+        std::printf("not measured: %s (%s)\n", name, reason.c_str());
+        saved_ << "# not measured: " << name << " (" << reason << ")\n";
+    }
+
+private:
+    std::ofstream saved_;
+};
+
+// every figure of a trained link, each left out when training fails
+const char* const trained_figures[] = {
+    "driver_pullup_ohm", "driver_pulldown_ohm", "boost_width_ui", "write_latency_wclk", "read_latency_wclk",
+    "latency_wclk", "long_incomplete_bursts", "long_write_errors", "long_read_errors", "long_errors",
+    "long_bits", "ber_write_log10", "ber_read_log10", "ber_log10", "model_write_eye_mv", "model_write_eye_ui",
+    "model_write_eye_errors", "gate_open_ps", "gate_close_ps", "slicer_races", "bus_collisions",
+    "bits_per_cpu_s"};
+
+// exit status when training fails, at the trained phase or at another arrival phase, and when
+// the trained link does not carry the lane's burst (no trained.txt then)
+constexpr int training_failed = 3;
+constexpr int no_lane_burst = 4;
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -157,6 +197,10 @@ int main(int argc, char** argv)
     }
     std::filesystem::create_directories(o.out);
     std::string dir = o.out + "/";
+    // Results of an earlier run in the same folder must not stand in for this one's.
+    for (const char* stale : {"trained.txt", "model_figures.txt", "margin_scan.csv", "vref_scan.csv",
+                              "write_burst.txt"})
+        std::filesystem::remove(dir + stale);
 
     LinkOptions link_options;
     link_options.rzq_ohm = o.rzq;
@@ -176,23 +220,12 @@ int main(int argc, char** argv)
     std::printf("corner: %s\n", params.corner.c_str());
     std::printf("training_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
     std::printf("training_wclk = %ld\n", trained.cycles);
-    // A failed training is a result, not a crash: the run goes on with the codes the logic holds,
-    // and every bit that is not delivered counts as an error.
     std::printf("training_ok = %d\n", trained.ok ? 1 : 0);
-    if (!trained.ok)
-        std::printf("training failed: %s\n", trained.message.c_str());
     Codes codes = applied_codes(link);
-    Impedance drive = main_impedance(params, codes.pcode, codes.ncode);
-    std::printf("trained: pcode %d ncode %d release %d pairs %d dly %d vref %d gate %d.%d.%d rdlat %d.%d\n",
-                codes.pcode, codes.ncode, codes.release, codes.pairs, codes.dly, codes.vref,
-                codes.gate_coarse, codes.gate_half, codes.gate_phase, codes.rdlat_offset, codes.rdlat_slip);
-    std::printf("driver_pullup_ohm = %.1f\n", drive.pullup);
-    std::printf("driver_pulldown_ohm = %.1f\n", drive.pulldown);
-    double width = params.boost_width_ps[codes.release];
-    if (width > 0.0)
-        std::printf("boost_width_ui = %.3f\n", width / ui_ps);
-    else
-        std::printf("boost width: no release measured at code %d, held until the next edge\n", codes.release);
+    std::printf("%s: pcode %d ncode %d release %d pairs %d dly %d vref %d gate %d.%d.%d rdlat %d.%d\n",
+                trained.ok ? "trained" : "codes held after the failed training", codes.pcode, codes.ncode,
+                codes.release, codes.pairs, codes.dly, codes.vref, codes.gate_coarse, codes.gate_half,
+                codes.gate_phase, codes.rdlat_offset, codes.rdlat_slip);
     if (params.ckdiv_delay_measured)
         std::printf("ckdiv_delay_ps = %.0f\n", params.ckdiv_delay_ps);
     else
@@ -203,6 +236,20 @@ int main(int argc, char** argv)
     std::printf("outb_margin_ps = %.0f\n",
                 params.outb_delay_ps - params.slicer_clk_to_q_ps - params.slicer_setup_ps);
     std::printf("clk4d_margin_ps = %.0f\n", params.clk4d_delay_ps - params.deser_clk_to_q_ps);
+
+    Figures figures(dir + "model_figures.txt", params.corner);
+    if (!trained.ok) {
+        std::printf("training failed: %s\n", trained.message.c_str());
+        for (const char* name : trained_figures)
+            figures.missing(name, "training failed");
+        figures.add("model_cpu_s", "%.2f", cpu_seconds() - cpu_start);
+        return training_failed;
+    }
+
+    Impedance drive = main_impedance(params, codes.pcode, codes.ncode);
+    double width = params.boost_width_ps[codes.release];
+    if (width <= 0.0)
+        std::printf("boost width: no release measured at code %d, held until the next edge\n", codes.release);
 
     // far-pad write eye of the lane's burst (PRBS7 bits 0 to 63 from seed 0x7F)
     std::string lane_bits = meas::prbs7(127);
@@ -240,11 +287,15 @@ int main(int argc, char** argv)
             return 1;
         }
     }
+    // gate_window leaves an edge it did not see at -+1e300
     auto gate = link.gate_window(lane.read);
+    bool gate_seen = lane.ok && gate.first > -1e200 && gate.second < 1e200;
 
-    // long PRBS7 run
+    // long PRBS7 run; the first 127 bursts, one from every start point of PRBS7, keep their
+    // margin scans for the bathtubs
     link.reset_ber();
-    link.set_scan_bits(2000);
+    link.set_error_rate(true);
+    link.set_scan_bits(127 * 64);
     long bursts = (o.bits + 127) / 128;
     std::string stream = meas::prbs7(static_cast<std::size_t>(bursts * 64 + 64));
     long errors = 0, bits = 0, write_errors = 0, read_errors = 0, incomplete = 0;
@@ -271,10 +322,11 @@ int main(int argc, char** argv)
         std::printf("latency at wclk phase %.0f ps, read delay %.0f ps: write %.3f, read %.3f wclk\n",
                     wclk_phase, read_delay, write, read);
     };
-    bool latency_measured = trained.ok && incomplete == 0;
-    if (latency_measured)
+    std::string latency_problem = incomplete ? "bursts of the long run did not complete" : "";
+    if (latency_problem.empty())
         phase_line(o.wclk_phase, o.read_delay, worst_write, worst_read);
-    for (int k = 1; k < o.phases && latency_measured; ++k) {
+    bool retrain_failed = false;
+    for (int k = 1; k < o.phases && latency_problem.empty(); ++k) {
         LinkOptions shifted = link_options;
         shifted.wclk_phase_ps = o.wclk_phase + k * 5000.0 / o.phases;
         shifted.dram_read_delay_ps = o.read_delay + k * 10000.0 / o.phases;
@@ -282,77 +334,83 @@ int main(int argc, char** argv)
         other.reset();
         TrainingResult again = train(other);
         if (!again.ok) {
-            std::printf("latency: training failed at phase %d: %s\n", k, again.message.c_str());
-            latency_measured = false;
+            std::printf("training failed at arrival phase %d (wclk phase %.0f ps, read delay %.0f ps): %s\n", k,
+                        shifted.wclk_phase_ps, shifted.dram_read_delay_ps, again.message.c_str());
+            latency_problem = "training failed at arrival phase " + std::to_string(k);
+            retrain_failed = true;
             break;
         }
         double write = 0.0, read = 0.0;
-        for (int b = 0; b < 4 && latency_measured; ++b) {
+        for (int b = 0; b < 4 && latency_problem.empty(); ++b) {
             RoundTrip trip = round_trip(other, burst_words(stream, static_cast<std::size_t>(b * 64)));
-            if (!trip.ok || trip.write_errors + trip.read_errors) {
-                std::printf("latency: errors at phase %d\n", k);
-                latency_measured = false;
-            }
+            if (!trip.ok || trip.write_errors + trip.read_errors)
+                latency_problem = "errors at arrival phase " + std::to_string(k);
             write = std::max(write, trip.write_latency_wclk);
             read = std::max(read, trip.read_latency_wclk);
         }
-        if (!latency_measured)
+        if (!latency_problem.empty())
             break;
         all_write = std::max(all_write, write);
         all_read = std::max(all_read, read);
         phase_line(shifted.wclk_phase_ps, shifted.dram_read_delay_ps, write, read);
     }
 
-    // error-rate estimate and margin scan
+    // error-rate estimate and bathtubs
     double ber_write = link.write_ber().log10_mean();
     double ber_read = link.read_ber().log10_mean();
     double ber = std::log10(0.5 * (std::pow(10.0, ber_write) + std::pow(10.0, ber_read)));
     if (!std::isfinite(ber))
         ber = std::max(ber_write, ber_read) - std::log10(2.0);
-    write_margin_scan(dir + "margin_scan.csv", link);
-    write_trained(dir + "trained.txt", params, codes, gate);
+    write_margin_scans(dir, link);
+    if (gate_seen)
+        write_trained(dir + "trained.txt", params, codes, gate);
 
-    std::printf("ber_assumptions: 2 mV rms noise at the slicer, 10 ps rms jitter on the launching and on "
-                "the sampling clock (14.1 ps rms together), Gaussian, averaged over every bit of the long run\n");
-    // figures go to stdout and, for the lane bench, to DIR/model_figures.txt
-    std::vector<std::pair<std::string, std::string>> figures;
-    auto figure = [&figures](const char* name, const char* format, double value) {
-        char text[64];
-        std::snprintf(text, sizeof text, format, value);
-        figures.push_back({name, text});
-    };
-    // a latency that could not be measured is left out, so its row fails as not measured
-    if (latency_measured) {
-        figure("write_latency_wclk", "%.3f", all_write);
-        figure("read_latency_wclk", "%.3f", all_read);
-        figure("latency_wclk", "%.3f", all_write + all_read);
+    std::printf("ber_assumptions: statistical eye of every bit of the long run, %.0f mV rms Gaussian noise at "
+                "the DRAM's receiver and at the slicer, %.0f ps rms Gaussian jitter of the sampling strobe "
+                "against its data (the launching clock's %.0f ps rms is common to DQ and DQS and drops out)\n",
+                link.sigma_v() * 1e3, link.sigma_t_ps(), Link::launch_jitter_ps);
+    figures.add("driver_pullup_ohm", "%.1f", drive.pullup);
+    figures.add("driver_pulldown_ohm", "%.1f", drive.pulldown);
+    if (width > 0.0)
+        figures.add("boost_width_ui", "%.3f", width / ui_ps);
+    else
+        figures.missing("boost_width_ui", "no release measured at the trained code");
+    if (latency_problem.empty()) {
+        figures.add("write_latency_wclk", "%.3f", all_write);
+        figures.add("read_latency_wclk", "%.3f", all_read);
+        figures.add("latency_wclk", "%.3f", all_write + all_read);
     } else {
-        std::printf("latency: not measured\n");
+        for (const char* name : {"write_latency_wclk", "read_latency_wclk", "latency_wclk"})
+            figures.missing(name, latency_problem);
     }
-    figure("long_incomplete_bursts", "%.0f", incomplete);
-    figure("long_write_errors", "%.0f", write_errors);
-    figure("long_read_errors", "%.0f", read_errors);
-    figure("long_errors", "%.0f", errors);
-    figure("long_bits", "%.0f", bits);
-    figure("ber_write_log10", "%.2f", ber_write);
-    figure("ber_read_log10", "%.2f", ber_read);
-    figure("ber_log10", "%.2f", ber);
+    figures.add("long_incomplete_bursts", "%.0f", incomplete);
+    figures.add("long_write_errors", "%.0f", write_errors);
+    figures.add("long_read_errors", "%.0f", read_errors);
+    figures.add("long_errors", "%.0f", errors);
+    figures.add("long_bits", "%.0f", bits);
+    figures.add("ber_write_log10", "%.2f", ber_write);
+    figures.add("ber_read_log10", "%.2f", ber_read);
+    figures.add("ber_log10", "%.2f", ber);
     if (lane.ok) {
-        figure("model_write_eye_mv", "%.1f", eye.height_v * 1e3);
-        figure("model_write_eye_ui", "%.3f", eye.width_ui);
-        figure("model_write_eye_errors", "%.0f", eye.errors);
+        figures.add("model_write_eye_mv", "%.1f", eye.height_v * 1e3);
+        figures.add("model_write_eye_ui", "%.3f", eye.width_ui);
+        figures.add("model_write_eye_errors", "%.0f", eye.errors);
+    } else {
+        for (const char* name : {"model_write_eye_mv", "model_write_eye_ui", "model_write_eye_errors"})
+            figures.missing(name, "the lane's burst did not complete");
     }
-    figure("gate_open_ps", "%.0f", gate.first);
-    figure("gate_close_ps", "%.0f", gate.second);
-    figure("slicer_races", "%.0f", link.slicer_races());
-    figure("bus_collisions", "%.0f", link.collisions());
-    figure("bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));
-    figure("model_cpu_s", "%.2f", cpu_seconds() - cpu_start);
-    std::ofstream saved(dir + "model_figures.txt");
-    saved << "# link model figures, corner " << params.corner << "\n";
-    for (const auto& entry : figures) {
-        std::printf("%s = %s\n", entry.first.c_str(), entry.second.c_str());
-        saved << entry.first << " = " << entry.second << "\n";
+    if (gate_seen) {
+        figures.add("gate_open_ps", "%.0f", gate.first);
+        figures.add("gate_close_ps", "%.0f", gate.second);
+    } else {
+        for (const char* name : {"gate_open_ps", "gate_close_ps"})
+            figures.missing(name, "no gate window around the lane's read");
     }
-    return 0;
+    figures.add("slicer_races", "%.0f", link.slicer_races());
+    figures.add("bus_collisions", "%.0f", link.collisions());
+    figures.add("bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));
+    figures.add("model_cpu_s", "%.2f", cpu_seconds() - cpu_start);
+    if (retrain_failed)
+        return training_failed;
+    return gate_seen ? 0 : no_lane_burst;
 }
