@@ -4,6 +4,7 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -340,17 +341,41 @@ def characterise(run_dir, rzq, reuse):
     params = read_values(params_file)
     if not MODEL.exists():
         raise LaneError(f"{MODEL} is missing: run 'make model' first")
+    log = run_dir / "model.log"
+    status = 0
     if not reuse:
-        run_checked("the link model", [MODEL, "--params", params_file, "--out", run_dir, "--rzq", rzq],
-                    run_dir / "model.log", ROOT)
+        with open(log, "w") as out:
+            status = subprocess.run([str(MODEL), "--params", str(params_file), "--out", str(run_dir),
+                                     "--rzq", str(rzq)], cwd=ROOT, stdout=out,
+                                    stderr=subprocess.STDOUT).returncode
+    if not log.exists():
+        raise LaneError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    check_trained(text, status, log)
     model = {}
-    for line in (run_dir / "model.log").read_text().splitlines():
+    for line in text.splitlines():
         if line.count("=") == 1 and not line.startswith("#"):
             name, value = (part.strip() for part in line.split("="))
             if is_number(value):
                 model[name] = value
     trained = read_values(run_dir / "trained.txt")
     return params, model, trained
+
+
+def check_trained(text, status, log):
+    """Stops the bench, before any transistor deck, unless the model trained and exited cleanly.
+    The model's lines for the figures it could not measure are passed on."""
+    failed = [line.strip() for line in text.splitlines() if line.startswith("training failed")]
+    if failed:
+        for line in text.splitlines():
+            if line.startswith("not measured:"):
+                print(line)
+        raise LaneError(f"the link model did not train ({failed[0]}), so no transistor deck is "
+                        f"simulated; see {log}")
+    if status != 0:
+        raise LaneError(f"the link model failed with status {status}, see {log}")
+    if not re.search(r"^training_ok = 1$", text, re.M):
+        raise LaneError(f"the link model reported no trained link, see {log}")
 
 
 def is_number(text):

@@ -1,9 +1,10 @@
 """Checks of the lane bench's stimulus and compare positions."""
 
 import os
+import pathlib
+import re
 import subprocess
 import sys
-import pathlib
 
 import pytest
 
@@ -135,3 +136,66 @@ def test_sampling_offset():
 def test_channel_phase_delay(tmp_path):
     # the padded channel's phase delay at 800 MHz, 0.93 ns when the deck was fitted
     assert run_lane.channel_delay(tmp_path) == pytest.approx(0.93e-9, abs=5e-12)
+
+
+STAND_IN_BLOCKS = """import pathlib, sys
+lines = []
+for line in pathlib.Path({source!r}).read_text().splitlines():
+    if line.startswith("read_step_near"):
+        line = "read_step_near = " + " ".join(["0"] * len(line.split("=", 1)[1].split()))
+    lines.append(line)
+pathlib.Path(sys.argv[2], "params.txt").write_text("\\n".join(lines) + "\\n")
+"""
+
+
+def no_transistor_deck(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a deck was simulated after the model failed")
+    monkeypatch.setattr(run_lane, "simulate", refuse)
+    monkeypatch.setattr(run_lane, "channel_delay", refuse)
+
+
+@pytest.mark.parametrize("model_only", [False, True])
+def test_untrained_model_stops_the_bench(tmp_path, monkeypatch, capsys, model_only):
+    # block measurements stand in with the tt file whose read channel carries no signal, then
+    # the real link model runs on it
+    blocks = tmp_path / "blocks.py"
+    blocks.write_text(STAND_IN_BLOCKS.format(source=str(ROOT / "tests" / "cases" / "params_tt_25c_1v80.txt")))
+    monkeypatch.setattr(run_lane, "MEASURE_BLOCKS", blocks)
+    assert run_lane.MODEL.exists(), f"{run_lane.MODEL} is missing: run 'make -C model' first"
+    no_transistor_deck(monkeypatch)
+    for name, value in signoff_env(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["run_lane.py"] + (["--model-only"] if model_only else []))
+
+    with pytest.raises(run_lane.LaneError) as stopped:
+        run_lane.main()
+    assert "did not train (training failed: step 3 (read gate)" in str(stopped.value)
+    out = capsys.readouterr().out
+    assert "not measured: latency_wclk" in out
+    assert not re.search(r"^\w+ = ", out, re.M)
+    assert not (tmp_path / "lane.sp").exists()
+    assert not (tmp_path / "trained.txt").exists()
+
+
+def test_earlier_failed_model_run_stops_a_measure_only_run(tmp_path, monkeypatch):
+    (tmp_path / "params.txt").write_text("vdd = 1.8\n")
+    (tmp_path / "model.log").write_text("training_ok = 0\ntraining failed: step 4 (strobe delay) timed out\n")
+    # codes left from a run before it must not be taken
+    (tmp_path / "trained.txt").write_text("pcode = 31\n")
+    no_transistor_deck(monkeypatch)
+    for name, value in signoff_env(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["run_lane.py", "--measure-only"])
+    with pytest.raises(run_lane.LaneError, match=r"step 4 \(strobe delay\)"):
+        run_lane.main()
+
+
+def test_check_trained():
+    log = pathlib.Path("model.log")
+    run_lane.check_trained("training_ok = 1\nlatency_wclk = 3.2\n", 0, log)
+    for text, status in (("training_ok = 1\n", 3), ("latency_wclk = 3.2\n", 0), ("training_ok = 0\n", 0),
+                         ("training_ok = 1\ntraining failed at arrival phase 2 (x): step 3 (read gate)\n", 3),
+                         ("", 0)):
+        with pytest.raises(run_lane.LaneError):
+            run_lane.check_trained(text, status, log)
