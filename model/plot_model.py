@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Training trace and margin scan of a dobbit_model run folder."""
+"""Training trace, margin scan and bathtubs of a dobbit_model run folder."""
 
 import argparse
 import csv
@@ -61,6 +61,27 @@ def margins(run, out, label):
     fig.savefig(out / "model_margins.png", dpi=120)
 
 
+def bathtub(run, out, label):
+    phase = columns(run / "margin_scan.csv")
+    vref = columns(run / "vref_scan.csv")
+    fig, (by_phase, by_vref) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    offset_ui = [t / 625.0 for t in numbers(phase["offset_ps"])]
+    for side, colour, name in (("write", "tab:blue", "write, DRAM"), ("read", "tab:red", "read, slicer")):
+        by_phase.plot(offset_ui, numbers(phase[f"{side}_ber_log10"]), color=colour, label=name)
+        by_vref.plot(numbers(vref["vref_offset_mv"]), numbers(vref[f"{side}_ber_log10"]), color=colour)
+    for axes in (by_phase, by_vref):
+        axes.axhline(-12, color="gray", lw=0.8, ls="--")
+        axes.grid(alpha=0.3)
+    by_phase.set_ylim(-40, 0)
+    by_phase.set_ylabel("log10 error probability")
+    by_phase.set_xlabel("sampling phase from the trained point (UI)")
+    by_phase.legend(fontsize=8)
+    by_vref.set_xlabel("threshold from the trained one (mV)")
+    fig.suptitle(f"statistical eye, {label}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "bathtub.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="output folder of dobbit_model")
@@ -70,6 +91,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     training(args.run, args.out, args.label)
     margins(args.run, args.out, args.label)
+    bathtub(args.run, args.out, args.label)
 
 
 if __name__ == "__main__":
