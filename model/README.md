@@ -15,7 +15,8 @@ python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25
 
 As the sign-off bench `model`, `lane/run_lane.py --model-only` measures the blocks at the corner
 with `measure_blocks.py` into the run folder and runs `dobbit_model` on them with the corner's rzq.
-As the bench `lane` the same script goes on to the transistor lane with the codes found.
+As the bench `lane` the same script goes on to the transistor lane with the codes found. When the
+model does not train, either bench stops with the step that failed and simulates no further deck.
 
 ## Time and clocks
 
@@ -114,12 +115,20 @@ trained codes and reads it back, runs the long PRBS7 as write bursts each follow
 and finally retrains a fresh link at further arrival phases: the read delay steps across one wclk
 period and the wclk phase across one clk200 period.
 
-A failed training is a result, not a crash. The program prints `training_ok = 0` and the step
-that failed, goes on with the codes the logic holds, and counts the 64 read bits of a burst that
-never completes as errors (`long_incomplete_bursts`). The latency is taken on a trained link only,
-so after a failed training, or a retrained link that fails at another phase, no `latency_wclk` is
-printed and its row fails as not measured. The program exits with status 1 on a bad parameter
-file or a write eye it cannot measure, and 2 on a bad command line.
+A link that did not train has no figures. When training fails, the program prints
+`training_ok = 0` and `training failed:` with the step that failed (for example
+`step 3 (read gate) found no working point`), then a line `not measured: NAME (reason)` for every
+figure of a trained link: the driver impedance, the boost width, the latencies, the long-run
+counts, the error-rate estimates, the write eye, the gate edges, the slicer races and the bus
+collisions. It runs no long PRBS7, writes no `trained.txt`, and exits with status 3, so the
+sign-off rows of those figures fail as missing and the lane bench stops before its deck. A fresh
+link that fails to train at another arrival phase also ends in status 3, with the latency not
+measured and the other figures of the trained link printed. When bursts of the long run never
+complete, their 64 read bits count as errors (`long_incomplete_bursts`) and the latency is not
+measured. A trained link that does not carry the lane's burst leaves the write eye and the gate
+edges unmeasured, writes no `trained.txt` and exits with status 4. A bad parameter file or a
+write eye that cannot be measured ends in status 1, and a bad command line in 2. Every run
+removes the result files of an earlier run in the same folder first.
 
 | option | default | meaning |
 |---|---|---|
@@ -145,23 +154,47 @@ file or a write eye it cannot measure, and 2 on a bad command line.
 | `bits_per_cpu_s` | speed of the long run |
 
 Files in DIR: `trained.txt` (codes for the lane and its predicted timing), `model_figures.txt` (the
-figures above, as printed), `write_burst.txt` (the
-far-pad waveform of the lane's burst in wrdata format), `training_trace.csv` (codes, and the wrong
-bits of every read, through training) and `margin_scan.csv` (worst margin and error-rate estimate
-against sampling offset), from which `plot_model.py` draws `model_training.png` and
-`model_margins.png`.
+figures above, as printed), `write_burst.txt` (the far-pad waveform of the lane's burst in wrdata
+format), `training_trace.csv` (codes, and the wrong bits of every read, through training),
+`margin_scan.csv` (worst margin and error probability against sampling phase across the UI) and
+`vref_scan.csv` (the same against a threshold offset at the trained phase). `plot_model.py` draws
+`model_training.png`, `model_margins.png` and `bathtub.png` from them.
 
 ## Error-rate estimate
 
-Every bit of the long run gives a probability from its own margin at its sampling point:
+The estimate is a statistical eye. For every bit of the long run the model records its margin m
+against sampling offset tau, the noiseless level less the threshold (vdd/2 at the DRAM, `vref_rx`
+at the slicer), signed so that positive is right. The scan runs from -0.5 UI - 8 sigma_t to
++0.5 UI + 8 sigma_t in 5 ps steps, linear in between. The bit's error probability is the
+integral over Gaussian timing jitter of the probability that Gaussian noise crosses the margin:
 
-    p = Q(m / sigma),   sigma^2 = sigma_v^2 + (dv/dt)^2 sigma_t^2
+    p = sum over tau of w(tau) Q(m(tau) / sigma_v)
 
-with m the noiseless distance from the threshold (vdd/2 at the DRAM, `vref_rx` at the slicer),
-sigma_v = 2 mV rms of noise at the slicer, and sigma_t = 14.1 ps rms, which is 10 ps rms of jitter
-on the launching clock and 10 ps rms on the sampling clock, independent. `ber_log10` is the log of
-the mean of p over every write and read bit. This is an estimate from the model's margins; it is
-not a count.
+with w the Gaussian of sigma_t. `stat_eye_log10` in `src/stateye.cpp` does the sum in cells of
+sigma_t / 16, with the mass of each cell exact and Q at its centre, in the log domain. Cells that
+cannot add 1e-8 of the sum are skipped. Jitter beyond either end of the scan counts as an error,
+and a scan must reach 6 sigma_t either side of the sampling point, which at 10 ps puts at most
+2e-9 beyond it. With our scan the jitter beyond is 39 sigma away.
+
+| assumption | value |
+|---|---|
+| noise at the DRAM's receiver and at the slicer, Gaussian (sigma_v) | 2 mV rms |
+| jitter of the clock that launches DQ and its strobe | 10 ps rms, common to both |
+| jitter of the sampling side's strobe path, Gaussian (sigma_t) | 10 ps rms |
+
+DQ and its strobe leave on the same clock edge in both directions. In a write the controller's
+serialiser launches both from one clk200 edge, and in a read the DRAM launches both together. The
+launch jitter therefore moves the data and the strobe that samples it alike, and it drops out of
+their relative timing. What is left is the sampling side's own strobe path: the DRAM's strobe
+receiver and its delay to the sampling point in a write, and the strobe amplifier and the
+delay line in a read. That is sigma_t = 10 ps rms. Random jitter of the data paths themselves
+after the shared clock is left out.
+
+`ber_write_log10` and `ber_read_log10` are the log of the mean of p over every write and every
+read bit, and `ber_log10` that of their mean. The first 127 bursts of the long run (one from every
+start point of the PRBS7) keep their scans for the bathtubs, which move the sampling point across
+the UI in 12.5 ps steps and the threshold over +-200 mV in 10 mV steps. This is an estimate from
+the model's waveforms, not a count.
 
 ## What the model leaves out
 
@@ -174,7 +207,7 @@ not a count.
   the controller pad as `bus_collisions` instead.
 - Strobe duty distortion: the falling strobe edge takes the same delay as the rising one.
 - Random jitter and noise other than the 2 mV at the slicers. Jitter enters only the error-rate
-  estimate.
+  estimate, and only as the sampling strobe's 10 ps rms against its data.
 
 ## Tests
 
@@ -186,6 +219,21 @@ each of which must fail. `test_link` runs the Verilated logic on a made-up chann
 behind a 40 ps RC): training, a burst written and read back, the write launch against the ck0
 grid, the read arrival against the round-trip delay, a write driven into a read answer (one
 collision), a missing resistor and a comparator offset.
+
+The statistical eye has its own known answers in `test_model`, each against Q from `erfc`: a flat
+margin of 10 mV gives Q(m / sigma_v), also at twice the noise and with the margin shifted; a linear
+edge m0 + s tau gives Q(m0 / sqrt(sigma_v^2 + s^2 sigma_t^2)), also at twice the jitter and sampled
+10 ps late on a rising and on a falling edge; a step from +100 mV to -100 mV with almost no noise,
+3 or 6 sigma_t after the sampling point or 5 sigma_t before it, gives Q(d / sigma_t); and a scan
+of exactly +-6 sigma_t over a wide-open eye gives 2 Q(6), the jitter beyond it. An empty scan,
+margins and offsets of different lengths, a NaN, offsets out of order, a sigma that is negative,
+zero or NaN, and a scan that does not reach 6 sigma_t either side of the sampling point must each
+fail. `test_link` checks that every bit of a burst gets its term and its scan, and the bathtub
+points: the worst margin and the mean probability of two bits in both orders, and the sense of a
+threshold offset. `tests/test_untrained.py` feeds both programs the tt parameter file with a read
+step response of zeros, so no strobe reaches the controller and the read gate step fails. It
+checks status 3, the failed step, a `not measured:` line and no number for every figure of a
+trained link, and that an earlier `trained.txt` is gone.
 
 ## Byte lane
 
@@ -308,11 +356,21 @@ starting 17 bits further into the sequence than the one before. The default run 
 1,000,064 bits a bit (writes and reads together) and 8,000,512 in all. Per bit it prints the
 skew, the read deskew code and delay, the residual skew, the time-out flag, the same three for the
 write deskew, the write and read errors, the bits, the worst noiseless margin at the DRAM and at
-the slicer, and the error-rate estimate of the single bit's model. The residual skew of a bit is
+the slicer, and a linear error-rate estimate, Q(m / sigma) with sigma^2 = sigma_v^2 +
+(dv/dt)^2 (14.1 ps)^2 at each bit's sampling point. That is the single bit's earlier estimate, not
+its statistical eye. The residual skew of a bit is
 its arrival at the slicer (`skew_k + deskew(code_k)`) less the mean over the bits that trained,
 and `byte_residual_skew_ps` is the spread of those arrivals. The write residual is the same for
 `arrival_k` at the DRAM, with its spread in `byte_write_residual_skew_ps`. The figures also go to
 `DIR/byte_figures.txt`, with each bit's worst write and read margin.
+
+When a shared step fails (calibration, read gate, strobe delay, Vref, no common eye after the
+deskew, or no bit's write eye), no bit is trained. The program then prints `training failed` with
+the step, `byte_training_ok = 0` and a `not measured:` line for every other figure of the byte and
+of each bit, and exits with status 3. A bit flagged alone in DESKEW_TIMEOUT or WDESKEW_TIMEOUT
+leaves the others trained. Its own figures (other than its skew) are printed as not measured, the
+byte's margins, errors, bits and worst estimate cover the bits that trained both ways, and the
+program exits with status 3 after the long run.
 
 | option | default | meaning |
 |---|---|---|
