@@ -436,14 +436,13 @@ void Link::sample_bit(BitEvent::Kind kind, double t, double volts, double thresh
         double sign = sent ? 1.0 : -1.0;
         margins_.resize(scan_offsets_.size());
         for (std::size_t i = 0; i < scan_offsets_.size(); ++i)
-            margins_[i] = (scan_offsets_[i] == 0.0 ? volts : line(t + scan_offsets_[i])) - threshold;
-        for (double& margin : margins_)
-            margin *= sign;
+            margins_[i] = sign * ((scan_offsets_[i] == 0.0 ? volts : line(t + scan_offsets_[i])) - threshold);
         double log10_p = stat_eye_log10(scan_offsets_, margins_, sigma_v(), sigma_t_ps());
         (kind == BitEvent::write ? write_ber_ : read_ber_).add(log10_p);
 
         if (static_cast<int>(scan.margins_v.size()) < options_.scan_bits) {
-            scan.offsets_ps = scan_offsets_;
+            if (scan.offsets_ps.empty())
+                scan.offsets_ps = scan_offsets_;
             scan.margins_v.push_back(margins_);
             scan.sent.push_back(sent);
         }

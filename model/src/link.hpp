@@ -144,8 +144,6 @@ public:
     static constexpr double sampling_jitter_ps = 10.0;
     double sigma_v() const { return 2e-3; }
     double sigma_t_ps() const { return sampling_jitter_ps; }
-    // offsets of every bit's margin scan, wide enough for a bathtub across the whole UI
-    const std::vector<double>& scan_offsets_ps() const { return scan_offsets_; }
 
     // far-pad write waveform, valid back to 10 ns before now
     double far_dq_v(double t_ps) const { return dq_tx_.line()(t_ps); }

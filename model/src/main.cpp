@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
@@ -361,7 +362,12 @@ int main(int argc, char** argv)
     double ber = std::log10(0.5 * (std::pow(10.0, ber_write) + std::pow(10.0, ber_read)));
     if (!std::isfinite(ber))
         ber = std::max(ber_write, ber_read) - std::log10(2.0);
-    write_margin_scans(dir, link);
+    try {
+        write_margin_scans(dir, link);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "dobbit_model: %s\n", error.what());
+        return 1;
+    }
     if (gate_seen)
         write_trained(dir + "trained.txt", params, codes, gate);
 
