@@ -6,7 +6,7 @@ MEAS := ../build/meas
 VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 
 REL_CAL ?= ../rtl/rel_cal.sv
-RTL := $(addprefix ../rtl/,dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv \
+RTL := $(addprefix ../rtl/,dobbit_pkg.sv prbs7.sv take_phase.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv \
          train.sv zq_cal.sv) $(REL_CAL) ../rtl/dobbit_phy.sv
 OBJ_DIR := $(BUILD)/obj_dir
 VTOP := $(OBJ_DIR)/Vdobbit_phy__ALL.a

@@ -6,7 +6,7 @@ VERILATOR ?= verilator
 IVERILOG ?= iverilog -g2012
 VVP ?= vvp -n
 
-SOURCES := dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv train.sv \
+SOURCES := dobbit_pkg.sv prbs7.sv take_phase.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv train.sv \
            $(ZQ_CAL) $(REL_CAL) dobbit_phy.sv
 BYTE_SOURCES := $(filter-out dobbit_phy.sv,$(SOURCES)) deskew_train.sv write_deskew_train.sv deskew_regs.sv \
                 dobbit_byte.sv

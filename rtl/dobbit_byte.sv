@@ -287,32 +287,34 @@ module dobbit_byte (
       rd_cmd <= read_request;
     end
 
-  // transmit: the gears run in lockstep, so the strobe and the gate follow DQ0's handshake
+  // transmit: one phase search for the lane, so every gear, the strobe and the gate take the
+  // same edge, and the gears run in lockstep
   logic take, stage_valid, byte_valid, tx_busy;
 
+  take_phase u_take_phase (.rst_n, .wclk, .clk200, .clk200_b, .take);
+
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [BITS-1:0] takes, stages_valid, bytes_valid, txs_busy;
+  logic [BITS-1:0] stages_valid, bytes_valid, txs_busy;
   /* verilator lint_on UNUSEDSIGNAL */
 
   for (genvar bit_index = 0; bit_index < BITS; bit_index++) begin : g_tx
     tx_gear u_tx_gear (
-      .rst_n, .wclk, .clk200, .clk200_b,
+      .rst_n, .clk200, .clk200_b,
       .request(wr_req), .port_word(wdata[16*bit_index +: 16]), .pending,
       .trainer(trainer_busy), .trainer_request, .trainer_word,
-      .prbs_mode, .prbs_word, .boost_en,
-      .take(takes[bit_index]), .stage_valid(stages_valid[bit_index]), .byte_valid(bytes_valid[bit_index]), .busy(txs_busy[bit_index]),
+      .prbs_mode, .prbs_word, .boost_en, .take,
+      .stage_valid(stages_valid[bit_index]), .byte_valid(bytes_valid[bit_index]), .busy(txs_busy[bit_index]),
       .d(d[8*bit_index +: 8]), .oe(oe[bit_index]), .en(en[bit_index])
     );
   end
 
-  assign take = takes[0];
   assign stage_valid = stages_valid[0];
   assign byte_valid = bytes_valid[0];
   assign tx_busy = txs_busy[0];
 
   dqs_wr u_dqs_wr (
     .rst_n, .clk200, .clk200_b,
-    .start(take & word_valid), .byte_next(stage_valid), .byte_now(byte_valid),
+    .byte_next(stage_valid), .byte_now(byte_valid),
     .dqs_d, .dqs_oe
   );
 

@@ -150,8 +150,10 @@ module dobbit_phy (
   // transmit
   logic take, stage_valid, byte_valid, tx_busy;
 
+  take_phase u_take_phase (.rst_n, .wclk, .clk200, .clk200_b, .take);
+
   tx_gear u_tx_gear (
-    .rst_n, .wclk, .clk200, .clk200_b,
+    .rst_n, .clk200, .clk200_b,
     .request(wr_req), .port_word(wdata), .pending,
     .trainer(train_busy), .trainer_request(train_wr_req), .trainer_word(train_wdata),
     .prbs_mode, .prbs_word, .boost_en,
@@ -161,7 +163,7 @@ module dobbit_phy (
 
   dqs_wr u_dqs_wr (
     .rst_n, .clk200, .clk200_b,
-    .start(take & word_valid), .byte_next(stage_valid), .byte_now(byte_valid),
+    .byte_next(stage_valid), .byte_now(byte_valid),
     .dqs_d, .dqs_oe
   );
 

@@ -1,14 +1,11 @@
 // Write gearbox: wclk words to clk200 bytes, with the driver and boost enables
 //
-// We sample wclk on the falling clk200 edge to find the rising clk200 edge mid-way between
-// wclk edges (take), and freeze that choice shortly after reset so the write latency never
-// moves. A word is taken on a take edge and sent as two bytes on the next two edges, low byte
-// first. Between bursts d repeats the last bit, so din never moves, and oe and en are low.
+// A word is taken on a take edge (take_phase) and sent as two bytes on the next two edges, low
+// byte first. Between bursts d repeats the last bit, so din never moves, and oe and en are low.
 // The word and its request are sampled raw on every clk200 edge and chosen only on the edge
 // after a take edge, because the take phase leaves them too little time for any logic.
 module tx_gear (
   input  logic        rst_n,
-  input  logic        wclk,
   input  logic        clk200,
   input  logic        clk200_b,
   input  logic        request,
@@ -20,7 +17,7 @@ module tx_gear (
   input  logic        prbs_mode,
   input  logic [15:0] prbs_word,
   input  logic        boost_en,
-  output logic        take,
+  input  logic        take,
   output logic        stage_valid,
   output logic        byte_valid,
   output logic        busy,
@@ -28,34 +25,6 @@ module tx_gear (
   output logic        oe,
   output logic        en
 );
-  localparam int LOCK_CYCLES = 15;
-
-  // wclk phase
-  logic wclk_at_fall, wclk_seen, locked, safe;
-  logic [3:0] lock_count;
-
-  always_ff @(posedge clk200_b or negedge rst_n)
-    if (!rst_n) wclk_at_fall <= 1'b0;
-    else wclk_at_fall <= wclk;
-
-  // wclk high just before a rising edge means that edge is safe; the same holds two edges on
-  always_ff @(posedge clk200 or negedge rst_n)
-    if (!rst_n) begin
-      wclk_seen <= 1'b0;
-      safe <= 1'b0;
-      lock_count <= '0;
-      locked <= 1'b0;
-    end else begin
-      wclk_seen <= wclk_at_fall;
-      safe <= locked ? ~safe : wclk_seen;
-      if (!locked) begin
-        lock_count <= lock_count + 4'd1;
-        locked <= (lock_count == 4'(LOCK_CYCLES));
-      end
-    end
-
-  assign take = safe & locked;
-
   // word samples
   logic taken, sampled_request, sampled_pending, sampled_trainer, sampled_trainer_request;
   logic sampled_prbs_mode;

@@ -76,14 +76,22 @@ module phy_tb;
     zq_qb = ~zq_q;
   end
 
-  // bench DRAM: keeps the last write burst
+  // bench DRAM: keeps the last write burst. A strobe byte leaves the serialiser about a clk200
+  // period after it is launched, so the DQS driver must be on half a period after the launch.
   logic [63:0] memory = '0, incoming = '0;
+  logic [7:0] launched_d = '0, launched_strobe = '0;
   int incoming_bytes = 0;
 
   always @(posedge clk200) begin
     #100;
-    if (dqs_oe && dqs_d == 8'h55) begin
-      incoming[8 * incoming_bytes +: 8] = d;
+    launched_d = d;
+    launched_strobe = dqs_d;
+  end
+
+  always @(negedge clk200) begin
+    #100;
+    if (dqs_oe && launched_strobe == 8'h55) begin
+      incoming[8 * incoming_bytes +: 8] = launched_d;
       incoming_bytes++;
       if (incoming_bytes == 8) begin
         memory = incoming;
