@@ -12,9 +12,9 @@ BYTE_SOURCES := $(filter-out dobbit_phy.sv,$(SOURCES)) deskew_train.sv write_des
                 dobbit_byte.sv
 
 .PHONY: all lint reset reset-run reset-selftest byte-reset byte-reset-run byte-reset-selftest test \
-        logic-bench clean
+        byte-take-selftest logic-bench clean
 
-all: lint reset reset-selftest byte-reset byte-reset-selftest test
+all: lint reset reset-selftest byte-reset byte-reset-selftest test byte-take-selftest
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module dobbit_phy $(SOURCES)
@@ -70,7 +70,7 @@ byte-reset-selftest: $(BUILD)/broken/deskew_regs.sv
 	@grep -q '^byte_reset_unknowns = [1-9]' $(BUILD)/byte_reset_broken.txt || (echo "byte reset test missed the broken flop"; false)
 
 # block tests and the whole logic on an ideal link, each prints failures = N
-TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout deskew_train write_deskew_train
+TESTS := gate rx_gear prbs7 rel_cal phy phy_timeout deskew_train write_deskew_train byte_take
 
 $(BUILD)/%_tb.vvp: tb/%_tb.sv $(SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s $*_tb $(SOURCES) $< 2> $(BUILD)/$*_tb.log || (cat $(BUILD)/$*_tb.log; false)
@@ -81,6 +81,27 @@ $(BUILD)/deskew_train_tb.vvp: tb/deskew_train_tb.sv $(BYTE_SOURCES) | $(BUILD)
 $(BUILD)/write_deskew_train_tb.vvp: tb/write_deskew_train_tb.sv $(BYTE_SOURCES) | $(BUILD)
 	$(IVERILOG) -o $@ -s write_deskew_train_tb $(BYTE_SOURCES) $< 2> $(BUILD)/write_deskew_train_tb.log \
 	  || (cat $(BUILD)/write_deskew_train_tb.log; false)
+
+$(BUILD)/byte_take_tb.vvp: tb/byte_take_tb.sv $(BYTE_SOURCES) | $(BUILD)
+	$(IVERILOG) -o $@ -s byte_take_tb $(BYTE_SOURCES) $< 2> $(BUILD)/byte_take_tb.log || (cat $(BUILD)/byte_take_tb.log; false)
+
+# The byte take case on a copy where every gear searches the wclk phase on its own flop must
+# find bits written off their strobe.
+GEAR_SEARCH := $(BUILD)/gear_search
+GEAR_SEARCH_PATCH := ../tests/cases/gear_search.patch
+
+$(GEAR_SEARCH)/dobbit_byte.sv: tx_gear.sv dobbit_byte.sv $(GEAR_SEARCH_PATCH) | $(BUILD)
+	rm -rf $(GEAR_SEARCH)
+	mkdir -p $(GEAR_SEARCH)
+	cp tx_gear.sv dobbit_byte.sv $(GEAR_SEARCH)/
+	patch -s -d $(GEAR_SEARCH) < $(GEAR_SEARCH_PATCH)
+
+byte-take-selftest: $(GEAR_SEARCH)/dobbit_byte.sv
+	$(IVERILOG) -DGEAR_SEARCH -o $(BUILD)/byte_take_broken.vvp -s byte_take_tb \
+	  $(patsubst tx_gear.sv,$(GEAR_SEARCH)/tx_gear.sv,$(patsubst dobbit_byte.sv,$(GEAR_SEARCH)/dobbit_byte.sv,$(BYTE_SOURCES))) \
+	  tb/byte_take_tb.sv 2> $(BUILD)/byte_take_broken.log || (cat $(BUILD)/byte_take_broken.log; false)
+	$(VVP) $(BUILD)/byte_take_broken.vvp | tee $(BUILD)/byte_take_broken.txt
+	@grep -q '^failures = [1-9]' $(BUILD)/byte_take_broken.txt || (echo "byte take case missed the per-gear search"; false)
 
 # the whole-logic test again with a short step limit, which must end in a time-out
 $(BUILD)/phy_timeout_tb.vvp: tb/phy_tb.sv $(SOURCES) | $(BUILD)
