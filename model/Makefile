@@ -25,7 +25,8 @@ LINK := $(BUILD)/link.o $(BUILD)/training.o
 
 .PHONY: all test logic clean
 
-all: $(BUILD)/dobbit_model $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/dobbit_byte_model $(BUILD)/test_byte
+all: $(BUILD)/dobbit_model $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/dobbit_byte_model $(BUILD)/test_byte \
+     $(BUILD)/test_preamble
 
 $(BUILD):
 	mkdir -p $@
@@ -74,6 +75,9 @@ $(BUILD)/dobbit_byte_model: $(BUILD)/byte_main.o $(BUILD)/byte_link.o $(BUILD)/l
 $(BUILD)/test_byte: tests/test_byte.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_model.a $(VBYTE) $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
 
+$(BUILD)/test_preamble: tests/test_preamble.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_model.a $(VBYTE) $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
+
 $(BUILD)/test_model: tests/test_model.cpp $(EQUATIONS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -86,10 +90,11 @@ $(BUILD)/logic_bench: logic_bench.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_mo
 
 logic: $(BUILD)/logic_bench
 
-test: $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/test_byte
+test: $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/test_byte $(BUILD)/test_preamble
 	$(BUILD)/test_model
 	$(BUILD)/test_link
 	$(BUILD)/test_byte
+	$(BUILD)/test_preamble
 
 clean:
 	rm -rf $(BUILD)

@@ -247,6 +247,14 @@ void ByteLink::after_eval(bool wclk_rise, bool clk200_rise)
         if (strobe != dqs_o_)
             strobe_edge(now_, strobe, -1, -1);
     }
+    // dqs_oe reaches the DQS legs through the strobe's own write delay, as oe does each bit's
+    if (top_->dqs_oe != dqs_oe_) {
+        double t = now_ + options_.control_to_pad_ps + setup_.write_deskew_ps(dqs_write_code());
+        dqs_oe_ = top_->dqs_oe;
+        dqs_tx_.enable(t, dqs_oe_);
+        if (dqs_oe_)
+            preamble_.enable(t);
+    }
     if (top_->oe != oe_ || top_->en != en_) {
         double t = now_ + options_.control_to_pad_ps;
         for (int k = 0; k < byte_bits; ++k) {
@@ -357,7 +365,6 @@ void ByteLink::on_clk200_rise(double ck0_edge)
     for (int k = 0; k < byte_bits; ++k)
         delay[k] = setup_.write_deskew_ps(write_deskew_code(k));
     double strobe_delay = setup_.write_deskew_ps(dqs_write_code());
-    dqs_tx_.enable(first + strobe_delay, top_->dqs_oe);
     for (int i = 0; i < 8; ++i) {
         double t = first + i * ui_ps;
         int column = 0;
@@ -386,6 +393,8 @@ void ByteLink::dram_capture(double horizon)
     while (!strobe_slots_.empty() && strobe_slots_.front().near_ps < horizon) {
         StrobeSlot slot = strobe_slots_.front();
         strobe_slots_.pop_front();
+        preamble_.slot(slot.near_ps, slot.strobe, slot.strobe_oe,
+                       dram.index < 0 && !dram.seamless, ui_ps);
 
         if (dram.index < 0) {
             if (!slot.strobe_oe || slot.strobe == 0) {

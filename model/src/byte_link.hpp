@@ -116,6 +116,7 @@ public:
     const std::array<BitMargins, byte_bits>& margins() const { return margins_; }
     void reset_margins();
     long slicer_races() const { return slicer_races_; }
+    double shortest_preamble_ui() const { return preamble_.shortest_ui(); }
 
     std::vector<std::function<void(ByteLink&)>> on_wclk;
 
@@ -206,7 +207,8 @@ private:
     // transmit side and the DRAM's write capture
     std::array<TxDriver, byte_bits> dq_tx_;
     TxDriver dqs_tx_;
-    int oe_ = 0, en_ = 0;
+    int oe_ = 0, en_ = 0, dqs_oe_ = 0;
+    PreambleWatch preamble_;
     double write_flight_ps_ = 0.0;
     double write_cross_offset_ = 0.0;
     std::deque<StrobeSlot> strobe_slots_;

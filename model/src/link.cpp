@@ -230,7 +230,14 @@ void Link::after_eval(bool wclk_rise, bool clk200_rise)
         if (strobe != dqs_o_)
             strobe_edge(now_, strobe, -1, -1);
     }
-    // oe and en go straight to the legs, whichever clock edge moves them
+    // oe, en and dqs_oe go straight to the legs, whichever clock edge moves them
+    if (top_->dqs_oe != dqs_oe_) {
+        double t = now_ + options_.control_to_pad_ps;
+        dqs_oe_ = top_->dqs_oe;
+        dqs_tx_.enable(t, dqs_oe_);
+        if (dqs_oe_)
+            preamble_.enable(t);
+    }
     if (top_->oe != oe_ || top_->en != en_) {
         double t = now_ + options_.control_to_pad_ps;
         if (top_->oe && !oe_)
@@ -333,10 +340,8 @@ void Link::on_clk200_rise(double ck0_edge)
     dq_tx_.set_codes(top_->p, top_->n, pairs, top_->r);
     dqs_tx_.set_codes(top_->p, top_->n, 0, 0);
 
-    // dqs_oe comes with its word through the serialiser
     int d = top_->d, strobe = top_->dqs_d;
     double first = ck0_edge + params_.tx_latency_ps;
-    dqs_tx_.enable(first, top_->dqs_oe);
     for (int k = 0; k < 8; ++k) {
         double t = first + k * ui_ps;
         dq_tx_.bit(t, (d >> k) & 1);
@@ -359,6 +364,8 @@ void Link::dram_capture(double horizon)
     while (!strobe_slots_.empty() && strobe_slots_.front().near_ps < horizon) {
         StrobeSlot slot = strobe_slots_.front();
         strobe_slots_.pop_front();
+        preamble_.slot(slot.near_ps, slot.strobe, slot.strobe_oe,
+                       dram.index < 0 && !dram.seamless, ui_ps);
 
         if (dram.index < 0) {
             if (!slot.strobe_oe || slot.strobe == 0) {
@@ -419,6 +426,30 @@ void Link::dram_capture(double horizon)
             dram.seamless = true;
         }
     }
+}
+
+void PreambleWatch::slot(double near_ps, int strobe, int oe, bool first_edge, double ui_ps)
+{
+    while (enables_.size() > 1 && enables_[1] <= near_ps)
+        enables_.pop_front();
+    if (!oe) {
+        low_ = false;
+        return;
+    }
+    if (!strobe) {
+        if (!low_) {
+            double on = !enables_.empty() && enables_.front() <= near_ps ? enables_.front() : near_ps;
+            low_since_ = std::max(on, high_end_);
+            low_ = true;
+        }
+        return;
+    }
+    if (first_edge) {
+        double preamble = low_ ? (near_ps - low_since_) / ui_ps : 0.0;
+        shortest_ui_ = shortest_ui_ < 0.0 ? preamble : std::min(shortest_ui_, preamble);
+    }
+    low_ = false;
+    high_end_ = near_ps + ui_ps;
 }
 
 void Link::sample_bit(BitEvent::Kind kind, double t, double volts, double threshold,

@@ -85,6 +85,25 @@ struct MarginScan {
     std::vector<std::vector<double>> slopes;
 };
 
+// How long the bench DRAM sees DQS driven low before the first strobe edge of each burst,
+// counted at the controller pad from the later of the driver's enable and the last high bit
+class PreambleWatch {
+public:
+    void enable(double t_ps) { enables_.push_back(t_ps); }
+    // every strobe slot in time order; first_edge marks a rising strobe that would start a
+    // burst after a gap
+    void slot(double near_ps, int strobe, int oe, bool first_edge, double ui_ps);
+    // negative before the first burst
+    double shortest_ui() const { return shortest_ui_; }
+
+private:
+    std::deque<double> enables_;
+    bool low_ = false;
+    double low_since_ = 0.0;
+    double high_end_ = -1e300;
+    double shortest_ui_ = -1.0;
+};
+
 class Link {
 public:
     Link(const Params& params, const LinkOptions& options = {});
@@ -147,6 +166,7 @@ public:
     // decisions that reached deser4 later than its clock less setup, and collisions below, both
     // counted since reset_ber()
     long slicer_races() const { return slicer_races_; }
+    double shortest_preamble_ui() const { return preamble_.shortest_ui(); }
     // controller drive windows that overlapped a read answer at the controller pad
     long collisions() const { return collisions_; }
     std::pair<double, double> gate_window(const ReadBurst& read) const;
@@ -252,7 +272,8 @@ private:
 
     // transmit side and the DRAM's write capture
     TxDriver dq_tx_, dqs_tx_;
-    int oe_ = 0, en_ = 0;
+    int oe_ = 0, en_ = 0, dqs_oe_ = 0;
+    PreambleWatch preamble_;
     double drive_start_ = 0.0;
     std::deque<std::pair<double, double>> driven_, answered_;
     long collisions_ = 0;

@@ -344,6 +344,9 @@ int main(int argc, char** argv)
     }
     figure("gate_open_ps", "%.0f", gate.first);
     figure("gate_close_ps", "%.0f", gate.second);
+    // left out when no burst was written, so its row fails as not measured
+    if (link.shortest_preamble_ui() >= 0.0)
+        figure("write_preamble_ui", "%.2f", link.shortest_preamble_ui());
     figure("slicer_races", "%.0f", link.slicer_races());
     figure("bus_collisions", "%.0f", link.collisions());
     figure("bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));
