@@ -7,8 +7,8 @@ through its registers, as it would on the chip, and then the model sends a long 
 latency.
 
 ```
-make -C model            # build/model/dobbit_model, dobbit_byte_model and the three test programs
-make -C model test       # test_model, test_link and test_byte end with "N passed, M failed"
+make -C model            # build/model/dobbit_model, dobbit_byte_model and the four test programs
+make -C model test       # test_model, test_link, test_byte and test_preamble end with "N passed, M failed"
 build/model/dobbit_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/tt
 python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25c_1v80"
 ```
@@ -29,14 +29,15 @@ all the inputs of that step applied together.
 
 ## Transmit
 
-At every clk200 rising edge the model reads `d[7:0]`, `dqs_d[7:0]` and `dqs_oe`. Bit k of the word
+At every clk200 rising edge the model reads `d[7:0]` and `dqs_d[7:0]`. Bit k of the word
 starts at the near pad at
 
     t_k = t(ck0 edge) + tx_latency_ps + k UI
 
-`oe` and `en` go straight to the legs and take effect 300 ps after they change. `dqs_oe` goes
-with its own strobe word through the serialiser, so a word with `dqs_oe` low leaves the strobe pad
-undriven.
+`oe`, `en` and `dqs_oe` go straight to the legs and take effect 300 ps after they change, whichever
+clock edge moves them. The logic registers all three on clk200_b, half a period after the first
+byte and one and a half periods after the last, so the strobe is driven low for about 4 UI before
+its first edge.
 
 The driver is a Thevenin source. Its impedance comes from the trim codes through the leg table:
 one leg's conductance is interpolated linearly in code between the measured codes (the legs are
@@ -69,7 +70,9 @@ The DRAM waits for a strobe preamble of at least 2 UI low with the strobe driven
 next 64 bits, starting at the first rising strobe edge. Each bit is sampled at vdd/2, 0.5 UI after
 its own strobe crossing at the far pad, and a strobe that does not toggle keeps its last crossing
 plus one UI. A burst that follows directly without a preamble is taken too. The last complete
-burst is the DRAM's memory, and every read returns it.
+burst is the DRAM's memory, and every read returns it. The model keeps the shortest preamble the
+DRAM saw, from the later of the strobe driver's enable and the end of its last high bit to the
+first rising strobe bit, over every burst that did not follow straight on from another.
 
 ## Receive
 
@@ -142,6 +145,7 @@ file or a write eye it cannot measure, and 2 on a bad command line.
 | `gate_open_ps`, `gate_close_ps` | gate edges relative to the first read bit at the controller pad |
 | `outb_margin_ps`, `clk4d_margin_ps`, `slicer_races` | receive timing checks |
 | `bus_collisions` | times the controller drove DQ while a read answer was at its pad, in the long run |
+| `write_preamble_ui` | shortest strobe preamble at the bench DRAM over every write of the run (training included), left out when no burst was written |
 | `bits_per_cpu_s` | speed of the long run |
 
 Files in DIR: `trained.txt` (codes for the lane and its predicted timing), `model_figures.txt` (the
@@ -185,7 +189,12 @@ comparator and its offset sense, and parameter files with a missing, garbled or 
 each of which must fail. `test_link` runs the Verilated logic on a made-up channel (a 1 ns line
 behind a 40 ps RC): training, a burst written and read back, the write launch against the ck0
 grid, the read arrival against the round-trip delay, a write driven into a read answer (one
-collision), a missing resistor and a comparator offset.
+collision), a missing resistor and a comparator offset. `test_preamble` checks the preamble watch
+on known strobe slots (4 UI from the enable, 2 UI from the end of a high bit, none when the driver
+comes on with the first edge, the shorter of two bursts in both orders, a seamless burst left out),
+then trains the single bit and writes a byte burst at the DQS write codes 0 and 63 on the tt, ss
+and ff parameter files in `tests/cases`, each of which must give at least 2 UI, and refuses a
+missing parameter file.
 
 ## Byte lane
 
