@@ -2,7 +2,8 @@
 //
 // Each edge of the gate has its own position: a clk200 count toggles a flop, a clk200_b flop
 // can delay it by half a period, and a fixed chain ck0, ck270, ck180, ck90 (three quarters of
-// a 400 MHz period a hop) retimes it, with the phase picking the tap. The gate is the XOR of
+// a 400 MHz period a hop) retimes it, with the phase picking the tap. ck0 samples both toggle
+// copies and the half is chosen behind it, so the hop from clk200 holds no logic. The gate is the XOR of
 // the open and close chains, so it opens at the trained position and closes 65 UI later. rxen
 // and term rise before the gate opens and drop after the last gate closes, and a gate that
 // opens in the meantime cancels the drop.
@@ -47,7 +48,12 @@ module gate (
                                           close_of(3'd4), close_of(3'd3), close_of(3'd2),
                                           close_of(3'd1), close_of(3'd0)};
 
-  function automatic logic [33:0] position_fields(input logic [7:0] sample);
+  // taps {ck90, ck180, ck270, ck0 of the clk200_b copy, ck0 of the clk200 copy}
+  function automatic logic [4:0] tap_select(input logic half, input logic [1:0] phase);
+    return (phase == 2'd0) ? (half ? 5'b00010 : 5'b00001) : 5'(5'b00010 << phase);
+  endfunction
+
+  function automatic logic [35:0] position_fields(input logic [7:0] sample);
     logic [14:0] close;
     logic [5:0] coarse;
     close = CLOSE_TABLE[15 * sample[2:0] +: 15];
@@ -57,17 +63,17 @@ module gate (
             (coarse == 6'd0) ? 6'd0 : coarse - 6'd1,
             sample[2],
             close[8],
-            4'd1 << sample[1:0],
-            4'd1 << close[7:6],
+            tap_select(sample[2], sample[1:0]),
+            tap_select(close[8], close[7:6]),
             close[5:0]};
   endfunction
 
-  localparam logic [33:0] FIELDS_RESET = position_fields(GATE_POSITION_RESET);
+  localparam logic [35:0] FIELDS_RESET = position_fields(GATE_POSITION_RESET);
 
-  logic [33:0] fields;
+  logic [35:0] fields;
   logic [5:0] open_coarse, close_coarse, term_coarse;
   logic       open_half, close_half;
-  logic [3:0] open_select, close_select;
+  logic [4:0] open_select, close_select;
   logic [2:0] rxen_hold, term_hold;
 
   always_ff @(posedge clk200 or negedge rst_n)
@@ -138,17 +144,21 @@ module gate (
     end
 
   // retiming chains
-  logic [3:0] open_tap, close_tap;
-  logic open_ck0, open_ck270, open_ck180, open_ck90;
-  logic close_ck0, close_ck270, close_ck180, close_ck90;
+  logic [4:0] open_tap, close_tap;
+  logic open_ck0, open_ck0_b, open_ck270, open_ck180, open_ck90;
+  logic close_ck0, close_ck0_b, close_ck270, close_ck180, close_ck90;
 
   always_ff @(posedge ck0 or negedge rst_n)
     if (!rst_n) begin
       open_ck0 <= 1'b0;
+      open_ck0_b <= 1'b0;
       close_ck0 <= 1'b0;
+      close_ck0_b <= 1'b0;
     end else begin
-      open_ck0 <= open_half ? open_toggle_b : open_toggle;
-      close_ck0 <= close_half ? close_toggle_b : close_toggle;
+      open_ck0 <= open_toggle;
+      open_ck0_b <= open_toggle_b;
+      close_ck0 <= close_toggle;
+      close_ck0_b <= close_toggle_b;
     end
 
   always_ff @(posedge ck270 or negedge rst_n)
@@ -156,8 +166,8 @@ module gate (
       open_ck270 <= 1'b0;
       close_ck270 <= 1'b0;
     end else begin
-      open_ck270 <= open_ck0;
-      close_ck270 <= close_ck0;
+      open_ck270 <= open_half ? open_ck0_b : open_ck0;
+      close_ck270 <= close_half ? close_ck0_b : close_ck0;
     end
 
   always_ff @(posedge ck180 or negedge rst_n)
@@ -178,8 +188,8 @@ module gate (
       close_ck90 <= close_ck180;
     end
 
-  assign open_tap = {open_ck90, open_ck180, open_ck270, open_ck0};
-  assign close_tap = {close_ck90, close_ck180, close_ck270, close_ck0};
+  assign open_tap = {open_ck90, open_ck180, open_ck270, open_ck0_b, open_ck0};
+  assign close_tap = {close_ck90, close_ck180, close_ck270, close_ck0_b, close_ck0};
   assign gate = (|(open_tap & open_select)) ^ (|(close_tap & close_select));
 
   // rxen and term
