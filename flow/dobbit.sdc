@@ -10,8 +10,19 @@ create_clock -name ck90 -period 2.5 -waveform {0.625 1.875} [get_ports ck90]
 create_clock -name ck180 -period 2.5 -waveform {1.25 2.5} [get_ports ck180]
 create_clock -name ck270 -period 2.5 -waveform {1.875 3.125} [get_ports ck270]
 
-# clk200 and clk200_b come from ckdiv on ck0. No bench result gives the ck0 to clk200 delay, so
-# they are taken as aligned with ck0 at the ports.
+# clk200 and clk200_b come from ckdiv on ck0, so they follow ck0 at the ports by ckdiv's delay.
+# The latest of each edge comes from the txser_window bench of commit dd74ced (schematic, ckdiv
+# loaded as in the lane) at ss_125c_1v71 or at the same corner at -40 C, whichever is later:
+# clk200 rise 313.8 ps (-40 C), fall 300.2 ps (125 C), clk200_b rise 306.4 ps and fall 320.6 ps
+# (125 C). The earliest is ckdiv_delay_ps at ff_m40c_1v89 in the model's parameter file in
+# tests/cases (192.7 ps, the clk200 rise). No run gives the other edges at ff. At both slow
+# corners they lie within 36 ps of the rise, so every edge takes 192.7 less 36 ps, rounded down
+# to 0.150 ns, as its earliest.
+set_clock_latency -source -max -rise 0.314 [get_clocks clk200]
+set_clock_latency -source -max -fall 0.301 [get_clocks clk200]
+set_clock_latency -source -max -rise 0.307 [get_clocks clk200_b]
+set_clock_latency -source -max -fall 0.321 [get_clocks clk200_b]
+set_clock_latency -source -min 0.150 [get_clocks {clk200 clk200_b}]
 
 # The strobe domain runs at a quarter of the 800 MHz strobe with no fixed phase to the others.
 # clk4d follows clk4 by 5 ns less "clk4d before the next load" of the deser bench: 5000 - 3688 ps
@@ -37,18 +48,21 @@ set_input_delay -min 0 {*}$wclk_tree $controller_inputs
 set_output_delay -max 2 {*}$wclk_tree $controller_outputs
 set_output_delay -min 0 {*}$wclk_tree $controller_outputs
 
-# Transmit data: the txser bench drives da and db 0.2 to 1.5 ns after the clk200 rise, and ser2
-# takes both on the fall. Its figures (ser2 clock to q 200, 264 and 156 ps at tt, ss and ff, on
-# the cells of commit a069b26, which 6be6829 keeps, schematic) hold for that window only. The
-# write strobe goes through the same serialiser.
-set serialiser_inputs [get_ports {d[*] dqs_d[*] dqs_oe}]
-set_output_delay -max 3.5 -clock clk200 $serialiser_inputs
+# Transmit data and the write strobe pattern: ser2 takes da and db on the clk200 fall. The latest
+# launch that still gives every bit right at din is 2513 ps after the clk200 rise at ckdiv's
+# output at ss_125c_1v71 and -40 C, the worse of the two slow corners (2544 ps at 125 C), from the
+# same txser_window runs. The next word may come as early as 2398 ps before its own rise there,
+# so holding it to 0.2 ns after the rise, the start of the txser bench's own window, is tighter.
+set serialiser_inputs [get_ports {d[*] dqs_d[*]}]
+set_output_delay -max [expr {5.0 - 2.513}] -clock clk200 $serialiser_inputs
 set_output_delay -min -0.2 -clock clk200 $serialiser_inputs
 
-# Driver enables: oe rises half a clk200 period before the first bit leaves ser4 and falls one
-# period after the last, so it is given half a period. No bench gives the legs' enable timing.
-set_output_delay -max 2.5 -clock clk200_b [get_ports {oe en}]
-set_output_delay -min 0 -clock clk200_b [get_ports {oe en}]
+# Driver enables: oe and dqs_oe rise half a clk200 period before the first bit leaves ser4 and
+# fall one period after the last, so they are given half a period. No bench gives the legs'
+# enable timing.
+set driver_enables [get_ports {oe en dqs_oe}]
+set_output_delay -max 2.5 -clock clk200_b $driver_enables
+set_output_delay -min 0 -clock clk200_b $driver_enables
 
 # Codes, termination and rxen change only with nothing in flight. No bench gives a setup for
 # them, so each is held to its clock's period.
@@ -77,13 +91,39 @@ set_max_delay 2.5 -ignore_clock_latency -from [get_clocks {ck0 ck90 ck180 ck270}
 set_false_path -hold -to [get_ports gate]
 
 # crossings
-# Take edges of clk200 lie 2.5 to 7.5 ns after a wclk rise (tx_gear). Every wclk signal into
-# clk200 is either taken only on a take edge or sampled on every edge and used only from a take
-# edge's sample, so it has the 2.5 ns of the worst phase.
-set_max_delay 2.5 -from [get_clocks wclk] -to [get_clocks clk200]
+# The phase search's own skew: clk200_b's latest latency at the clock pin of take_phase's wclk
+# flop less wclk's earliest arrival at its D pin, at the worse corner. A positive skew makes the
+# search see wclk early, so the take edge comes that much sooner after a wclk rise at the wclk
+# tree. A negative one would give time and is not counted.
+proc take_phase_skew {} {
+  set flop [get_cells {u_take_phase.wclk_at_fall*}]
+  if {[llength $flop] != 1} { error "take_phase_skew: [llength $flop] flops match the phase search" }
+  sta::worst_slack_cmd max
+  set clock_pin [lindex [get_pins -of_objects $flop -filter "lib_pin_name == CLK"] 0]
+  set data_pin [lindex [get_pins -of_objects $flop -filter "lib_pin_name == D"] 0]
+  set latest [::clock_arrival::edges [lindex [$clock_pin vertices] 0] rise max]
+  set earliest [::clock_arrival::edges [lindex [$data_pin vertices] 0] rise min]
+  set skew 0.0
+  set corners 0
+  dict for {key latency} $latest {
+    lassign $key clock corner
+    if {$clock ne "clk200_b"} continue
+    if {![dict exists $earliest [list wclk $corner rise]]} { error "take_phase_skew: no wclk arrival at $corner" }
+    set skew [expr {max($skew, $latency - [dict get $earliest [list wclk $corner rise]])}]
+    incr corners
+  }
+  if {!$corners} { error "take_phase_skew: no clk200_b latency at the phase search" }
+  return [sta::time_sta_ui $skew]
+}
+set take_skew [take_phase_skew]
+
+# Take edges of clk200 lie 2.5 to 7.5 ns after a wclk rise as the search sees it. Every wclk
+# signal into clk200 is either taken only on a take edge or sampled on every edge and used only
+# from a take edge's sample, so it has the 2.5 ns of the worst phase less the search's skew.
+set_max_delay [expr {2.5 - $take_skew}] -from [get_clocks wclk] -to [get_clocks clk200]
 set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk200]
 
-# tx_gear samples wclk itself as data on clk200_b, followed by a second stage on clk200
+# take_phase samples wclk itself as data on clk200_b, followed by a second stage on clk200
 set_max_delay 2.5 -from [get_clocks wclk] -to [get_clocks clk200_b]
 set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk200_b]
 
@@ -101,7 +141,7 @@ set_false_path -hold -from [get_clocks clk4d] -to [get_clocks wclk]
 set_max_delay 2.5 -from [get_clocks clk200] -to [get_clocks clk4d]
 set_false_path -hold -from [get_clocks clk200] -to [get_clocks clk4d]
 
-# rst_n is released with the controller idle. Within a wclk period of the release only tx_gear's
+# rst_n is released with the controller idle. Within a wclk period of the release only the
 # phase search moves, and a cycle's difference there moves its lock by one clk200 period, so
 # the release is held to that period in every domain and has no removal check.
 set_max_delay 10 -from [get_ports rst_n]
