@@ -31,6 +31,9 @@ set_clock_latency -source -min 0.150 [get_clocks {clk200 clk200_b}]
 create_clock -name clk4 -period 5 [get_ports clk4]
 create_clock -name clk4d -period 5 -waveform {1.312 3.812} [get_ports clk4d]
 
+# loads of the analog inputs that every output reaches, measured with the lane's fan-out
+source $::env(DOBBIT_FLOW)/port_loads.sdc
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
