@@ -97,22 +97,15 @@ module rx_gear (
   end
 
   // Falling-edge sample for odd offsets. It is taken on every falling edge, because rdata reads
-  // it only when start or in_burst, which hold across the half period before. A burst's first
-  // window and the running word's window are formed apart and start picks last, so neither
-  // start nor the word's select goes through the other on the half period.
-  logic [23:0] fall_sample, first_window, running_window;
-
-  always_comb begin
-    first_window = base ? window(1'b1, 2'd0) : window(1'b0, 2'd0);
-    running_window = burst_base_fall ? window(1'b1, word) : window(1'b0, word);
-  end
+  // it only when start or in_burst, which hold across the half period before.
+  logic [23:0] fall_sample;
 
   always_ff @(negedge wclk or negedge rst_n)
     if (!rst_n) begin
       fall_sample <= '0;
       burst_base_fall <= 1'b0;
     end else begin
-      fall_sample <= start ? first_window : running_window;
+      fall_sample <= (start ? base : burst_base_fall) ? window_high : window_low;
       if (start) burst_base_fall <= base;
     end
 
