@@ -69,7 +69,7 @@ module tx_gear (
   assign stage = taken ? taken_word : held_stage;
 
   // bytes
-  logic byte_valid_d, drive;
+  logic byte_valid_d, drive, drive_d;
 
   always_ff @(posedge clk200 or negedge rst_n)
     if (!rst_n) begin
@@ -78,12 +78,14 @@ module tx_gear (
       byte_valid <= 1'b0;
       byte_valid_d <= 1'b0;
       drive <= 1'b0;
+      drive_d <= 1'b0;
     end else begin
       held_stage <= stage;
       held_valid <= stage_valid;
       byte_valid <= stage_valid;
       byte_valid_d <= byte_valid;
       drive <= stage_valid | byte_valid;
+      drive_d <= drive;
     end
 
   // The bytes leave on the fall of clk200_b, which ckdiv makes at the clk200 rise. Its short
@@ -106,6 +108,8 @@ module tx_gear (
       en <= drive & boost_en;
     end
 
-  assign busy = stage_valid | byte_valid | byte_valid_d | oe;
+  // busy covers oe, which falls half a period after drive, from clk200 flops alone, because it
+  // turns the read termination off and term is timed against clk200
+  assign busy = stage_valid | byte_valid | byte_valid_d | drive_d;
 
 endmodule
