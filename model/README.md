@@ -332,32 +332,33 @@ and `byte_residual_skew_ps` is the spread of those arrivals. The write residual 
 
 The figures below are from `dobbit_byte_model` (model) on `tests/cases/params_*.txt`, 1,000,064 bits a bit. Training
 closed with no time-out at every corner, and the long run had no error in 8,000,512 bits, in
-9 to 13 CPU s, of which training took 1.1 to 1.6 s (44,000 to 50,000 wclk cycles, against 18,000
-to 24,000 without the write deskew). The read codes
+14 to 17 CPU s with the machine shared, of which training took 2.4 to 2.8 s (44,557 to 50,620
+wclk cycles). These runs are of commit 41d3c02, where the DQS driver turns on about 4 UI before
+the first strobe edge. The read codes
 are those the read deskew found before the write deskew was added. `--write-deskew off` gives the
 untrained write margins, the same as the byte had without write deskew.
 
 | corner | read codes DQ0 to DQ7 | write codes DQ0 to DQ7 | DQS code |
 |---|---|---|---|
-| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 15 32 7 23 0 28 12 19 | 12 |
-| ss_125c_1v71 | 15 32 6 23 0 27 11 19 | 15 31 7 23 0 27 12 19 | 12 |
-| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 11 |
+| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 14 31 6 22 0 27 12 18 | 12 |
+| ss_125c_1v71 | 15 32 6 23 0 27 11 19 | 14 31 6 22 0 27 12 18 | 12 |
+| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 12 |
 
 | worst write margin at the DRAM (mV) | DQ0 | DQ1 | DQ2 | DQ3 | DQ4 | DQ5 | DQ6 | DQ7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, write codes 0 | 149.4 | 25.3 | 110.5 | 101.3 | 75.4 | 59.8 | 138.3 | 133.8 |
-| tt, trained | 135.4 | 134.4 | 135.4 | 135.4 | 138.3 | 134.4 | 138.3 | 135.4 |
-| ss, write codes 0 | 139.9 | 24.2 | 102.9 | 93.9 | 69.6 | 56.0 | 129.3 | 123.9 |
-| ss, trained | 126.6 | 130.2 | 126.6 | 126.6 | 129.3 | 130.2 | 129.3 | 126.6 |
-| ff, write codes 0 | 158.9 | 26.9 | 118.2 | 107.4 | 81.5 | 63.5 | 147.2 | 142.2 |
-| ff, trained | 144.2 | 143.2 | 144.2 | 144.2 | 142.2 | 143.2 | 142.2 | 144.2 |
+| tt, write codes 0 | 163.1 | 65.6 | 126.1 | 139.0 | 92.7 | 100.2 | 152.5 | 168.0 |
+| tt, trained | 154.3 | 153.4 | 154.3 | 154.3 | 152.5 | 153.4 | 152.5 | 154.3 |
+| ss, write codes 0 | 152.7 | 58.7 | 117.5 | 126.3 | 85.8 | 90.3 | 142.6 | 152.8 |
+| ss, trained | 144.3 | 143.5 | 144.3 | 144.3 | 142.6 | 143.5 | 142.6 | 144.3 |
+| ff, write codes 0 | 173.7 | 74.2 | 135.1 | 151.9 | 100.3 | 110.6 | 162.6 | 182.7 |
+| ff, trained | 164.5 | 163.6 | 164.5 | 164.5 | 162.6 | 163.6 | 162.6 | 164.5 |
 
-The arrivals at the DRAM spread over 5.0, 5.0 and 2.5 ps after training, against 195 ps before.
-The worst bit's write margin goes from 25.3 to 134.4 mV at tt, and its error-rate estimate from
-10^-3.8 to 10^-36.7. DQ0, which sat near the voltage peak of the asymmetric eye, loses 13 to
-15 mV, and DQ6, which sat in the middle already, keeps its margin at tt and ss and loses 5 mV at
-ff. Their error-rate estimates improve or hold (DQ0 from 10^-26.2 to 10^-37.5 at tt). Read margins are unchanged, the
-worst being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
+The arrivals at the DRAM spread over 2.5 ps after training at every corner, against 195 ps
+before. The worst bit's write margin goes from 65.6 to 152.5 mV at tt, and DQ1's error-rate
+estimate from 10^-6.1 to 10^-52.4. DQ0 and DQ7, which sat near the voltage peak of the
+asymmetric eye, lose 8 to 18 mV, and DQ6, which sat in the middle already, keeps its margin. DQ0's
+error-rate estimate goes from 10^-55.6 to 10^-53.2 at tt. Read margins are unchanged, the worst
+being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
 DESKEW_TIMEOUT and WDESKEW_TIMEOUT at every corner, and the other seven bits train to the same
 codes as above and carry no error.
 
