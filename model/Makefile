@@ -6,7 +6,7 @@ MEAS := ../build/meas
 VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 
 REL_CAL ?= ../rtl/rel_cal.sv
-RTL := $(addprefix ../rtl/,dobbit_pkg.sv prbs7.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv \
+RTL := $(addprefix ../rtl/,dobbit_pkg.sv prbs7.sv take_phase.sv tx_gear.sv dqs_wr.sv gate.sv rx_gear.sv regs.sv \
          train.sv zq_cal.sv) $(REL_CAL) ../rtl/dobbit_phy.sv
 OBJ_DIR := $(BUILD)/obj_dir
 VTOP := $(OBJ_DIR)/Vdobbit_phy__ALL.a
@@ -25,7 +25,8 @@ LINK := $(BUILD)/link.o $(BUILD)/training.o
 
 .PHONY: all test logic clean
 
-all: $(BUILD)/dobbit_model $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/dobbit_byte_model $(BUILD)/test_byte
+all: $(BUILD)/dobbit_model $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/dobbit_byte_model $(BUILD)/test_byte \
+     $(BUILD)/test_preamble
 
 $(BUILD):
 	mkdir -p $@
@@ -77,6 +78,9 @@ $(BUILD)/dobbit_byte_model: $(BUILD)/byte_main.o $(BUILD)/byte_link.o $(BUILD)/l
 $(BUILD)/test_byte: tests/test_byte.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_model.a $(VBYTE) $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
 
+$(BUILD)/test_preamble: tests/test_preamble.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_model.a $(VBYTE) $(VTOP)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@
+
 $(BUILD)/test_model: tests/test_model.cpp $(EQUATIONS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -89,10 +93,11 @@ $(BUILD)/logic_bench: logic_bench.cpp $(BUILD)/byte_link.o $(BUILD)/libdobbit_mo
 
 logic: $(BUILD)/logic_bench
 
-test: $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/test_byte
+test: $(BUILD)/test_model $(BUILD)/test_link $(BUILD)/test_byte $(BUILD)/test_preamble
 	$(BUILD)/test_model
 	$(BUILD)/test_link
 	$(BUILD)/test_byte
+	$(BUILD)/test_preamble
 
 clean:
 	rm -rf $(BUILD)

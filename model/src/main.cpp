@@ -170,7 +170,7 @@ const char* const trained_figures[] = {
     "driver_pullup_ohm", "driver_pulldown_ohm", "boost_width_ui", "write_latency_wclk", "read_latency_wclk",
     "latency_wclk", "long_incomplete_bursts", "long_write_errors", "long_read_errors", "long_errors",
     "long_bits", "ber_write_log10", "ber_read_log10", "ber_log10", "model_write_eye_mv", "model_write_eye_ui",
-    "model_write_eye_errors", "gate_open_ps", "gate_close_ps", "slicer_races", "bus_collisions",
+    "model_write_eye_errors", "gate_open_ps", "gate_close_ps", "write_preamble_ui", "slicer_races", "bus_collisions",
     "bits_per_cpu_s"};
 
 // exit status when training fails, at the trained phase or at another arrival phase, and when
@@ -412,6 +412,10 @@ int main(int argc, char** argv)
         for (const char* name : {"gate_open_ps", "gate_close_ps"})
             figures.missing(name, "no gate window around the lane's read");
     }
+    if (link.shortest_preamble_ui() >= 0.0)
+        figures.add("write_preamble_ui", "%.2f", link.shortest_preamble_ui());
+    else
+        figures.missing("write_preamble_ui", "no write burst reached the bench DRAM");
     figures.add("slicer_races", "%.0f", link.slicer_races());
     figures.add("bus_collisions", "%.0f", link.collisions());
     figures.add("bits_per_cpu_s", "%.0f", bits / std::max(long_cpu, 1e-3));

@@ -7,8 +7,8 @@ through its registers, as it would on the chip, and then the model sends a long 
 latency.
 
 ```
-make -C model            # build/model/dobbit_model, dobbit_byte_model and the three test programs
-make -C model test       # test_model, test_link and test_byte end with "N passed, M failed"
+make -C model            # build/model/dobbit_model, dobbit_byte_model and the four test programs
+make -C model test       # test_model, test_link, test_byte and test_preamble end with "N passed, M failed"
 build/model/dobbit_model --params tests/cases/params_tt_25c_1v80.txt --out build/model/tt
 python3 model/plot_model.py build/model/tt --out doc/plots --label "model, tt_25c_1v80"
 ```
@@ -30,14 +30,15 @@ all the inputs of that step applied together.
 
 ## Transmit
 
-At every clk200 rising edge the model reads `d[7:0]`, `dqs_d[7:0]` and `dqs_oe`. Bit k of the word
+At every clk200 rising edge the model reads `d[7:0]` and `dqs_d[7:0]`. Bit k of the word
 starts at the near pad at
 
     t_k = t(ck0 edge) + tx_latency_ps + k UI
 
-`oe` and `en` go straight to the legs and take effect 300 ps after they change. `dqs_oe` goes
-with its own strobe word through the serialiser, so a word with `dqs_oe` low leaves the strobe pad
-undriven.
+`oe`, `en` and `dqs_oe` go straight to the legs and take effect 300 ps after they change, whichever
+clock edge moves them. The logic registers all three on clk200_b, half a period after the first
+byte and one and a half periods after the last, so the strobe is driven low for about 4 UI before
+its first edge.
 
 The driver is a Thevenin source. Its impedance comes from the trim codes through the leg table:
 one leg's conductance is interpolated linearly in code between the measured codes (the legs are
@@ -70,7 +71,9 @@ The DRAM waits for a strobe preamble of at least 2 UI low with the strobe driven
 next 64 bits, starting at the first rising strobe edge. Each bit is sampled at vdd/2, 0.5 UI after
 its own strobe crossing at the far pad, and a strobe that does not toggle keeps its last crossing
 plus one UI. A burst that follows directly without a preamble is taken too. The last complete
-burst is the DRAM's memory, and every read returns it.
+burst is the DRAM's memory, and every read returns it. The model keeps the shortest preamble the
+DRAM saw, from the later of the strobe driver's enable and the end of its last high bit to the
+first rising strobe bit, over every burst that did not follow straight on from another.
 
 ## Receive
 
@@ -151,6 +154,7 @@ removes the result files of an earlier run in the same folder first.
 | `gate_open_ps`, `gate_close_ps` | gate edges relative to the first read bit at the controller pad |
 | `outb_margin_ps`, `clk4d_margin_ps`, `slicer_races` | receive timing checks |
 | `bus_collisions` | times the controller drove DQ while a read answer was at its pad, in the long run |
+| `write_preamble_ui` | shortest strobe preamble at the bench DRAM over every write of the run (training included), left out when no burst was written |
 | `bits_per_cpu_s` | speed of the long run |
 
 Files in DIR: `trained.txt` (codes for the lane and its predicted timing), `model_figures.txt` (the
@@ -218,7 +222,12 @@ comparator and its offset sense, and parameter files with a missing, garbled or 
 each of which must fail. `test_link` runs the Verilated logic on a made-up channel (a 1 ns line
 behind a 40 ps RC): training, a burst written and read back, the write launch against the ck0
 grid, the read arrival against the round-trip delay, a write driven into a read answer (one
-collision), a missing resistor and a comparator offset.
+collision), a missing resistor and a comparator offset. `test_preamble` checks the preamble watch
+on known strobe slots (4 UI from the enable, 2 UI from the end of a high bit, none when the driver
+comes on with the first edge, the shorter of two bursts in both orders, a seamless burst left out),
+then trains the single bit and writes a byte burst at the DQS write codes 0 and 63 on the tt, ss
+and ff parameter files in `tests/cases`, each of which must give at least 2 UI, and refuses a
+missing parameter file.
 
 The statistical eye has its own known answers in `test_model`, each against Q from `erfc`: a flat
 margin of 10 mV gives Q(m / sigma_v), also at twice the noise and with the margin shifted; a linear
@@ -381,32 +390,33 @@ program exits with status 3 after the long run.
 
 The figures below are from `dobbit_byte_model` (model) on `tests/cases/params_*.txt`, 1,000,064 bits a bit. Training
 closed with no time-out at every corner, and the long run had no error in 8,000,512 bits, in
-9 to 13 CPU s, of which training took 1.1 to 1.6 s (44,000 to 50,000 wclk cycles, against 18,000
-to 24,000 without the write deskew). The read codes
+14 to 17 CPU s with the machine shared, of which training took 2.4 to 2.8 s (44,557 to 50,620
+wclk cycles). These runs are of commit 41d3c02, where the DQS driver turns on about 4 UI before
+the first strobe edge. The read codes
 are those the read deskew found before the write deskew was added. `--write-deskew off` gives the
 untrained write margins, the same as the byte had without write deskew.
 
 | corner | read codes DQ0 to DQ7 | write codes DQ0 to DQ7 | DQS code |
 |---|---|---|---|
-| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 15 32 7 23 0 28 12 19 | 12 |
-| ss_125c_1v71 | 15 32 6 23 0 27 11 19 | 15 31 7 23 0 27 12 19 | 12 |
-| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 11 |
+| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 14 31 6 22 0 27 12 18 | 12 |
+| ss_125c_1v71 | 15 32 6 23 0 27 11 19 | 14 31 6 22 0 27 12 18 | 12 |
+| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 12 |
 
 | worst write margin at the DRAM (mV) | DQ0 | DQ1 | DQ2 | DQ3 | DQ4 | DQ5 | DQ6 | DQ7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, write codes 0 | 149.4 | 25.3 | 110.5 | 101.3 | 75.4 | 59.8 | 138.3 | 133.8 |
-| tt, trained | 135.4 | 134.4 | 135.4 | 135.4 | 138.3 | 134.4 | 138.3 | 135.4 |
-| ss, write codes 0 | 139.9 | 24.2 | 102.9 | 93.9 | 69.6 | 56.0 | 129.3 | 123.9 |
-| ss, trained | 126.6 | 130.2 | 126.6 | 126.6 | 129.3 | 130.2 | 129.3 | 126.6 |
-| ff, write codes 0 | 158.9 | 26.9 | 118.2 | 107.4 | 81.5 | 63.5 | 147.2 | 142.2 |
-| ff, trained | 144.2 | 143.2 | 144.2 | 144.2 | 142.2 | 143.2 | 142.2 | 144.2 |
+| tt, write codes 0 | 163.1 | 65.6 | 126.1 | 139.0 | 92.7 | 100.2 | 152.5 | 168.0 |
+| tt, trained | 154.3 | 153.4 | 154.3 | 154.3 | 152.5 | 153.4 | 152.5 | 154.3 |
+| ss, write codes 0 | 152.7 | 58.7 | 117.5 | 126.3 | 85.8 | 90.3 | 142.6 | 152.8 |
+| ss, trained | 144.3 | 143.5 | 144.3 | 144.3 | 142.6 | 143.5 | 142.6 | 144.3 |
+| ff, write codes 0 | 173.7 | 74.2 | 135.1 | 151.9 | 100.3 | 110.6 | 162.6 | 182.7 |
+| ff, trained | 164.5 | 163.6 | 164.5 | 164.5 | 162.6 | 163.6 | 162.6 | 164.5 |
 
-The arrivals at the DRAM spread over 5.0, 5.0 and 2.5 ps after training, against 195 ps before.
-The worst bit's write margin goes from 25.3 to 134.4 mV at tt, and its error-rate estimate from
-10^-3.8 to 10^-36.7. DQ0, which sat near the voltage peak of the asymmetric eye, loses 13 to
-15 mV, and DQ6, which sat in the middle already, keeps its margin at tt and ss and loses 5 mV at
-ff. Their error-rate estimates improve or hold (DQ0 from 10^-26.2 to 10^-37.5 at tt). Read margins are unchanged, the
-worst being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
+The arrivals at the DRAM spread over 2.5 ps after training at every corner, against 195 ps
+before. The worst bit's write margin goes from 65.6 to 152.5 mV at tt, and DQ1's error-rate
+estimate from 10^-6.1 to 10^-52.4. DQ0 and DQ7, which sat near the voltage peak of the
+asymmetric eye, lose 8 to 18 mV, and DQ6, which sat in the middle already, keeps its margin. DQ0's
+error-rate estimate goes from 10^-55.6 to 10^-53.2 at tt. Read margins are unchanged, the worst
+being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
 DESKEW_TIMEOUT and WDESKEW_TIMEOUT at every corner, and the other seven bits train to the same
 codes as above and carry no error.
 
