@@ -24,3 +24,7 @@ export SKIP_REPORT_METRICS = 1
 # timing repair after the tree, once the port budgets can follow it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DOBBIT_FLOW)/post_cts.tcl
+
+# mux4 takes 1.1 to 1.3 ns at the slow Liberty corner, as much as three levels of mux2, and
+# abc chose it for the FIFO read path, which then missed its half wclk period
+export DONT_USE_CELLS += sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4

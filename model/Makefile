@@ -67,7 +67,7 @@ $(BUILD)/libdobbit_model.a: $(EQUATIONS) $(LINK)
 	$(AR) rcs $@ $^
 
 $(MEAS)/libmeas.a:
-	$(MAKE) -C ../meas ../build/meas/libmeas.a
+	$(MAKE) -C ../meas ../build/meas/libmeas.a BUILD=../build/meas
 
 $(BUILD)/dobbit_model: $(BUILD)/main.o $(BUILD)/libdobbit_model.a $(MEAS)/libmeas.a $(VTOP)
 	$(CXX) $(CXXFLAGS) $^ $(OBJ_DIR)/libverilated.a -lpthread -o $@

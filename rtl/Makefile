@@ -37,7 +37,7 @@ reset: reset-run
 # The same test on a copy whose rdata register has lost its reset must count unknown bits.
 $(BUILD)/broken/rx_gear.sv: rx_gear.sv | $(BUILD)
 	mkdir -p $(BUILD)/broken
-	sed "/if (!rst_n) begin/,/end else begin/{/rdata <= '0;/d}" $< > $@
+	sed "s/if (!rst_n) rdata <= '0;/if (!rst_n) begin end/" $< > $@
 	@! cmp -s $< $@ || (echo "the broken copy is unchanged"; false)
 
 reset-selftest: $(BUILD)/broken/rx_gear.sv

@@ -80,20 +80,22 @@ module rx_gear (
     else start_early <= (start_cycle == 4'd2) ? rd_cmd : commands[start_cycle - 4'd3];
   assign next_word = start ? 2'd0 : word;
 
-  // entry window of a word
-  function automatic logic [23:0] window(input logic base_bit, input logic [1:0] index);
-    logic [3:0] first;
-    first = {base_bit, 3'b000} + {1'b0, index, 1'b0};
-    return {fifo[first + 4'd2], fifo[first + 4'd1], fifo[first]};
-  endfunction
+  // Entry windows of every word in both halves. The word counter and slip are registers, start
+  // and base settle later, so the word is picked first and start and base last.
+  logic [23:0] windows [2][4];
 
-  // Both halves' windows are formed first and the base picks between them last, because base
-  // comes from clk200 with half a wclk period.
+  for (genvar h = 0; h < 2; h++) begin : g_half
+    for (genvar i = 0; i < 4; i++) begin : g_word
+      localparam int FIRST = 8 * h + 2 * i;
+      assign windows[h][i] = {fifo[(FIRST + 2) % 16], fifo[FIRST + 1], fifo[FIRST]};
+    end
+  end
+
   logic [23:0] window_low, window_high;
 
   always_comb begin
-    window_low = window(1'b0, next_word);
-    window_high = window(1'b1, next_word);
+    window_low = start ? windows[0][0] : windows[0][word];
+    window_high = start ? windows[1][0] : windows[1][word];
   end
 
   // Falling-edge sample for odd offsets. It is taken on every falling edge, because rdata reads
@@ -109,17 +111,32 @@ module rx_gear (
       if (start) burst_base_fall <= base;
     end
 
+  logic [23:0] word_window;
   logic [15:0] word_bits;
 
   always_comb begin
-    if (offset[0]) word_bits = fall_sample[5'(slip) +: 16];
-    else if (start ? base : burst_base) word_bits = window_high[5'(slip) +: 16];
-    else word_bits = window_low[5'(slip) +: 16];
+    if (offset[0]) word_window = fall_sample;
+    else if (start ? base : burst_base) word_window = window_high;
+    else word_window = window_low;
+    word_bits = word_window[5'(slip) +: 16];
   end
+
+  // rdata loads only on the words of a read. Its clock is gated by that enable, latched while
+  // wclk is low as the FIFO entries' is, so the word goes straight to plain flops and the 5 ns
+  // read path from the FIFO carries no enable mux.
+  logic load_enable, rdata_clock;
+
+  always_latch
+    if (!wclk) load_enable = start | in_burst;
+
+  assign rdata_clock = wclk & load_enable;
+
+  always_ff @(posedge rdata_clock or negedge rst_n)
+    if (!rst_n) rdata <= '0;
+    else rdata <= word_bits;
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
-      rdata <= '0;
       rdata_valid <= 1'b0;
       rdata_first <= 1'b0;
       word <= '0;
@@ -129,7 +146,6 @@ module rx_gear (
       rdata_valid <= start | in_burst;
       rdata_first <= start;
       if (start || in_burst) begin
-        rdata <= word_bits;
         word <= next_word + 2'd1;
         in_burst <= (next_word != 2'd3);
       end

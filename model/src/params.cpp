@@ -167,7 +167,8 @@ Params Params::from(const ParamFile& file)
 {
     std::string unknown;
     for (const std::string& name : file.names())
-        if (!required_names.count(name) && !optional_names.count(name))
+        // trained_* record the codes a file was trained to, which the tests compare
+        if (!required_names.count(name) && !optional_names.count(name) && name.rfind("trained_", 0) != 0)
             unknown += (unknown.empty() ? "" : ", ") + name;
     for (const std::string& name : required_names)
         if (!file.has(name))
