@@ -558,10 +558,18 @@ a corner on the cells of commit 4258af3 (schematic, the pad monitor extracted).
 ``build/ami/libdobbit_ami.so`` with ``ami/dobbit_tx.ami`` is the transmitter's IBIS-AMI model
 (``ami/README.md``). It is built from the link model's own equations, so a channel simulator sees
 the boost that the link model trains on. The IBIS buffer carries the main legs and the AMI model
-adds the boost. Its parameters are the trim codes, the release code and the boost pairs, and it
-reads the block figures of a corner from a ``params.txt`` beside the library. Its tests load it
-through pyibis-ami and compare it with the model's own result for the same bits. AMI_Init is
-exact while the boost lasts at most 1 UI, and AMI_GetWave is exact at every boost width.
+adds the boost. Its parameters are the trim codes, the release code and the boost pairs. It
+reads the block figures of a corner from one parameter file for each IBIS column
+(``ami/dobbit_tx_typ.txt``, ``_min`` and ``_max``), which ``make ibis`` writes from the same
+corner runs as the tables, with the codes that the logic trained there recorded in them. The
+``.ami`` file selects the column's file and codes with ``Format Corner``, so a channel simulator
+running the min column gets the slow corner's codes and boost. A board team receives
+``dobbit.ibs``, ``dobbit_tx.ami``, the library and the three parameter files, and
+``ami/test_board_files.py`` runs all three columns through pyibis-ami from a folder that holds
+only those files. The driver model carries its timing test load (50 ohm to vdd/2, Vmeas at
+vdd/2). The tests also compare the library with the model's own result for the same bits.
+AMI_Init is exact while the boost lasts at most 1 UI, and AMI_GetWave is exact at every boost
+width.
 
 Byte lane
 ---------

@@ -237,3 +237,140 @@ figures. Cases R3 come from the lane, cases RV from the revised plan.
        its middle.
      - A pending drop is cancelled when a gate opens.
      - ``gate`` cancels a pending rxen drop when another gate opens. The logic bench runs two reads 5 wclk apart (16 UI between bursts), the closest two reads come with rd_cmd on the wclk grid. 5 UI is not reachable there and is listed in ``signoff/pending``.
+
+Review of the drawn, trained lane
+---------------------------------
+
+The trained lane with the drawn monitor and latch, the logic's flow, the IBIS and AMI models and
+the byte lane were read as netlists, waveforms and runs. The sign-off run was repeated on a clean
+clone, rxstrobe's threshold was swept at six corners, one leg's turn-on was traced from oe to pad
+current, the link model and the AMI library were run on channels the design was not trained on
+(2 dB more loss, a 1 pF discontinuity near the DRAM, 1333 and 1866 Mb/s), and two transmit gears
+were simulated side by side. Cases R4-A are analog, R4-L the logic and its flow, R4-M the link
+model and R4-B the board models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R4-A1
+     - serious
+     - rxstrobe's 200 uA floor sits in the NMOS tail only, under a complementary input pair. Its
+       threshold is 19.3 mV below vref at tt and 21 mV at ff before any mismatch, and at slow
+       devices, -40 C and 1.71 V the PMOS pair is at threshold and the threshold is 115 mV below
+       vref.
+     - A receiver whose threshold matched pairs set at every corner, for both instances (DQS and
+       the DQ copy).
+     - Not built yet. The cold slow figure stands in ``signoff/pending``
+       (``crossed-rxstrobe-cold-slow``).
+   * - R4-A2
+     - serious
+     - Boost turn-on is judged at the latch output, but the leg adds 75 to 99 ps from oe to half
+       its current, so half the boost current reaches the pad about 270 ps (tt) and 350 ps (ss)
+       after the din edge.
+     - Judge turn-on at the pad current. Arm the boost legs by direction so the din edge reaches
+       them through their own data path.
+     - Not built yet. ``boost-turn-on`` in ``signoff/pending``.
+   * - R4-A3
+     - serious
+     - rel_cal picks release code 0, the shortest, at tt and ss, so nothing can shorten the
+       boost, and the ss width is 10.6 ps under the window's ceiling. The loop bench judges the
+       mean of both widths on a lossless line, and no mismatch sample covers the loop.
+     - Take equal delay out of the release path, judge each edge's width on the channel deck, and
+       run a short mismatch sample of the monitor and latch.
+     - Not built yet. The ``loop`` bench's own row boost_window holds the mean width at the three
+       corners.
+   * - R4-A4
+     - minor
+     - The padmon_delay row loads the monitor more lightly than the drawn latch does (104, 126 and
+       80 ps against 120.6, 142.6 and 97.7 ps).
+     - Load the row's monitor with a copy of the latch's mon input.
+     - Not built yet. The drawn pair's figure is the monitor configuration's own row
+       (``signoff/padmon.toml``).
+   * - R4-A5
+     - minor
+     - padmon draws about 1 mA at all times, about 1.1 pJ/bit, through reads where it does nothing.
+     - An enable on the replica, the main inverter and the bias, with the trim loop held on its
+       capacitor.
+     - Not built yet. The energy row includes the monitor's current.
+   * - R4-A6
+     - minor
+     - The drawn latch is 6528 um2 with 1120 fF of wiring for 148 um2 of gate, one device a cell.
+     - Abutted rows, and the four static 36 um heads dropped.
+     - Not built yet. The latch's area and wiring are in the README.
+   * - R4-L1
+     - serious
+     - Each of the byte's eight tx_gear copies searched the wclk phase on its own flop. When wclk's
+       edge falls within the spread of their wire delays, copies lock one clk200 period apart and
+       a bit is written 8 UI off its strobe, beyond the deskew's 400 ps. Verilator models the
+       copies identically, so the logic bench could not see it.
+     - One phase search a lane, its take fed to every gear, ``dqs_wr`` and the gate.
+     - ``rtl/take_phase.sv`` in ``dobbit_phy`` and ``dobbit_byte``. ``rtl/tb/byte_take_tb.sv``
+       (Icarus, in ``make -C rtl all``) gives each bit its own wclk arrival over 0 to 400 ps with
+       the sampled clk200_b edge inside the spread and checks that every bit is written in its
+       strobe's clk200 period. The same case on a copy patched back to a search in every gear
+       must find bits a period off (``byte-take-selftest``).
+   * - R4-L2
+     - serious
+     - Setup at the slow Liberty corner was -0.51 ns. dqs_oe was launched straight from wr_req
+       and timed as a serialiser input inside a 1.5 ns window that was only the range the txser
+       bench tried, while ser2 accepts data until about 2.5 ns less its latch setup.
+     - dqs_oe registered on clk200_b as the DQS driver enable, like oe, and ser2's real data
+       window measured with late launches at slow and used as the output delay.
+     - Row flow_setup on the ``flow`` bench. ``benches/txser_window.py`` gives the window at
+       ss_125c_1v71 and at slow devices, -40 C and 1.71 V. Own row write_preamble on the
+       ``model`` bench holds the preamble the bench DRAM sees at 2 UI or more.
+   * - R4-L3
+     - minor
+     - The SDC said no bench gives the ck0 to clk200 delay, but ckdiv's is measured, so the gate
+       chain's entry hop was timed up to 0.31 ns optimistic. No output had a load.
+     - clk200 and clk200_b source latency from the measurement, output loads from the analog
+       inputs they drive.
+     - ``flow/dobbit.sdc`` takes the latencies from ``benches/txser_window.py`` and the phase
+       search's own skew off the wclk to clk200 budget. ``flow/port_loads.sdc`` is written by
+       ``benches/port_loads.py`` from the input charge of every pin the logic drives.
+   * - R4-M1
+     - serious
+     - On a channel with 2 dB more loss, or a 1 pF discontinuity near the DRAM, training fails at
+       its gate step at tt, ss and ff on the link model, though a linear estimate leaves about
+       165 mV of read eye. The model then printed ``gate_open_ps = -1e61`` and exited 0, and the
+       lane bench simulated the untrained deck until its time-out.
+     - Stop the model and the lane bench when training fails. Find why the gate step fails and
+       train through it.
+     - The first half is built. A failed training prints the step that failed and every figure
+       that needs a trained link as not measured, and the model exits with status 3, so neither
+       bench simulates a deck (``model/tests/test_untrained.py`` on a parameter file whose read
+       channel carries no signal, and ``tests/test_lane_bench.py``). Training through the lossier
+       channel and the discontinuity is not built yet.
+   * - R4-M2
+     - minor
+     - The error-rate estimate linearised each bit's jitter on a 2 ps slope at its sampling
+       instant, so the few bits on the boost-release transient set it, and DQ and DQS launch
+       jitter were taken as independent in a source-synchronous write.
+     - Integrate each bit's margin scan over Gaussian jitter and noise (a statistical eye), with
+       the launch jitter that DQ and its strobe share taken once.
+     - ``model/src/stateye.cpp`` with known-answer tests in ``test_model`` (flat top, linear edge,
+       edge at a known distance, each against its closed-form Q, and garbled scans that must
+       fail). Row ber_stretch on the ``model`` bench. The bathtub plot in the README comes from it.
+   * - R4-B1
+     - serious
+     - The AMI library failed with its own defaults because no target shipped its parameter file,
+       and a board tool running the IBIS min and max columns still got the tt codes and boost.
+     - One parameter file for each IBIS column, shipped beside the library and selected in step
+       with the column. The driver model carries its timing test load.
+     - ``make ibis`` writes ``ami/dobbit_tx_typ.txt``, ``_min`` and ``_max`` and selects them in
+       ``dobbit_tx.ami`` with ``Format Corner``. ``ami/test_board_files.py`` copies only the files
+       a board team receives into an empty folder and runs all three columns through pyibis-ami.
+   * - R4-B2
+     - minor
+     - The parameter files in ``tests/cases`` no longer trained to the codes that the docs and the
+       AMI tests quoted.
+     - Regenerate them from a sign-off run with the trained codes recorded in each file.
+     - ``make cases`` (``model/trained_params.py``) writes them from model run folders with the
+       trained codes and the zq resistor. ``tests/test_cases.py`` trains the model on each file and
+       requires the recorded codes, and the AMI tests take their codes from the files.

@@ -416,6 +416,47 @@ Byte retraining from stale deskew codes
    stayed in place while the strobe was trained on DQ0. A training now starts both deskews from
    code 0, and a model test trains twice.
 
+A phase search in every gear
+   Each of the byte's eight tx_gear copies searched the wclk phase on its own flop. With wclk's
+   edge inside the spread of the copies' wire delays, the copies locked one clk200 period apart
+   and a bit was written 8 UI off its strobe. One ``take_phase`` a lane now feeds every gear,
+   ``dqs_wr`` and the gate. ``rtl/tb/byte_take_tb.sv`` gives the eight bits their own wclk
+   arrivals over 0 to 400 ps, and on a copy patched back to a search in every gear it finds 12
+   bits written a period off.
+
+dqs_oe as a serialiser input
+   dqs_oe was launched straight from wr_req and timed as a serialiser input, so it needed wr_req
+   on the take edge and had to leave inside the 1.5 ns that the ser2 bench happened to drive
+   (-0.53 ns). It is now the DQS driver enable, registered on clk200_b as oe is and timed with
+   oe and en. The link model applies it as it applies oe, and the preamble the bench DRAM sees
+   went from 8 UI (through the serialiser) to 4.09, 4.26 and 3.95 UI at tt, ss and ff.
+
+Serialiser window from one bench's stimulus
+   The SDC held d and dqs_d to 0.2 to 1.5 ns after the clk200 rise, which was only the range the
+   txser bench drove. ``benches/txser_window.py`` launches the words later and earlier in steps,
+   and ser2 takes data that reaches its pin up to 2513 ps after the clk200 rise at slow devices,
+   -40 C and 1.71 V (2544 ps at ss_125c_1v71), because its own clock buffers close the latches
+   after the pin's clock edge. The serialiser output delay now comes from the worse of the two.
+
+Gate entry hop behind ckdiv's delay
+   With ckdiv's measured delay as clk200's source latency, the path from the clk200 toggle
+   through the half-period mux to the ck0 flop missed by 0.06 ns. Both toggle copies are now
+   sampled on ck0 and the half is chosen behind them.
+
+Termination enable behind oe
+   With the measured loads on the ports, the path from the clk200_b oe flop through busy to term
+   and termdqs missed its half period by 0.13 ns. busy now comes from clk200 flops alone, with a
+   flop one period behind drive that covers every period in which oe is high.
+
+Read path from the FIFO to rdata
+   The FIFO window select, the slip shift, the base and start choice and rdata's load enable lay
+   in one 5 ns path from the clk4d entry flops, which arrive 1.54 ns into their gated tree, and
+   missed by 0.20 ns at the slow Liberty corner (89 rdata endpoints before repair). Splitting the
+   falling-edge sample into two windows doubled each entry's mux load and made it -0.79 ns. The
+   word is now picked from registered selects first with start and base last, and rdata's clock
+   is gated by its load enable, latched while wclk is low as the FIFO entries' is, so the word
+   reaches plain flops.
+
 Link model
 ----------
 
@@ -436,6 +477,29 @@ Slicer decisions overtaking each other
 Time bases that differed from the measurements
    The deserialiser's clock to q is measured from the clk4 edge, and sample 0 of a step response
    is the middle of the source ramp. The model first took both from other points.
+
+Figures from an untrained link
+   On a channel with 2 dB more loss the model's training failed at its gate step, yet it printed
+   every figure (``gate_open_ps = -1e61``) and exited 0, and the lane bench simulated the
+   untrained transistor deck until its 45 minute time-out. A failed training now prints the step
+   that failed and every figure that needs a trained link as not measured, writes no
+   ``trained.txt`` and exits with status 3, and the lane bench stops before any deck.
+
+Error rate from a slope at one instant
+   The error-rate estimate linearised each bit's jitter on a 2 ps slope at its sampling instant,
+   so the few bits on the boost-release transient set it (-13.5 at tt with the release at
+   0.736 UI, -21.1 at 1.15 UI), and DQ and DQS launch jitter were taken as independent in a
+   source-synchronous write (14.1 ps together). Each bit's margin scan is now integrated over
+   Gaussian jitter and noise, and the launch jitter that DQ and its strobe share drops out.
+
+First statistical eye too slow
+   Integrating every cell of every bit's scan exactly took 170 s of one model run. Cells whose
+   terms lie below 1e-8 of the sum are skipped, and a scan interval wrong at every point takes its
+   Gaussian mass whole, which brings a model run to 53 to 90 CPU s.
+
+Calibration time-out named as step 0
+   On a calibration time-out the logic leaves STATUS[7:5] at 0, and the model named the failed
+   step "none". The model now names impedance calibration for a zq time-out.
 
 Block measurements
 ------------------
@@ -638,3 +702,22 @@ Platform name refused in the IBIS file
    stood after the waveforms, and pyibis-ami's parser warned that it lay outside a model and
    dropped it. The entry now stands after ``[Voltage Range]`` and names ``Linux_gcc_64``, the
    platform, compiler and bits form that the parser reads.
+
+Parameter files that no longer trained to their quoted codes
+   The parameter files in ``tests/cases`` were measured before the monitor and latch were drawn,
+   and the tests compared the model's codes with numbers typed into them, so nothing saw tt
+   train release 2 there while the sign-off run trained release 0. They also trained at 200 ohm
+   where the ss corner's zq resistor is 202 ohm. ``make cases`` now writes them from model run
+   folders with the trained codes and the resistor recorded, and the tests train on each file and
+   require its recorded codes.
+
+AMI library with no parameter file to read
+   The library's default parameter file was a ``params.txt`` that no target shipped, and its
+   codes were the tt codes, so a board tool running the min and max columns got the typical
+   boost. ``make ibis`` now writes one parameter file for each IBIS column, the ``.ami`` file picks
+   it and the codes with ``Format Corner``, and the default is the typ file.
+
+Zq resistor read from the model's folder
+   The first ``make ibis`` with column parameter files looked for the zq resistor in the model's
+   run folder, which holds no corner header, and stopped. It is now read from the corner header
+   of the sign-off run.
