@@ -388,35 +388,33 @@ program exits with status 3 after the long run.
 | `--write-deskew on\|off` | on | off puts every write code and the DQS code back to 0 after training |
 | `--rzq`, `--read-delay`, `--wclk-phase`, `--seed` | | as for `dobbit_model` |
 
-The figures below are from `dobbit_byte_model` (model) on `tests/cases/params_*.txt`, 1,000,064 bits a bit. Training
+The figures below are from `dobbit_byte_model` (model) on `tests/cases/params_*.txt` at its
+default 200 ohm zq resistor, 1,000,064 bits a bit, on the logic of commit 086db05. Training
 closed with no time-out at every corner, and the long run had no error in 8,000,512 bits, in
-14 to 17 CPU s with the machine shared, of which training took 2.4 to 2.8 s (44,557 to 50,620
-wclk cycles). These runs are of commit 41d3c02, where the DQS driver turns on about 4 UI before
-the first strobe edge. The read codes
-are those the read deskew found before the write deskew was added. `--write-deskew off` gives the
-untrained write margins, the same as the byte had without write deskew.
+15 to 20 CPU s with the machine shared, of which training took 2.3 to 4.3 s. The DQS driver
+turns on about 4 UI before the first strobe edge. `--write-deskew off` gives the untrained write
+margins, the same as the byte had without write deskew.
 
 | corner | read codes DQ0 to DQ7 | write codes DQ0 to DQ7 | DQS code |
 |---|---|---|---|
-| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 14 31 6 22 0 27 12 18 | 12 |
+| tt_25c_1v80 | 15 32 7 22 0 27 12 18 | 14 31 6 22 0 27 12 18 | 10 |
 | ss_125c_1v71 | 15 32 6 23 0 27 11 19 | 14 31 6 22 0 27 12 18 | 12 |
-| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 12 |
+| ff_m40c_1v89 | 14 32 8 24 0 28 12 20 | 14 31 6 22 0 27 12 18 | 10 |
 
 | worst write margin at the DRAM (mV) | DQ0 | DQ1 | DQ2 | DQ3 | DQ4 | DQ5 | DQ6 | DQ7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, write codes 0 | 163.1 | 65.6 | 126.1 | 139.0 | 92.7 | 100.2 | 152.5 | 168.0 |
-| tt, trained | 154.3 | 153.4 | 154.3 | 154.3 | 152.5 | 153.4 | 152.5 | 154.3 |
-| ss, write codes 0 | 152.7 | 58.7 | 117.5 | 126.3 | 85.8 | 90.3 | 142.6 | 152.8 |
-| ss, trained | 144.3 | 143.5 | 144.3 | 144.3 | 142.6 | 143.5 | 142.6 | 144.3 |
-| ff, write codes 0 | 173.7 | 74.2 | 135.1 | 151.9 | 100.3 | 110.6 | 162.6 | 182.7 |
-| ff, trained | 164.5 | 163.6 | 164.5 | 164.5 | 162.6 | 163.6 | 162.6 | 164.5 |
+| tt, write codes 0 | 152.5 | 27.9 | 124.9 | 98.5 | 92.4 | 60.8 | 149.0 | 127.4 |
+| tt, trained | 142.5 | 141.7 | 142.5 | 142.5 | 140.9 | 141.7 | 140.9 | 142.5 |
+| ss, write codes 0 | 152.2 | 56.5 | 117.0 | 124.0 | 85.3 | 88.1 | 142.2 | 150.3 |
+| ss, trained | 143.9 | 143.0 | 143.9 | 143.9 | 142.2 | 143.0 | 142.2 | 143.9 |
+| ff, write codes 0 | 170.8 | 39.3 | 134.6 | 115.2 | 99.9 | 74.7 | 160.8 | 146.1 |
+| ff, trained | 153.7 | 152.8 | 153.7 | 153.7 | 151.9 | 152.8 | 151.9 | 153.7 |
 
-The arrivals at the DRAM spread over 2.5 ps after training at every corner, against 195 ps
-before. The worst bit's write margin goes from 65.6 to 152.5 mV at tt, and DQ1's error-rate
-estimate from 10^-6.1 to 10^-52.4. DQ0 and DQ7, which sat near the voltage peak of the
-asymmetric eye, lose 8 to 18 mV, and DQ6, which sat in the middle already, keeps its margin. DQ0's
-error-rate estimate goes from 10^-55.6 to 10^-53.2 at tt. Read margins are unchanged, the worst
-being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
+The worst bit's write margin goes from 27.9 to 140.9 mV at tt, and DQ1's error-rate estimate
+from 10^-3.9 to 10^-50.8 (the byte's own estimate, see above). DQ0, DQ6 and, at ss, DQ7, which
+sat near the voltage peak of the lopsided eye, lose up to 17 mV or keep their margin, which is
+why the logic bench lists the byte write deskew cases as misses. Read margins are unchanged by
+the write deskew, the worst being 123.9 mV (DQ1) at tt. With DQ5 at -400 ps (`--skew 5=-400`), DQ5 is flagged in both
 DESKEW_TIMEOUT and WDESKEW_TIMEOUT at every corner, and the other seven bits train to the same
 codes as above and carry no error.
 
