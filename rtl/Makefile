@@ -37,7 +37,7 @@ reset: reset-run
 # The same test on a copy whose rdata register has lost its reset must count unknown bits.
 $(BUILD)/broken/rx_gear.sv: rx_gear.sv | $(BUILD)
 	mkdir -p $(BUILD)/broken
-	sed "s/if (!rst_n) rdata <= '0;/if (!rst_n) begin end/" $< > $@
+	sed "s/if (!rst_n) {rdata_high_half, rdata_low, rdata_high, rdata_fall} <= '0;/if (!rst_n) begin end/" $< > $@
 	@! cmp -s $< $@ || (echo "the broken copy is unchanged"; false)
 
 reset-selftest: $(BUILD)/broken/rx_gear.sv

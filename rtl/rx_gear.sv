@@ -80,8 +80,9 @@ module rx_gear (
     else start_early <= (start_cycle == 4'd2) ? rd_cmd : commands[start_cycle - 4'd3];
   assign next_word = start ? 2'd0 : word;
 
-  // Entry windows of every word in both halves. The word counter and slip are registers, start
-  // and base settle later, so the word is picked first and start and base last.
+  // Entry windows of every word in both halves. Only the FIFO entries are in the 5 ns read
+  // path, so the word is picked by next_word, whose start and counter come from wclk, and the
+  // half and the falling-edge sample are chosen behind rdata's flops.
   logic [23:0] windows [2][4];
 
   for (genvar h = 0; h < 2; h++) begin : g_half
@@ -94,8 +95,8 @@ module rx_gear (
   logic [23:0] window_low, window_high;
 
   always_comb begin
-    window_low = start ? windows[0][0] : windows[0][word];
-    window_high = start ? windows[1][0] : windows[1][word];
+    window_low = windows[0][next_word];
+    window_high = windows[1][next_word];
   end
 
   // Falling-edge sample for odd offsets. It is taken on every falling edge, because rdata reads
@@ -111,20 +112,11 @@ module rx_gear (
       if (start) burst_base_fall <= base;
     end
 
-  logic [23:0] word_window;
-  logic [15:0] word_bits;
-
-  always_comb begin
-    if (offset[0]) word_window = fall_sample;
-    else if (start ? base : burst_base) word_window = window_high;
-    else word_window = window_low;
-    word_bits = word_window[5'(slip) +: 16];
-  end
-
-  // rdata loads only on the words of a read. Its clock is gated by that enable, latched while
-  // wclk is low as the FIFO entries' is, so the word goes straight to plain flops and the 5 ns
-  // read path from the FIFO carries no enable mux.
-  logic load_enable, rdata_clock;
+  // The word is loaded from both halves and from the falling-edge sample, and the registered
+  // half and the offset's parity pick rdata behind the flops. Their clock is gated by the load
+  // enable, latched while wclk is low as the FIFO entries' is, so they take no enable mux.
+  logic load_enable, rdata_clock, rdata_high_half;
+  logic [15:0] rdata_low, rdata_high, rdata_fall;
 
   always_latch
     if (!wclk) load_enable = start | in_burst;
@@ -132,8 +124,15 @@ module rx_gear (
   assign rdata_clock = wclk & load_enable;
 
   always_ff @(posedge rdata_clock or negedge rst_n)
-    if (!rst_n) rdata <= '0;
-    else rdata <= word_bits;
+    if (!rst_n) {rdata_high_half, rdata_low, rdata_high, rdata_fall} <= '0;
+    else begin
+      rdata_high_half <= start ? base : burst_base;
+      rdata_low <= window_low[5'(slip) +: 16];
+      rdata_high <= window_high[5'(slip) +: 16];
+      rdata_fall <= fall_sample[5'(slip) +: 16];
+    end
+
+  assign rdata = offset[0] ? rdata_fall : (rdata_high_half ? rdata_high : rdata_low);
 
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
