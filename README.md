@@ -113,15 +113,22 @@ The codes that the logic found on the model at each corner, and that the transis
 
 The gate opened 445 ps before the first read bit at the controller pad and closed 40.18 ns after
 it at every corner. The read eye is framed on the sampling point of the trained delay code, which
-fell 0.570, 0.564 and 0.581 UI after the bit's edge at tt, ss and ff. The error-rate estimate
-assumes 2 mV rms noise at the slicer and 10 ps rms jitter on each of the launching and sampling
-clocks, Gaussian, and is an estimate from the model, not a measured rate. The long run carries
-1,000,064 bits, so it shows no rate below about 1e-6 by itself.
+fell 0.570, 0.564 and 0.581 UI after the bit's edge at tt, ss and ff.
+
+The error-rate estimate is a statistical eye from the model, not a measured rate. Every bit of
+the long run has its margin scanned against time around its sampling instant, and the scan is
+integrated over Gaussian timing jitter and Gaussian voltage noise. It assumes 2 mV rms noise at
+the DRAM's receiver and at the slicer, and 10 ps rms jitter of the sampling strobe against its
+data. DQ and its strobe leave on the same clock edge in both directions, so the launching clock's
+own jitter moves both alike and drops out. The long run carries 1,000,064 bits, so it shows no
+rate below about 1e-6 by itself. The bathtub below is the same integral taken at sampling points
+across the UI and at thresholds around the trained one.
 
 ![far-pad write eye at tt](doc/plots/write_eye.png)
 ![controller-pad read eye at tt](doc/plots/read_eye.png)
 ![training trace at tt, link model](doc/plots/model_training.png)
 ![margin scan at tt, link model](doc/plots/model_margins.png)
+![bathtub at tt, link model](doc/plots/bathtub.png)
 ![channel loss](doc/plots/channel_loss.png)
 
 The eyes come from the tt lane run and the training trace and margin scan from the tt model run
@@ -243,9 +250,19 @@ monitor extracted).
 | IBIS against transistors at the far pad, largest error as a share of swing (at most 10%) | 0.52% | 0.82% | 0.28% |
 | C_comp, driver off, with the channel deck's 200 fF pad estimate | 940.9 fF | 997.9 fF | 875.0 fF |
 
-The AMI tests (`make test`, on the parameter files in `tests/cases`) load the library through
-pyibis-ami and compare it with the model's own result for the same bits, to within 1e-4 of the
-launched wave.
+The driver model carries its timing test load (50 ohm to vdd/2, measured at vdd/2). `make ibis`
+also writes one AMI parameter file for each IBIS column (`ami/dobbit_tx_typ.txt`, `_min` and
+`_max`) from the same corner runs, with the codes the logic trained there recorded in them, and
+`ami/dobbit_tx.ami` selects the column's file and codes with `Format Corner`. A board team
+receives `dobbit.ibs`, `dobbit_tx.ami`, `libdobbit_ami.so` and the three parameter files, and
+`ami/test_board_files.py` copies only those into an empty folder and runs all three columns
+through pyibis-ami, watching that the library opens nothing else.
+
+The parameter files in `tests/cases` are written by `make cases` (`model/trained_params.py`) from
+the model run folders of a sign-off run, with the trained codes and the zq resistor recorded.
+`tests/test_cases.py` trains the model on each and requires the recorded codes, and the AMI
+tests take their codes from the files and match the model's own result for the same bits to
+within 1e-4 of the launched wave (`make test`).
 
 ## Byte lane
 
@@ -254,11 +271,16 @@ write deskew code on every bit and on DQS, trained by the logic through the benc
 deskew stages are delays per code in the link model (64 codes of 6.25 ps) and are not built as
 transistors, and the transistor lane stays one bit. With board skews of -95 to +100 ps the byte
 trains at every corner and runs 1,000,064 PRBS7 bits on each bit without an error, and the worst
-write margin at the DRAM goes from 25.3 to 134.4 mV at tt (link model on the parameter files in
-`tests/cases`: `dobbit_byte_model` of commit 4258af3, and the logic bench of commit 141df13,
-which prints the same margins; `model/README.md`). The
-logic bench carries the byte's cases. Centring in time leaves DQ0 14 mV below its untrained
-margin, so those three cases are listed misses (`tests/cases/logic_misses.txt`).
+write margin at the DRAM goes from 27.9 to 140.9 mV at tt (link model on the parameter files in
+`tests/cases`: `dobbit_byte_model` and the logic bench of commit 086db05, which print the same
+margins; `model/README.md`). The logic bench carries the byte's cases. Centring in time leaves
+DQ0 and DQ6 up to 17 mV below, or equal to, their untrained margins, so those three cases are
+listed misses (`tests/cases/logic_misses.txt`).
+
+One phase search (`rtl/take_phase.sv`) finds the clk200 edge mid-way between wclk edges for the
+whole lane, and its take feeds every bit's gear, the write strobe and the gate, so no bit can
+lock a clk200 period apart from the others. `rtl/tb/byte_take_tb.sv` gives the eight bits their
+own wclk arrivals over 0 to 400 ps and checks that every bit is written with its strobe.
 
 ## CPU and wall time
 
@@ -293,7 +315,8 @@ corner at ff in the model bench, and CI stays over its 30 minute aim; both are l
 
 The project needs `ngspice` (45), the SKY130 kit under `$PDK_ROOT`, `g++`, `make`, Verilator (5)
 and Icarus Verilog (13, or the Debian packages that `.ci/run` installs where they are missing),
-Python 3 with `numpy`, `pytest` and `pyibis-ami` (10.1.0, for the IBIS and AMI tests), Magic
+Python 3 with `numpy`, `pytest` and `pyibis-ami` (10.1.0, for the IBIS and AMI tests), `strace`
+(the board-file test watches the AMI library's file opens), Magic
 (8.3) and Netgen for the drawn blocks, OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's
 flow, and the sign-off command `signoff`. `make plots` also needs `matplotlib`, and the layout plots the `klayout` Python
 module. `signoff run signoff/dobbit.toml` judges every row of the specification at the
@@ -308,7 +331,8 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `make layout` | the drawn monitor and latch, GDS and LEF into `build/layout` |
 | `make area` | the drawn blocks' areas and the other cells' estimates (`doc/datasheet.rst`) |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, with its slack and violations |
-| `make ibis` | `ibis/dobbit.ibs` regenerated from sweeps at the three corners (about 7 minutes) |
+| `make ibis` | `ibis/dobbit.ibs` and the three AMI parameter files regenerated from sweeps at the three corners (about 7 minutes) |
+| `make cases` | `tests/cases/params_*.txt` from the model run folders of a sign-off run (`CASE_RUNS` to name others) |
 | `make ami` | the IBIS-AMI library `build/ami/libdobbit_ami.so` |
 | `make test` | the measurement library's, logic's, model's and calibration's own tests and the Python tests |
 | `make check` | builds, runs the tests, then `signoff run` on `signoff/dobbit.toml`, `signoff/padmon.toml` and `signoff/bstlatch.toml` (this is what CI runs) |
