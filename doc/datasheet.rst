@@ -220,8 +220,12 @@ After reset the controller writes CTRL bit 1. The logic then runs, in order:
    the FIFO read offset is set. Each step has a time-out, and STATUS names the step that failed.
 
 Writes leave the 16 bits of a wclk cycle through the 16:8 gearbox, the four 2:1 serialisers and
-the 4:1 serialiser. The main legs are on for the burst only, and the boost fires on each data
-edge while ``en`` is high. Reads open the gate in the preamble. Both slicer outputs are shifted
+the 4:1 serialiser. One phase search picks the clk200 edge that takes each word, mid-way between
+wclk edges, and holds it from shortly after reset, so the write latency never moves. The main
+legs are on for the burst only, and the boost fires on each data edge while ``en`` is high. The
+write strobe comes from the logic with its own driver enable ``dqs_oe``, registered on clk200_b as
+``oe`` is, which drives DQS low for about 4 UI before the first strobe edge (at least 2 UI at
+every corner, own row write_preamble on the link model). Reads open the gate in the preamble. Both slicer outputs are shifted
 into their deserialisers by a fixed-delay copy of the strobe edge that made them, each nibble is
 written into the strobe-side FIFO on ``clk4d``, and the logic reads it on wclk at the trained
 offset.

@@ -449,13 +449,16 @@ Termination enable behind oe
    flop one period behind drive that covers every period in which oe is high.
 
 Read path from the FIFO to rdata
-   The FIFO window select, the slip shift, the base and start choice and rdata's load enable lay
-   in one 5 ns path from the clk4d entry flops, which arrive 1.54 ns into their gated tree, and
-   missed by 0.20 ns at the slow Liberty corner (89 rdata endpoints before repair). Splitting the
-   falling-edge sample into two windows doubled each entry's mux load and made it -0.79 ns. The
-   word is now picked from registered selects first with start and base last, and rdata's clock
-   is gated by its load enable, latched while wclk is low as the FIFO entries' is, so the word
-   reaches plain flops.
+   The FIFO window select, the slip shift, the base and start choice, the offset's parity and
+   rdata's load enable lay in one 5 ns path from the clk4d entry flops, which are clocked 1.54 ns
+   into their gated tree, and missed by 0.20 ns at the slow Liberty corner (89 rdata endpoints
+   before repair). Splitting the falling-edge sample into two windows doubled each entry's mux
+   load and made it -0.79 ns. Picking the word from registered selects first and start and base
+   last, with rdata on a clock gated by its load enable, still left -0.27 ns, because abc built
+   the word and slip selects from mux4 cells of 1.1 to 1.3 ns each. With mux4 kept out of the flow
+   it was -0.18 ns. Each half and the falling-edge sample now load flops of their own through the
+   word select and the slip alone, and the registered half and the offset's parity pick rdata
+   behind them (+0.08 ns over the whole logic, the FIFO read path no longer the worst).
 
 Link model
 ----------

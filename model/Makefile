@@ -54,13 +54,13 @@ $(BUILD)/link.o: src/link.cpp src/link.hpp src/stateye.hpp src/analog.hpp src/pa
 $(BUILD)/training.o: src/training.cpp src/training.hpp src/stateye.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
-$(BUILD)/main.o: src/main.cpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
+$(BUILD)/main.o: src/main.cpp src/figures.hpp src/training.hpp src/link.hpp src/analog.hpp src/params.hpp $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
 $(BUILD)/byte_link.o: src/byte_link.cpp src/byte_link.hpp src/link.hpp src/training.hpp src/analog.hpp src/params.hpp $(VBYTE) $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
-$(BUILD)/byte_main.o: src/byte_main.cpp src/byte_link.hpp src/link.hpp src/training.hpp src/analog.hpp src/params.hpp $(VBYTE) $(VTOP)
+$(BUILD)/byte_main.o: src/byte_main.cpp src/figures.hpp src/byte_link.hpp src/link.hpp src/training.hpp src/analog.hpp src/params.hpp $(VBYTE) $(VTOP)
 	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
 
 $(BUILD)/libdobbit_model.a: $(EQUATIONS) $(LINK)

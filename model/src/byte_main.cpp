@@ -12,6 +12,7 @@
 
 #include "Vdobbit_byte.h"
 #include "byte_link.hpp"
+#include "figures.hpp"
 #include "meas.hpp"
 
 using namespace dobbit;
@@ -128,33 +129,6 @@ Trip round_trip(ByteLink& link, const ByteWords& words)
     return trip;
 }
 
-// figures go to stdout and to DIR/byte_figures.txt; a figure that was not measured gets a line
-// without a number
-class Figures {
-public:
-    Figures(const std::string& path, const std::string& corner) : saved_(path)
-    {
-        saved_ << "# byte-lane link model figures, corner " << corner << "\n";
-    }
-
-    void add(const char* name, const char* format, double value)
-    {
-        char text[64];
-        std::snprintf(text, sizeof text, format, value);
-        std::printf("%s = %s\n", name, text);
-        saved_ << name << " = " << text << "\n";
-    }
-
-    void missing(const char* name, const std::string& reason)
-    {
-        std::printf("not measured: %s (%s)\n", name, reason.c_str());
-        saved_ << "# not measured: " << name << " (" << reason << ")\n";
-    }
-
-private:
-    std::ofstream saved_;
-};
-
 // figures of a trained byte, and of each trained bit
 const char* const byte_figures[] = {
     "byte_deskew_timeouts", "byte_deskew_failed", "byte_write_deskew", "byte_write_timeouts", "byte_write_failed",
@@ -216,7 +190,7 @@ int main(int argc, char** argv)
     bool shared_failed = !(trained.status & reg::status_done) || (trained.status & reg::status_zq_timeout) ||
                          failed_step || trained.deskew_failed ||
                          (trained.write_failed & byte_reg::write_failed_no_eye);
-    Figures figures(o.out + "/byte_figures.txt", params.corner);
+    Figures figures(o.out + "/byte_figures.txt", "byte-lane link model figures, corner " + params.corner);
     if (shared_failed) {
         if (failed_step)
             std::printf("training failed at step %d (%s): %s\n", failed_step, step_name(failed_step).c_str(),

@@ -17,6 +17,7 @@
 #include "link.hpp"
 #include "meas.hpp"
 #include "training.hpp"
+#include "figures.hpp"
 
 using namespace dobbit;
 
@@ -138,33 +139,6 @@ RoundTrip round_trip(Link& link, const std::array<uint16_t, 4>& words)
     return result;
 }
 
-// figures go to stdout and to DIR/model_figures.txt; a figure that was not measured gets a line
-// without a number, so its row fails as missing
-class Figures {
-public:
-    explicit Figures(const std::string& path, const std::string& corner) : saved_(path)
-    {
-        saved_ << "# link model figures, corner " << corner << "\n";
-    }
-
-    void add(const char* name, const char* format, double value)
-    {
-        char text[64];
-        std::snprintf(text, sizeof text, format, value);
-        std::printf("%s = %s\n", name, text);
-        saved_ << name << " = " << text << "\n";
-    }
-
-    void missing(const char* name, const std::string& reason)
-    {
-        std::printf("not measured: %s (%s)\n", name, reason.c_str());
-        saved_ << "# not measured: " << name << " (" << reason << ")\n";
-    }
-
-private:
-    std::ofstream saved_;
-};
-
 // every figure of a trained link, each left out when training fails
 const char* const trained_figures[] = {
     "driver_pullup_ohm", "driver_pulldown_ohm", "boost_width_ui", "write_latency_wclk", "read_latency_wclk",
@@ -238,7 +212,7 @@ int main(int argc, char** argv)
                 params.outb_delay_ps - params.slicer_clk_to_q_ps - params.slicer_setup_ps);
     std::printf("clk4d_margin_ps = %.0f\n", params.clk4d_delay_ps - params.deser_clk_to_q_ps);
 
-    Figures figures(dir + "model_figures.txt", params.corner);
+    Figures figures(dir + "model_figures.txt", "link model figures, corner " + params.corner);
     if (!trained.ok) {
         std::printf("training failed: %s\n", trained.message.c_str());
         for (const char* name : trained_figures)

@@ -272,7 +272,7 @@ deskew stages are delays per code in the link model (64 codes of 6.25 ps) and ar
 transistors, and the transistor lane stays one bit. With board skews of -95 to +100 ps the byte
 trains at every corner and runs 1,000,064 PRBS7 bits on each bit without an error, and the worst
 write margin at the DRAM goes from 27.9 to 140.9 mV at tt (link model on the parameter files in
-`tests/cases`: `dobbit_byte_model` and the logic bench of commit 086db05, which print the same
+`tests/cases`: `dobbit_byte_model` and the logic bench of commit 0571c83, which print the same
 margins; `model/README.md`). The logic bench carries the byte's cases. Centring in time leaves
 DQ0 and DQ6 up to 17 mV below, or equal to, their untrained margins, so those three cases are
 listed misses (`tests/cases/logic_misses.txt`).

@@ -389,7 +389,7 @@ program exits with status 3 after the long run.
 | `--rzq`, `--read-delay`, `--wclk-phase`, `--seed` | | as for `dobbit_model` |
 
 The figures below are from `dobbit_byte_model` (model) on `tests/cases/params_*.txt` at its
-default 200 ohm zq resistor, 1,000,064 bits a bit, on the logic of commit 086db05. Training
+default 200 ohm zq resistor, 1,000,064 bits a bit, on the logic of commits 086db05 and 0571c83 (the same figures). Training
 closed with no time-out at every corner, and the long run had no error in 8,000,512 bits, in
 15 to 20 CPU s with the machine shared, of which training took 2.3 to 4.3 s. The DQS driver
 turns on about 4 UI before the first strobe edge. `--write-deskew off` gives the untrained write
