@@ -40,6 +40,10 @@ class LaneError(Exception):
     pass
 
 
+class NotTrained(LaneError):
+    """The link model ran and did not train: a result of the design, not a failed simulation."""
+
+
 def meas(*args):
     if not MEAS.exists():
         raise LaneError(f"{MEAS} is missing: run 'make meas' first")
@@ -370,8 +374,8 @@ def check_trained(text, status, log):
         for line in text.splitlines():
             if line.startswith("not measured:"):
                 print(line)
-        raise LaneError(f"the link model did not train ({failed[0]}), so no transistor deck is "
-                        f"simulated; see {log}")
+        raise NotTrained(f"the link model did not train ({failed[0]}), so no transistor deck is "
+                         f"simulated; see {log}")
     if status != 0:
         raise LaneError(f"the link model failed with status {status}, see {log}")
     if not re.search(r"^training_ok = 1$", text, re.M):
@@ -483,9 +487,28 @@ def main():
     print(f"model_eye_error_pct = {model_error:.2f}")
 
 
-if __name__ == "__main__":
+# the lane's own figures, each printed as not measured when the link does not train
+LANE_FIGURES = ("errors bits write_errors read_errors write_eye_mv write_eye_ui read_sample_ui read_eye_mv "
+                "read_eye_ui energy_pj_per_bit model_write_eye_mv model_eye_error_pct").split()
+
+
+def run():
+    """Exit status of the bench. A link that did not train ends it with every figure not measured
+    and status 0, so each row that needs the figure fails as unmeasured; a failed simulation or
+    an unreadable result is status 1."""
     try:
         main()
+    except NotTrained as problem:
+        print(f"lane: {problem}")
+        if "--model-only" not in sys.argv[1:]:
+            for name in LANE_FIGURES:
+                print(f"not measured: {name} (the link model did not train)")
+        return 0
     except LaneError as problem:
         print(f"lane: {problem}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

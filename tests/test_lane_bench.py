@@ -168,7 +168,7 @@ def test_untrained_model_stops_the_bench(tmp_path, monkeypatch, capsys, model_on
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(sys, "argv", ["run_lane.py"] + (["--model-only"] if model_only else []))
 
-    with pytest.raises(run_lane.LaneError) as stopped:
+    with pytest.raises(run_lane.NotTrained) as stopped:
         run_lane.main()
     assert "did not train (training failed: step 3 (read gate)" in str(stopped.value)
     out = capsys.readouterr().out
@@ -176,6 +176,21 @@ def test_untrained_model_stops_the_bench(tmp_path, monkeypatch, capsys, model_on
     assert not re.search(r"^\w+ = ", out, re.M)
     assert not (tmp_path / "lane.sp").exists()
     assert not (tmp_path / "trained.txt").exists()
+
+    # as a bench it ends with status 0 and every figure unmeasured, so its rows fail as missing
+    assert run_lane.run() == 0
+    out = capsys.readouterr().out
+    assert "lane: the link model did not train" in out
+    assert ("not measured: write_eye_mv" in out) != model_only
+    assert not re.search(r"^\w+ = ", out, re.M)
+    assert not (tmp_path / "lane.sp").exists()
+
+
+def test_failed_simulation_ends_the_bench_with_status_1(monkeypatch):
+    def broken():
+        raise run_lane.LaneError("ngspice failed")
+    monkeypatch.setattr(run_lane, "main", broken)
+    assert run_lane.run() == 1
 
 
 def test_earlier_failed_model_run_stops_a_measure_only_run(tmp_path, monkeypatch):
@@ -187,7 +202,7 @@ def test_earlier_failed_model_run_stops_a_measure_only_run(tmp_path, monkeypatch
     for name, value in signoff_env(tmp_path).items():
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(sys, "argv", ["run_lane.py", "--measure-only"])
-    with pytest.raises(run_lane.LaneError, match=r"step 4 \(strobe delay\)"):
+    with pytest.raises(run_lane.NotTrained, match=r"step 4 \(strobe delay\)"):
         run_lane.main()
 
 
