@@ -238,7 +238,7 @@ Characteristics
 ---------------
 
 Figures of the lane and the model come from one ``signoff run signoff/dobbit.toml`` in a clean
-clone of commit e3b4b74 (the sign-off run of CI), except where a row names another run. In that
+clone of commit 30b2d9d (the sign-off run of CI), except where a row names another run. In that
 run the pad monitor and the boost latch were simulated from their extracted layouts and every
 other block from its schematic.
 
@@ -286,10 +286,10 @@ other block from its schematic.
      - 0
      - 0
      - model
-   * - error-rate estimate, log10 (2 mV rms slicer noise, 10 ps rms jitter a clock)
-     - -13.53
-     - -22.14
-     - -14.22
+   * - error-rate estimate, log10, statistical eye (2 mV rms noise, 10 ps rms strobe jitter against its data)
+     - -32.99
+     - -45.99
+     - -36.32
      - model, an estimate
    * - driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm)
      - 49.87, 50.25 ohm
@@ -491,10 +491,10 @@ benches.
      - value
      - run
    * - worst setup slack, slow and fast (at least 0)
-     - **-0.527 ns** (slow), +0.331 ns (fast)
-     - flow bench of the CI run of e3b4b74
+     - +0.083 ns (slow), +0.250 ns (fast)
+     - flow bench of the CI run of 30b2d9d
    * - worst hold slack, slow and fast (at least 0)
-     - +0.189 ns
+     - +0.174 ns
      - same run
    * - detailed-route violations (0)
      - 0
@@ -503,17 +503,18 @@ benches.
      - 0
      - same run
    * - standard cells, area without fill, decap and taps
-     - 4165 cells, 45,496 um2
+     - 4471 cells, 47,624 um2
      - same run
    * - run time
-     - 15 minutes on 4 cores, sharing the machine with the other benches
+     - 19 minutes on 4 cores, sharing the machine with the other benches
      - same run
 
-Every path inside the logic meets its constraint at both corners. What misses is where the
-logic hands over to the serialiser: ``dqs_oe`` must follow ``wr_req`` on the take edge and leave
-within the 1.5 ns after clk200 that the serialiser's bench data window allows, and no single clock
-latency gives both (-0.527 ns). ``dqs_d`` and ``d[7]`` miss the same window by 0.113 and
-0.032 ns. The row stays open in ``signoff/pending``.
+Every path meets its constraint at both corners. The serialiser inputs are held to the latest
+launch that ser2 still takes, 2513 ps after the clk200 rise at slow devices, -40 C and 1.71 V
+(``benches/txser_window.py``, schematic). clk200 and clk200_b carry ckdiv's measured delay as
+source latency, every output carries the input charge of the analog pins it drives
+(``flow/port_loads.sdc``), and ``dqs_oe`` is timed as a driver enable with ``oe``. The worst setup
+path at the slow corner ends at the termination enables ``term`` and ``termdqs``.
 
 IBIS and IBIS-AMI
 -----------------
@@ -662,6 +663,9 @@ Plots
 .. image:: plots/model_margins.png
    :alt: margin scan at typical, link model
 
+.. image:: plots/bathtub.png
+   :alt: bathtub at typical, link model statistical eye
+
 .. image:: plots/model_training.png
    :alt: training trace at typical, link model
 
@@ -674,8 +678,8 @@ Plots
 .. image:: plots/bstlatch_layout.png
    :alt: boost latch layout
 
-The eyes, the margin scan and the training trace come from the typical runs of the clean-clone
-sign-off run of commit e3b4b74 (``make plots``). The channel loss is an AC run of the channel
+The eyes, the margin scan, the bathtub and the training trace come from the typical runs of the clean-clone
+sign-off run of commit 30b2d9d (``make plots``). The channel loss is an AC run of the channel
 deck, 10.0 dB at 800 MHz.
 
 Open items

@@ -343,9 +343,11 @@ model and R4-B the board models.
      - Stop the model and the lane bench when training fails. Find why the gate step fails and
        train through it.
      - The first half is built. A failed training prints the step that failed and every figure
-       that needs a trained link as not measured, and the model exits with status 3, so neither
-       bench simulates a deck (``model/tests/test_untrained.py`` on a parameter file whose read
-       channel carries no signal, and ``tests/test_lane_bench.py``). Training through the lossier
+       that needs a trained link as not measured, and the model exits with status 3. Neither
+       bench then simulates a deck, and each ends with every figure unmeasured, so every row that
+       needs one fails as missing (``model/tests/test_untrained.py`` on a parameter file whose read
+       channel carries no signal, ``tests/test_lane_bench.py``, and the planted fault
+       leg_base_slip). Training through the lossier
        channel and the discontinuity is not built yet.
    * - R4-M2
      - minor

@@ -495,6 +495,15 @@ Error rate from a slope at one instant
    source-synchronous write (14.1 ps together). Each bit's margin scan is now integrated over
    Gaussian jitter and noise, and the launch jitter that DQ and its strobe share drops out.
 
+Planted fault missed on a bench error
+   Once the lane bench stopped on a failed training with an error status, the planted
+   leg_base_slip fault (a pull-down base resistor ten times too long, so calibration times out)
+   no longer counted as caught: the sign-off takes a bench that exits with an error as giving no
+   result, not as a failed row, and the CI run of 30b2d9d failed on it. A link that does not train
+   is a result of the design, so the bench now prints the failed step and every figure as not
+   measured and exits 0, and every row that needs a figure fails as missing. A failed simulation
+   or an unreadable result still ends the bench with status 1.
+
 First statistical eye too slow
    Integrating every cell of every bit's scan exactly took 170 s of one model run. Cells whose
    terms lie below 1e-8 of the sum are skipped, and a scan interval wrong at every point takes its

@@ -60,14 +60,18 @@ strobe's code-0 path alone, and the interpolator meets the step and range rows a
 ## Results
 
 The figures below come from one `signoff run signoff/dobbit.toml` in a clean clone of commit
-e3b4b74, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
+30b2d9d, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
 a read-only copy of the shared limits. The pad monitor and the boost latch are simulated from
 their extracted layouts (capacitance only); every other block is a schematic, meaning transistors
 with junction areas and estimated wire loads. The model rows come from the link model on block
-figures measured in the same run, on the same netlists. The spec check of that run passed 33 of
-its 34 items. The one that fails is the logic's setup slack at the slow Liberty corner (see Logic
-flow), which stands in `signoff/pending`. The three planted faults were caught, and the monitor
-and latch configurations passed.
+figures measured in the same run, on the same netlists. The spec check of that run passed all
+35 of its items at every corner. Two of the three planted faults were caught. The third
+(`leg_base_slip`) was missed by that run, because the bench exited with an error when the slipped
+leg stopped calibration, and the sign-off counts an error as no result, not as a failed row. The
+bench now ends a link that does not train with every figure unmeasured and status 0, and the
+fault check alone (`signoff run signoff/dobbit.toml --only faults` on commit FAULTCOMMIT) caught
+all three. The monitor and latch configurations were not reached in that CI run and were run
+alone on the same commit (both SIGNOFF PASS, unchanged since the run of e3b4b74).
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
@@ -77,12 +81,13 @@ and latch configurations passed.
 | far-pad write eye width (at least 0.6 UI) | 0.803 UI | 0.802 UI | 0.810 UI | lane |
 | read eye at the controller pad, at the trained sampling point, for information | 287.9 mV, 0.658 UI | 270.1 mV, 0.648 UI | 308.5 mV, 0.654 UI | lane |
 | energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 19.15 pJ/bit | 16.85 pJ/bit | 22.34 pJ/bit | lane |
-| model against transistors on write eye height (at most 20%) | 6.89% | 6.59% | 7.29% | lane |
-| model write eye height, for information | 369.8 mV | 378.1 mV | 416.2 mV | lane |
+| model against transistors on write eye height (at most 20%) | 6.94% | 6.61% | 7.34% | lane |
+| model write eye height, for information | 369.6 mV | 378.0 mV | 416.0 mV | lane |
 | write plus read latency (at most 4 wclk) | 3.266 wclk | 3.283 wclk | 3.252 wclk | model |
 | errors in the long PRBS7 run (0) | 0 | 0 | 0 | model |
 | bits in the long run (at least 1e6) | 1000064 | 1000064 | 1000064 | model |
-| error-rate estimate (stretch: at most -12) | -13.53 | -22.14 | -14.22 | model |
+| error-rate estimate from the statistical eye (stretch: at most -12) | -32.99 | -45.99 | -36.32 | model |
+| shortest write preamble at the bench DRAM (own, at least 2 UI) | 4.09 UI | 4.26 UI | 3.95 UI | model |
 | driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm) | 49.87, 50.25 | 50.73, 50.46 | 49.23, 48.78 | zcal |
 | driver pull-down after calibration at -40 C and 125 C (45 to 55 ohm) | 50.04, 50.64 | 50.74, 50.55 | 49.58, 48.99 | zcal |
 | slicer decisions at +-60 mV with the data amplifier (0 wrong, at least 4 a sample) | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | slicer |
@@ -101,7 +106,7 @@ and latch configurations passed.
 | drawn monitor delay, pad to mon at 100 mV, loaded by the drawn latch (at most 150 ps) | 120.6 ps | 142.6 ps | 97.7 ps | monitor (`signoff/padmon.toml`) |
 | drawn latch errors (0) and events (at least 8) | 0, 32 | 0, 30 | 0, 32 | latch (`signoff/bstlatch.toml`) |
 | IBIS against transistors at the far pad (at most 10%) | 0.52% | 0.82% | 0.28% | ibis |
-| logic setup slack at the slow and fast Liberty corners (at least 0), hold slack (at least 0), route and antenna violations (0) | -0.527 ns (missed), 0.189 ns, 0, 0 | | | flow |
+| logic setup slack at the slow and fast Liberty corners (at least 0), hold slack (at least 0), route and antenna violations (0) | +0.083 ns, +0.250 ns, +0.174 ns, 0, 0 | | | flow |
 
 The codes that the logic found on the model at each corner, and that the transistor lane used:
 
@@ -131,8 +136,9 @@ across the UI and at thresholds around the trained one.
 ![bathtub at tt, link model](doc/plots/bathtub.png)
 ![channel loss](doc/plots/channel_loss.png)
 
-The eyes come from the tt lane run and the training trace and margin scan from the tt model run
-of the clean-clone sign-off run of commit e3b4b74 (`make plots` redraws them from run folders). The channel loss comes from an
+The eyes come from the tt lane run and the training trace, margin scan and bathtub from the tt
+model run of the clean-clone sign-off run of commit 30b2d9d (`make plots` redraws them from run
+folders). The channel loss comes from an
 AC run of `chan/channel.spice`: 10.0 dB at 800 MHz for the route alone and 10.01 dB with the pads.
 
 The block benches that carry no row were run one corner at a time with `signoff sim` on the cells
@@ -221,19 +227,26 @@ simulates this latch in the lane and the loop bench.
 routed layout at the slow (`ss_100C_1v60`, the slowest library near our 1.71 V) and fast
 (`ff_n40C_1v95`) Liberty corners with a 5% derate. `flow/dobbit.sdc` gives the reason for every
 constraint: the read gate's retiming hops are ordinary single-cycle paths, and the analog
-interface takes its delays from the transistor benches. It is the sign-off bench `flow`. Its last
-run on the logic of commit 224a09d (4 cores, 11 minutes):
+interface takes its delays from the transistor benches: the serialiser's output delay from the
+latest launch that ser2 still takes (2513 ps after the clk200 rise at slow devices, -40 C and
+1.71 V, `benches/txser_window.py`), clk200's source latency from ckdiv's measured delay, and
+the load of every output from the input charge of the analog pins it drives
+(`flow/port_loads.sdc`, written by `benches/port_loads.py`). `dqs_oe` is the DQS driver enable,
+registered on clk200_b and timed as `oe` is. It is the sign-off bench `flow`. Its run in the
+clean-clone CI run of commit 30b2d9d (4 cores, 19 minutes, the same figures as a run alone):
 
 | row | figure |
 |---|---|
-| worst setup slack, slow and fast (at least 0) | -0.527 ns (slow), +0.331 ns (fast) |
-| worst hold slack (at least 0) | +0.189 ns |
+| worst setup slack, slow and fast (at least 0) | +0.083 ns (slow), +0.250 ns (fast) |
+| worst hold slack (at least 0) | +0.174 ns |
 | route violations (0), antenna violations (0) | 0, 0 |
-| cells, area without fill, decap and taps | 4165, 45,496 um2 |
+| cells, area without fill, decap and taps | 4471, 47,624 um2 |
 
-Every path inside the logic meets its constraint. `dqs_oe` must follow `wr_req` on the take edge
-and leave within the 1.5 ns after clk200 that the serialiser's data window allows, which no
-single clock latency gives, so the setup row stays in `signoff/pending`.
+The worst setup path at the slow corner runs from tx_gear's request samples through the transmit
+busy flag to the termination enables `term` and `termdqs`, which carry 77 fF each. The
+FIFO read path into `rdata` now has 0.25 ns or more, after each FIFO half and the falling-edge
+sample got flops of their own (`doc/failures.rst`). The flow keeps the kit's mux4 cells out,
+because at the slow corner one takes as long as three levels of mux2.
 
 ## Board models
 
@@ -284,17 +297,20 @@ own wclk arrivals over 0 to 400 ps and checks that every bit is written with its
 
 ## CPU and wall time
 
-The whole `bash .ci/run` of commit e3b4b74 took 37 minutes wall and 210 CPU minutes on 8 cores:
-30 minutes for the dobbit spec check, 3 minutes for its three planted faults, and 1 to 2 minutes
-each for the monitor and latch configurations with their DRC, LVS and extraction. The block
-measurements took 101, 94 and 165 CPU s at tt, ss and ff in the lane bench and 108, 103 and 184
-CPU s in the model bench. The wall minutes of each run below come from the time stamps of its run
-folder. Runs shared the cores, so a run's CPU time is at most its wall time.
+The whole `bash .ci/run` of commit 30b2d9d took 44 minutes wall on 8 cores: 38 minutes for the
+dobbit spec check and 4 minutes for its three planted faults, after which it stopped on the missed
+fault (above), so the monitor and latch configurations, 1 to 2 minutes each, were not part of it.
+The flow bench took 19 minutes of the spec check, and the link model's statistical eye adds about
+a minute of CPU to each model and lane bench. The table below is of the run of e3b4b74, on cells
+that the run of 30b2d9d leaves unchanged, where the block measurements took 101, 94 and 165 CPU s
+at tt, ss and ff in the lane bench and 108, 103 and 184 CPU s in the model bench. The wall
+minutes of each run come from the time stamps of its run folder. Runs shared the cores, so a
+run's CPU time is at most its wall time.
 
 | bench | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | what takes the time |
 |---|---|---|---|---|
 | lane | 18.9 | 18.3 | 21.8 | block measurements, the model (a few CPU s), then the transient |
-| flow (no corner) | 15.2 | | | synthesis, placement and routing on 4 cores, then the final timing |
+| flow (no corner), run of 30b2d9d | 19 | | | synthesis, placement and routing on 4 cores, then the final timing |
 | loop | 12.2 | 11.4 | 13.9 | the loop deck with 14 legs; the relring deck runs after it |
 | dly | 6.4 | 6.6 | 13.3 | 128 codes in four ngspice runs at once |
 | ibis | 4.4 | 2.8 | 3.0 | the transistor pin on 64 bits |
