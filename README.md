@@ -68,10 +68,11 @@ figures measured in the same run, on the same netlists. The spec check of that r
 35 of its items at every corner. Two of the three planted faults were caught. The third
 (`leg_base_slip`) was missed by that run, because the bench exited with an error when the slipped
 leg stopped calibration, and the sign-off counts an error as no result, not as a failed row. The
-bench now ends a link that does not train with every figure unmeasured and status 0, and the
-fault check alone (`signoff run signoff/dobbit.toml --only faults` on commit FAULTCOMMIT) caught
-all three. The monitor and latch configurations were not reached in that CI run and were run
-alone on the same commit (both SIGNOFF PASS, unchanged since the run of e3b4b74).
+bench now ends a link that does not train with every figure unmeasured and status 0 (commit
+c9386bd). In `signoff run signoff/dobbit.toml --only faults` on that commit, the slipped leg's
+model bench printed the latency as not measured and exited 0 at tt and ss, so the latency row
+fails as missing there. The monitor and latch configurations were not reached in the CI run of
+30b2d9d and were run alone on commit c9386bd (both SIGNOFF PASS).
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
