@@ -3,7 +3,8 @@ SIGNOFF_CONFIG := signoff/dobbit.toml
 CORNER ?= tt_25c_1v80
 PYTHON ?= python3
 
-.PHONY: all meas model zcal ami ibis cases flow layout area lane test check signoff plots corners clean
+.PHONY: all meas model zcal ami ibis cases cases-channel flow layout area lane lane-loss12 loss-sweep test check \
+        signoff plots corners clean
 
 all: meas model zcal ami layout
 
@@ -48,6 +49,17 @@ CASE_RUNS ?= build/signoff/dobbit/spec/model
 cases:
 	$(PYTHON) model/trained_params.py --runs $(CASE_RUNS)
 
+# tests/cases/params_CASE_CORNER.txt on channels of chan/fit.py off the specification's: the
+# channel deck's step responses on the fitted netlist, the block figures of params_CORNER.txt
+cases-channel:
+	$(PYTHON) model/channel_cases.py
+
+# the link model against route loss, 8 to 14 dB at 800 MHz, at each corner (build/loss_sweep);
+# the plot needs matplotlib
+loss-sweep: model
+	$(PYTHON) model/loss_sweep.py
+	$(PYTHON) model/plot_loss_sweep.py build/loss_sweep/loss_sweep.csv
+
 # the logic through the stock OpenROAD flow (build/flow)
 flow:
 	bash flow/run_flow.sh
@@ -59,6 +71,13 @@ area: layout
 # lane at one corner on transistors, through the sign-off tool's corner set-up
 lane: all
 	signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER)
+
+# the same on the channel with 2 dB more loss (12 dB at 800 MHz), in build/lane_loss12; the
+# block measurements and the lane deck take the netlist from DOBBIT_CHANNEL
+LOSS12 := build/lane_loss12
+lane-loss12: all
+	$(PYTHON) chan/fit.py --loss-db 12 --out $(LOSS12)/channel.spice
+	DOBBIT_CHANNEL=$(LOSS12)/channel.spice signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER) --out $(LOSS12)/sim
 
 test: all
 	$(MAKE) -C meas test

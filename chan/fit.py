@@ -75,10 +75,11 @@ def dielectric_admittance(omega, delta_c):
     return 1j * omega * delta_c * spread
 
 
-def initial_sizes():
-    """Skin and dielectric strengths from the low-loss formulas at 800 MHz."""
-    r_ref = 2 * Z0 * SKIN_DB / NEPER_DB
-    g_ref = 2 * DIELECTRIC_DB / NEPER_DB / Z0
+def initial_sizes(total_db=TOTAL_DB):
+    """Skin and dielectric strengths from the low-loss formulas at 800 MHz, split as 6 to 4."""
+    share = total_db / TOTAL_DB
+    r_ref = 2 * Z0 * SKIN_DB * share / NEPER_DB
+    g_ref = 2 * DIELECTRIC_DB * share / NEPER_DB / Z0
     omega = 2 * np.pi * F_REF
     corner = omega * 2 * (R_DC / r_ref) ** 2
     for _ in range(50):
@@ -111,13 +112,13 @@ def group_delay(response, omega):
     return -np.gradient(phase, omega)
 
 
-def solve_target():
-    """Lossless delay and loss scale so the distributed line meets 0.8 ns and 10 dB.
+def solve_target(total_db=TOTAL_DB):
+    """Lossless delay and loss scale so the distributed line meets 0.8 ns and the loss.
 
     The 6 dB and 4 dB come from the low-loss formulas, which read about 1%
     high on a line this lossy, so both parts are scaled together.
     """
-    corner, delta_c = initial_sizes()
+    corner, delta_c = initial_sizes(total_db)
     omega = 2 * np.pi * F_REF * np.array([0.99, 1.0, 1.01])
     scale = 1.0
     tau = FLIGHT_TIME
@@ -136,8 +137,8 @@ def solve_target():
         tau = 0.5 * (low + high)
         h = s21(target_abcd(omega[1:2], corner / scale ** 2, scale * delta_c, Z0 * tau, tau / Z0))
         loss = -20 * np.log10(abs(h[0]))
-        scale *= 10 ** ((TOTAL_DB - loss) / 20 / 2.5)
-        if abs(loss - TOTAL_DB) < 1e-5:
+        scale *= 10 ** ((total_db - loss) / 20 / 2.5)
+        if abs(loss - total_db) < 1e-5:
             break
     return {"skin_corner": corner / scale ** 2, "delta_c": scale * delta_c,
             "scale": scale, "tau_lossless": tau}
@@ -185,8 +186,10 @@ def dielectric_network(omega, resistance, capacitance):
     return y
 
 
-def build_model():
-    target = solve_target()
+def build_model(total_db=TOTAL_DB, shunt=None):
+    """Ladder and T line fitted to the route; shunt = (farads, seconds before the far end) adds
+    a capacitor on the T line after the fit, so the route itself keeps its loss and delay."""
+    target = solve_target(total_db)
     skin_r, skin_l = fit_skin(target["skin_corner"])
     diel_r, diel_c = fit_dielectric(target["delta_c"])
     tau = target["tau_lossless"]
@@ -196,15 +199,16 @@ def build_model():
         "diel_r": diel_r, "diel_c": diel_c,
         "l_ladder": Z0 * LADDER_DELAY, "c_ladder": LADDER_DELAY / Z0,
         "td": tau - LADDER_DELAY,
+        "total_db": total_db,
     }
 
     # The short ladder loses a little more than the distributed line, so
-    # scale both networks together to land on 10 dB again.
+    # scale both networks together to land on the loss again.
     for _ in range(20):
         loss = -20 * np.log10(abs(model_s21([F_REF], model)[0]))
-        if abs(loss - TOTAL_DB) < 1e-6:
+        if abs(loss - total_db) < 1e-6:
             break
-        factor = 10 ** ((TOTAL_DB - loss) / 20 / 2.5)
+        factor = 10 ** ((total_db - loss) / 20 / 2.5)
         model["skin_r"] = model["skin_r"] * factor
         model["skin_l"] = model["skin_l"] * factor
         model["diel_r"] = model["diel_r"] / factor
@@ -215,6 +219,15 @@ def build_model():
     omega = 2 * np.pi * F_REF * np.array([0.99, 1.0, 1.01])
     delay = group_delay(model_s21(omega / (2 * np.pi), model), omega)[1]
     model["td"] += FLIGHT_TIME - delay
+
+    if shunt is not None:
+        capacitance, before_far = shunt
+        if not capacitance > 0:
+            raise ValueError(f"the shunt capacitor must be positive, not {capacitance}")
+        if not 0 < before_far < model["td"]:
+            raise ValueError(f"the shunt must sit on the T line, 0 to {model['td'] * 1e12:.0f} ps "
+                             f"before the far end, not {before_far * 1e12:g} ps")
+        model["shunt"] = (capacitance, before_far)
     return model
 
 
@@ -231,9 +244,18 @@ def model_abcd(omega, model, sections=None):
         shunt = y if k < sections - 1 else y / 2
         sa, sb, sc, sd = 1 + z * shunt, z, shunt, one
         a, b, c, d = a * sa + b * sc, a * sb + b * sd, c * sa + d * sc, c * sb + d * sd
-    theta = omega * model["td"]
-    ta, tb, tc, td = np.cos(theta), 1j * Z0 * np.sin(theta), 1j * np.sin(theta) / Z0, np.cos(theta)
-    return a * ta + b * tc, a * tb + b * td, c * ta + d * tc, c * tb + d * td
+    pieces = [(model["td"], None)]
+    if "shunt" in model:
+        capacitance, before_far = model["shunt"]
+        pieces = [(model["td"] - before_far, capacitance), (before_far, None)]
+    for delay, capacitance in pieces:
+        theta = omega * delay
+        ta, tb, tc, td = np.cos(theta), 1j * Z0 * np.sin(theta), 1j * np.sin(theta) / Z0, np.cos(theta)
+        a, b, c, d = a * ta + b * tc, a * tb + b * td, c * ta + d * tc, c * tb + d * td
+        if capacitance is not None:
+            y = 1j * omega * capacitance
+            a, c = a + b * y, c + d * y
+    return a, b, c, d
 
 
 def model_s21(frequency, model):
@@ -273,10 +295,10 @@ def shunt_lines(model, node, label, share):
     return lines
 
 
-def netlist(model):
+def netlist(model, command="chan/fit.py"):
     n = SECTIONS
     lines = [
-        "* DQ/DQS channel, generated by chan/fit.py (edit the script, not this file)",
+        f"* DQ/DQS channel, generated by {command} (edit the script, not this file)",
         "",
         ".subckt channel near far",
         "* half shunt at the near end",
@@ -298,10 +320,17 @@ def netlist(model):
         lines.append(f"Rdc{k} {previous} {shunt} {spice_number(R_DC / n)}")
         lines += shunt_lines(model, shunt, k, (0.5 if k == n else 1.0) / n)
         node_in = shunt
+    lines += ["", "* rest of the flight time"]
+    if "shunt" in model:
+        capacitance, before_far = model["shunt"]
+        lines += [
+            f"Tflight {node_in} 0 tshunt 0 z0=50 td={spice_number(model['td'] - before_far)} rel=10",
+            f"Cshunt tshunt 0 {spice_number(capacitance)}  ; discontinuity, {before_far * 1e12:g} ps before the far end",
+            f"Tflight_far tshunt 0 far 0 z0=50 td={spice_number(before_far)} rel=10",
+        ]
+    else:
+        lines.append(f"Tflight {node_in} 0 far 0 z0=50 td={spice_number(model['td'])} rel=10")
     lines += [
-        "",
-        "* rest of the flight time",
-        f"Tflight {node_in} 0 far 0 z0=50 td={spice_number(model['td'])} rel=10",
         ".ends channel",
         "",
         ".subckt dqchan near far",
@@ -338,12 +367,38 @@ def summary(model):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true", help="print the summary only")
+    parser.add_argument("--loss-db", type=float, default=TOTAL_DB,
+                        help="route loss at 800 MHz, split 6 to 4 between skin and dielectric")
+    parser.add_argument("--shunt-pf", type=float, help="capacitor to ground on the route, in pF")
+    parser.add_argument("--shunt-ps", type=float,
+                        help="flight time from that capacitor to the far end, in ps")
+    parser.add_argument("--out", type=pathlib.Path, help="netlist to write (default chan/channel.spice)")
     args = parser.parse_args()
-    model = build_model()
+    if (args.shunt_pf is None) != (args.shunt_ps is None):
+        parser.error("--shunt-pf and --shunt-ps go together")
+    if not 0 < args.loss_db < 40:
+        parser.error(f"--loss-db {args.loss_db} is outside 0 to 40 dB")
+    shunt = None if args.shunt_pf is None else (args.shunt_pf * 1e-12, args.shunt_ps * 1e-12)
+    try:
+        model = build_model(args.loss_db, shunt)
+    except ValueError as problem:
+        parser.error(str(problem))
     print(summary(model))
-    if not args.check:
-        NETLIST.write_text(netlist(model))
-        print(f"wrote {NETLIST}")
+    if args.check:
+        return
+
+    # a variant names its own options in the title line
+    command = "chan/fit.py"
+    if args.loss_db != TOTAL_DB:
+        command += f" --loss-db {args.loss_db:g}"
+    if shunt is not None:
+        command += f" --shunt-pf {args.shunt_pf:g} --shunt-ps {args.shunt_ps:g}"
+    if command != "chan/fit.py" and args.out is None:
+        parser.error("a variant of the channel needs --out, so chan/channel.spice stays the specification's")
+    path = args.out or NETLIST
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(model, command))
+    print(f"wrote {path}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ MEAS = ROOT / "build" / "meas" / "dobbit-meas"
 MODEL = ROOT / "build" / "model" / "dobbit_model"
 MEASURE_BLOCKS = ROOT / "model" / "measure_blocks.py"
 
+sys.path.insert(0, str(ROOT / "model"))
+from measure_blocks import SPEC_CHANNEL, MeasureError, channel_netlist  # noqa: E402
+
 UI = 625e-12
 CK_PERIOD = 4 * UI
 WORD_BITS = 8
@@ -127,7 +130,7 @@ def deck(corner, vdd, header, netlist, wave, t, prbs, codes):
     lines.append(f".include {netlist}")
     for level in ("txslice", "rxslice", "lane"):
         lines.append(f".include {ROOT}/lane/{level}.spice")
-    lines.append(f".include {ROOT}/chan/channel.spice")
+    lines.append(f".include {channel_netlist()}")
     lines.append("")
 
     lines.append("* controller supply and bench supplies")
@@ -311,7 +314,7 @@ def channel_delay(run_dir):
     """Phase delay of the channel deck at 800 MHz between 50 ohm ends, in seconds."""
     deck_file = run_dir / "channel_phase.sp"
     deck_file.write_text(f"""channel phase delay at the strobe frequency
-.include {ROOT}/chan/channel.spice
+.include {channel_netlist()}
 vsrc src 0 dc 0 ac 1
 rsrc src near 50
 xch near far dqchan
@@ -426,6 +429,8 @@ def main():
     except KeyError as missing:
         raise LaneError(f"{missing} is not set: run the lane through signoff")
 
+    if channel_netlist() != SPEC_CHANNEL:
+        print(f"# channel netlist {channel_netlist()}, not the specification's")
     params, model, trained = characterise(run_dir, rzq, args.measure_only)
     if args.model_only:
         for name, value in model.items():
@@ -504,7 +509,7 @@ def run():
             for name in LANE_FIGURES:
                 print(f"not measured: {name} (the link model did not train)")
         return 0
-    except LaneError as problem:
+    except (LaneError, MeasureError) as problem:
         print(f"lane: {problem}", file=sys.stderr)
         return 1
     return 0

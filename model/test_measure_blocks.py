@@ -525,3 +525,41 @@ def test_setup_needs_the_signoff_variables(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     with pytest.raises(mb.MeasureError, match="missing"):
         mb.Setup(tmp_path)
+
+
+# channel netlist of a run
+
+def test_the_channel_is_the_specifications_unless_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("DOBBIT_CHANNEL", raising=False)
+    assert mb.channel_netlist() == mb.ROOT / "chan" / "channel.spice"
+    monkeypatch.setenv("DOBBIT_CHANNEL", "")
+    assert mb.channel_netlist() == mb.SPEC_CHANNEL
+    other = tmp_path / "loss12.spice"
+    other.write_text("* channel\n")
+    monkeypatch.setenv("DOBBIT_CHANNEL", str(other))
+    assert mb.channel_netlist() == other.resolve()
+    monkeypatch.setenv("DOBBIT_CHANNEL", str(tmp_path / "missing.spice"))
+    with pytest.raises(mb.MeasureError, match="not a file"):
+        mb.channel_netlist()
+
+
+def test_params_text_names_a_channel_off_the_specification(tmp_path):
+    setup = FakeSetup(tmp_path)
+    setup.channel = tmp_path / "loss12.spice"
+    text = mb.params_text(setup, {name: 1.0 for name in mb.NAMES}, [])
+    assert f"# channel netlist {setup.channel}, not the specification's" in text.splitlines()
+    setup.channel = mb.SPEC_CHANNEL
+    assert "channel netlist" not in mb.params_text(setup, {name: 1.0 for name in mb.NAMES}, [])
+
+
+def test_channel_steps_alone_match_the_specifications_case(tmp_path):
+    steps = mb.channel_steps(tmp_path / "run", mb.SPEC_CHANNEL)
+    case = {}
+    for line in (mb.ROOT / "tests" / "cases" / "params_tt_25c_1v80.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        case[name.strip()] = value.split()
+    for name in ("write_step_far", "read_step_near"):
+        assert len(steps[name]) == mb.CHAN_POINTS
+        assert np.allclose(np.array(steps[name], float), np.array(case[name], float), atol=2e-5)
+    with pytest.raises(mb.MeasureError, match="missing"):
+        mb.channel_steps(tmp_path / "run2", tmp_path / "none.spice")

@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <stdexcept>
+#include <string>
 
 namespace dobbit {
 
@@ -260,6 +262,98 @@ double Line::crossing(double lo_ps, double hi_ps, double level, double guess_ps)
             return found;
     }
     return crossing(lo_ps, hi_ps, level);
+}
+
+std::vector<Line::Crossing> Line::crossings(double lo_ps, double hi_ps, double level, double step_ps) const
+{
+    if (!(step_ps > 0.0) || !std::isfinite(lo_ps) || !std::isfinite(hi_ps))
+        throw std::invalid_argument("crossings: the step must be positive and the window finite");
+    std::vector<Crossing> found;
+    if (!(hi_ps > lo_ps))
+        return found;
+    int points = std::max(1, static_cast<int>(std::ceil((hi_ps - lo_ps) / step_ps)));
+    double a = lo_ps;
+    bool above = (*this)(a) > level;
+    for (int i = 1; i <= points; ++i) {
+        double b = i == points ? hi_ps : lo_ps + (hi_ps - lo_ps) * i / points;
+        bool now = (*this)(b) > level;
+        if (now != above)
+            found.push_back({crossing(a, b, level), now ? 1 : -1});
+        above = now;
+        a = b;
+    }
+    return found;
+}
+
+// strobe receivers
+
+std::optional<CrossDelay> toggle_cross_delay(Line line)
+{
+    const int toggles = 32;
+    const double first = 2.0 * ui_ps;
+    double rest = line(-1e9);
+    line.step(0.0, -1.0);
+    for (int k = 0; k < toggles; ++k)
+        line.step(first + k * ui_ps, k % 2 ? -2.0 : 2.0);
+
+    // the line settles on the last level, so the last crossings belong to the last toggles
+    double end = first + toggles * ui_ps + line.settle_ps();
+    auto found = line.crossings(0.0, end, rest, 1.0);
+    if (static_cast<int>(found.size()) < toggles / 2)
+        return std::nullopt;
+    double sum[2] = {0.0, 0.0};
+    for (int j = 0; j < toggles / 2; ++j) {
+        int k = toggles - 1 - j;
+        const auto& crossing = found[found.size() - 1 - j];
+        int rising = k % 2 == 0;
+        if ((crossing.direction > 0) != rising || crossing.t_ps < first + k * ui_ps)
+            return std::nullopt;
+        sum[rising] += crossing.t_ps - (first + k * ui_ps);
+    }
+    CrossDelay delay;
+    delay.rise_ps = sum[1] / (toggles / 4);
+    delay.fall_ps = sum[0] / (toggles / 4);
+    return delay;
+}
+
+double strobe_crossing(const Line& line, double centre_ps, int rising, double level)
+{
+    for (const auto& found : line.crossings(centre_ps - 0.5 * ui_ps, centre_ps + 0.5 * ui_ps, level,
+                                            strobe_scan_step_ps))
+        if ((found.direction > 0) == (rising != 0))
+            return found.t_ps;
+    return -1.0;
+}
+
+std::vector<StrobeWindows::Found> StrobeWindows::search(const Line& line, double centre_ps, double level_v,
+                                                        int value, int index, long tag)
+{
+    double start = centre_ps - 0.5 * ui_ps;
+    bool joined = scanned_ps_ > start - ui_ps;
+    if (joined)
+        start = scanned_ps_;
+    double end = std::max(start, centre_ps + 0.5 * ui_ps);
+    scanned_ps_ = end;
+
+    std::vector<Found> out;
+    bool matched = false;
+    for (const auto& crossing : line.crossings(start, end, level_v, strobe_scan_step_ps)) {
+        Found found{crossing.t_ps, crossing.direction > 0, -1, tag};
+        if (found.level == value && !matched) {
+            found.index = index;
+            matched = true;
+        } else if (joined && !matched_ && found.level == value_) {
+            found.index = index_;
+            found.tag = tag_;
+            matched_ = true;
+        }
+        out.push_back(found);
+    }
+    value_ = value;
+    index_ = index;
+    tag_ = tag;
+    matched_ = matched;
+    return out;
 }
 
 // delay line

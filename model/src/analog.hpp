@@ -4,6 +4,7 @@
 #include <deque>
 #include <functional>
 #include <map>
+#include <optional>
 #include <vector>
 
 #include "params.hpp"
@@ -79,6 +80,14 @@ public:
     // the same, trying a narrow bracket about a guess first
     double crossing(double lo_ps, double hi_ps, double level, double guess_ps) const;
 
+    // Every crossing of level between lo and hi in time order, rising +1 or falling -1, found on
+    // a grid of step_ps and refined. Two crossings closer than the step can be missed.
+    struct Crossing {
+        double t_ps;
+        int direction;
+    };
+    std::vector<Crossing> crossings(double lo_ps, double hi_ps, double level, double step_ps) const;
+
     double settle_ps() const;
 
 private:
@@ -89,6 +98,48 @@ private:
     EdgeResponse rise_, fall_;
     double settled_ = 0.0;
     std::deque<Edge> edges_;
+};
+
+// Source edge to the line's crossing of its rest level while it toggles every UI, for rising and
+// falling edges. A lossy line crosses well before its step response reaches half its final value.
+struct CrossDelay {
+    double rise_ps = 0.0;
+    double fall_ps = 0.0;
+    double of(int rising) const { return rising ? rise_ps : fall_ps; }
+};
+
+// From a line that carries no edge yet: 2 UI low from rest, then 32 toggles, measured on the last
+// 16 so that the long low has worn off. Nothing when the line does not cross once a toggle, as
+// on a channel that passes no strobe.
+std::optional<CrossDelay> toggle_cross_delay(Line line);
+
+// Strobe pulses narrower than this can be missed; no strobe receiver of ours resolves one.
+constexpr double strobe_scan_step_ps = 25.0;
+
+// First crossing in one direction within half a UI of centre, or a negative time
+double strobe_crossing(const Line& line, double centre_ps, int rising, double level);
+
+// Every crossing of a strobe line at a continuous-time receiver. Each strobe bit is searched
+// half a UI either side of its expected crossing, and the windows of successive bits join up,
+// so a crossing that comes early or late is still seen. A crossing takes the bit whose
+// direction it has, or the bit before when that one found none, and otherwise no bit.
+class StrobeWindows {
+public:
+    struct Found {
+        double t_ps;
+        int level;
+        int index;
+        long tag;
+    };
+    std::vector<Found> search(const Line& line, double centre_ps, double level_v, int value, int index,
+                              long tag);
+
+private:
+    double scanned_ps_ = -1e300;
+    int value_ = -1;
+    int index_ = -1;
+    long tag_ = -1;
+    bool matched_ = true;
 };
 
 // One pad's driver: four main legs, and with boost on, the boost pairs from every data edge

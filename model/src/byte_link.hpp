@@ -209,8 +209,7 @@ private:
     TxDriver dqs_tx_;
     int oe_ = 0, en_ = 0, dqs_oe_ = 0;
     PreambleWatch preamble_;
-    double write_flight_ps_ = 0.0;
-    double write_cross_offset_ = 0.0;
+    CrossDelay write_cross_;
     std::deque<StrobeSlot> strobe_slots_;
     DramWrite dram_write_;
     ByteWords dram_memory_{};
@@ -220,7 +219,8 @@ private:
     std::array<Line, byte_bits> near_dq_;
     Line near_dqs_;
     double read_flight_ps_ = 0.0;
-    double read_cross_offset_ = 0.0;
+    CrossDelay read_cross_;
+    StrobeWindows strobe_windows_;
     std::map<long, DramSlot> dram_slots_;
     double dram_committed_ = -1e300;
     std::array<double, byte_bits> dram_dq_{};

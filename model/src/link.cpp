@@ -79,13 +79,16 @@ Link::Link(const Params& params, const LinkOptions& options)
              EdgeResponse(write_step, dt, reference_ramp_ps, params_.drv_fall_ps / 0.6, 2.0), vtt);
     dq_tx_ = TxDriver(params_, far, true);
     dqs_tx_ = TxDriver(params_, far, false);
-    write_flight_ps_ = half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0));
+    // a channel that passes no strobe has no crossings to find, wherever they are looked for
+    double write_flight = half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0));
+    write_cross_ = toggle_cross_delay(far).value_or(CrossDelay{write_flight, write_flight});
 
     // Read path: the bench DRAM is the 34 ohm, 80 ps source of the measured step itself
     EdgeResponse read(params_.read_step_near, dt, reference_ramp_ps, 0.0, 1.0);
     near_dq_ = Line(read, read, vtt);
     near_dqs_ = near_dq_;
     read_flight_ps_ = half_time(read);
+    read_cross_ = toggle_cross_delay(near_dqs_).value_or(CrossDelay{read_flight_ps_, read_flight_ps_});
 
     int reach = static_cast<int>(std::ceil(scan_reach_ps / scan_step_ps));
     for (int i = -reach; i <= reach; ++i)
@@ -398,13 +401,10 @@ void Link::dram_capture(double horizon)
             continue;
         }
 
-        double centre = slot.near_ps + write_flight_ps_;
+        double centre = slot.near_ps + write_cross_.of(slot.strobe);
         double cross = -1.0;
         if (slot.strobe != dram.previous)
-            cross = dqs_tx_.line().crossing(centre - 0.5 * ui_ps, centre + 0.5 * ui_ps, vtt,
-                                            centre + write_cross_offset_);
-        if (cross >= 0.0)
-            write_cross_offset_ = cross - centre;
+            cross = strobe_crossing(dqs_tx_.line(), centre, slot.strobe, vtt);
         if (cross < 0.0)
             cross = dram.index == 0 ? centre : dram.last_cross + ui_ps;
         dram.last_cross = cross;
@@ -527,7 +527,7 @@ void Link::commit_dram(double horizon)
             int level = slot.dqs > dram_dqs_;
             // the crossing is searched once the line is known half a UI past it
             if (dram_dqs_ != 0.0 && slot.dqs != 0.0)
-                schedule(slot.t + read_flight_ps_ - ui_ps, EventKind::dqs_search, level, slot.index,
+                schedule(slot.t + read_cross_.of(level) - ui_ps, EventKind::dqs_search, level, slot.index,
                          slot.burst);
             dram_dqs_ = slot.dqs;
         }
@@ -568,13 +568,9 @@ void Link::handle(const Event& event)
         break;
     case EventKind::dqs_search: {
         commit_dram(event.t + dram_lead_ps);
-        double centre = event.t + ui_ps;
-        double cross = near_dqs_.crossing(centre - 0.5 * ui_ps, centre + 0.5 * ui_ps, vtt,
-                                          centre + read_cross_offset_);
-        if (cross >= 0.0)
-            read_cross_offset_ = cross - centre;
-        if (cross >= event.t)
-            schedule(cross, EventKind::dqs_pad, event.value, event.index, event.tag);
+        for (const auto& found : strobe_windows_.search(near_dqs_, event.t + ui_ps, vtt, event.value,
+                                                        event.index, event.tag))
+            schedule(found.t_ps, EventKind::dqs_pad, found.level, found.index, found.tag);
         break;
     }
     case EventKind::dqs_pad:

@@ -167,8 +167,8 @@ public:
     // far-pad write waveform, valid back to 10 ns before now
     double far_dq_v(double t_ps) const { return dq_tx_.line()(t_ps); }
     double near_dq_v(double t_ps) const { return near_dq_(t_ps); }
-    double write_flight_ps() const { return write_flight_ps_; }
-    double read_flight_ps() const { return read_flight_ps_; }
+    const CrossDelay& write_cross_delay() const { return write_cross_; }
+    const CrossDelay& read_cross_delay() const { return read_cross_; }
     double strobe_delay_ps() const;
     // decisions that reached deser4 later than its clock less setup, and collisions below, both
     // counted since reset_ber()
@@ -284,8 +284,7 @@ private:
     double drive_start_ = 0.0;
     std::deque<std::pair<double, double>> driven_, answered_;
     long collisions_ = 0;
-    double write_flight_ps_ = 0.0;
-    double write_cross_offset_ = 0.0;
+    CrossDelay write_cross_;
     std::deque<StrobeSlot> strobe_slots_;
     DramWrite dram_write_;
     std::array<uint16_t, 4> dram_memory_{};
@@ -294,7 +293,8 @@ private:
     // receive side
     Line near_dq_, near_dqs_;
     double read_flight_ps_ = 0.0;
-    double read_cross_offset_ = 0.0;
+    CrossDelay read_cross_;
+    StrobeWindows strobe_windows_;
     std::map<long, DramSlot> dram_slots_;   // by UI slot of the DRAM clock
     double dram_committed_ = -1e300;
     double dram_dq_ = 0.0, dram_dqs_ = 0.0;

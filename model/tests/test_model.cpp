@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -53,6 +54,14 @@ std::vector<double> rc_step(double tau_ps, int samples)
     std::vector<double> step(samples);
     for (int i = 0; i < samples; ++i)
         step[i] = 1.0 - std::exp(-i / tau_ps);
+    return step;
+}
+
+// a step that arrives exactly delay_ps late, 1 ps samples
+std::vector<double> delayed_step(int delay_ps, int samples)
+{
+    std::vector<double> step(samples, 1.0);
+    std::fill(step.begin(), step.begin() + delay_ps, 0.0);
     return step;
 }
 
@@ -358,6 +367,115 @@ int main()
         check(refused([&] { stat_eye_log10(offsets, flat, sv, st, 250.0); }),
               "stat eye: a phase within 6 sigma of the scan's end refused");
         check(refused([&] { stat_eye_log10(offsets, flat, sv, st, std::nan("")); }), "stat eye: NaN phase refused");
+    }
+
+    // crossings on a grid, in order and with their direction
+    {
+        EdgeResponse edge(rc_step(100.0, 3000), 1.0, 0.0, 0.0, 1.0);
+        Line line(edge, edge, 0.2);
+        line.step(1000.0, 1.0);
+        line.step(2000.0, -1.0);
+        auto found = line.crossings(900.0, 2600.0, 0.7, strobe_scan_step_ps);
+        check(found.size() == 2, "crossings: one rise and one fall");
+        if (found.size() == 2) {
+            near(found[0].t_ps, 1000.0 + 100.0 * std::log(2.0), 0.5, "crossings: rise at tau ln 2");
+            near(found[1].t_ps, 2000.0 + 100.0 * std::log(2.0), 0.5, "crossings: fall at tau ln 2");
+            check(found[0].direction == 1 && found[1].direction == -1, "crossings: directions");
+        }
+        check(line.crossings(1200.0, 1900.0, 0.7, strobe_scan_step_ps).empty(), "crossings: none on the high level");
+        bool refused = false;
+        try {
+            line.crossings(900.0, 2600.0, 0.7, 0.0);
+        } catch (const std::invalid_argument&) {
+            refused = true;
+        }
+        check(refused, "crossings: a zero step refused");
+    }
+
+    // Steady toggling through an RC of 400 ps crosses tau ln(1 + tanh(UI / 2 tau)) after each
+    // edge, 201 ps, well before the step's 50% point at 277 ps.
+    {
+        const double tau = 400.0;
+        EdgeResponse edge(rc_step(tau, 8000), 1.0, 0.0, 0.0, 1.0);
+        CrossDelay delay = toggle_cross_delay(Line(edge, edge, 0.9)).value_or(CrossDelay{});
+        double want = tau * std::log(1.0 + std::tanh(ui_ps / (2.0 * tau)));
+        near(delay.rise_ps, want, 0.5, "toggle delay: RC rising edges");
+        near(delay.fall_ps, want, 0.5, "toggle delay: RC falling edges");
+
+        // rising and falling edges on their own pure delays must not be swapped
+        EdgeResponse rise(delayed_step(100, 2000), 1.0, 0.0, 0.0, 1.0);
+        EdgeResponse fall(delayed_step(150, 2000), 1.0, 0.0, 0.0, 1.0);
+        CrossDelay split = toggle_cross_delay(Line(rise, fall, 0.9)).value_or(CrossDelay{});
+        near(split.rise_ps, 99.5, 0.1, "toggle delay: rising edge's own delay");
+        near(split.fall_ps, 149.5, 0.1, "toggle delay: falling edge's own delay");
+        near(split.of(1) - split.of(0), -50.0, 0.1, "toggle delay: of() picks the direction");
+
+        EdgeResponse dead(std::vector<double>(2000, 0.0), 1.0, 0.0, 0.0, 1.0);
+        check(!toggle_cross_delay(Line(dead, dead, 0.9)).has_value(), "toggle delay: none through a dead channel");
+        // an RC so slow that the toggles never reach the rest level again
+        EdgeResponse slow(rc_step(40000.0, 8000), 1.0, 0.0, 0.0, 1.0);
+        Line tilted(slow, slow, 0.9);
+        tilted.step(-100.0, -5.0);
+        check(!toggle_cross_delay(tilted).has_value(), "toggle delay: none where the line stays below rest");
+    }
+
+    // strobe windows on a line of pure 100 ps delay: edges every UI from 1000 ps, rising first
+    {
+        EdgeResponse edge(delayed_step(100, 2000), 1.0, 0.0, 0.0, 1.0);
+        const double level = 0.9;
+        auto toggled = [&](const std::vector<double>& times) {
+            Line line(edge, edge, level);
+            line.step(0.0, -0.5);
+            for (std::size_t k = 0; k < times.size(); ++k)
+                if (times[k] >= 0.0)
+                    line.step(times[k], k % 2 ? -1.0 : 1.0);
+            return line;
+        };
+        auto searched = [&](const Line& line, int bits) {
+            StrobeWindows windows;
+            std::vector<StrobeWindows::Found> all;
+            for (int k = 0; k < bits; ++k)
+                for (const auto& found : windows.search(line, 1100.0 + k * ui_ps, level, k % 2 == 0, k, 7))
+                    all.push_back(found);
+            return all;
+        };
+        std::vector<double> nominal;
+        for (int k = 0; k < 8; ++k)
+            nominal.push_back(1000.0 + k * ui_ps);
+
+        auto found = searched(toggled(nominal), 8);
+        bool labelled = found.size() == 8;
+        for (std::size_t k = 0; labelled && k < found.size(); ++k)
+            labelled = found[k].index == static_cast<int>(k) && found[k].level == (k % 2 == 0) &&
+                       found[k].tag == 7 && std::abs(found[k].t_ps - (1099.5 + k * ui_ps)) < 0.5;
+        check(labelled, "windows: every edge once, at its time, with its bit");
+
+        // bit 2 rises 0.6 UI late, past its own window, and keeps its label in the next one
+        auto late = nominal;
+        late[2] += 0.6 * ui_ps;
+        found = searched(toggled(late), 8);
+        check(found.size() == 8 && found[2].index == 2 && found[2].level == 1 && found[3].index == 3,
+              "windows: a late edge keeps its bit");
+
+        // bits 2 and 3 never arrive: bit 4 takes its own label, not theirs
+        auto missing = nominal;
+        missing[2] = missing[3] = -1.0;
+        found = searched(toggled(missing), 8);
+        check(found.size() == 6 && found[2].index == 4 && found[2].level == 1, "windows: a missing pulse is left out");
+
+        // a glitch of 100 ps inside bit 2's window: both edges seen, the fall on no bit
+        Line line = toggled(nominal);
+        line.step(nominal[2] + 0.3 * ui_ps, -1.0);
+        line.step(nominal[2] + 0.3 * ui_ps + 100.0, 1.0);
+        found = searched(line, 4);
+        check(found.size() == 6 && found[2].index == 2 && found[3].index == -1 && found[3].level == 0 &&
+                  found[4].index == -1 && found[4].level == 1 && found[5].index == 3,
+              "windows: a glitch is passed on, without a bit");
+
+        check(strobe_crossing(toggled(nominal), 1100.0, 1, level) > 1099.0 &&
+                  strobe_crossing(toggled(nominal), 1100.0, 0, level) < 0.0 &&
+                  strobe_crossing(toggled(nominal), 1100.0 + 0.6 * ui_ps, 1, level) < 0.0,
+              "strobe crossing: its direction within half a UI only");
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);

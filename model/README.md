@@ -75,6 +75,25 @@ burst is the DRAM's memory, and every read returns it. The model keeps the short
 DRAM saw, from the later of the strobe driver's enable and the end of its last high bit to the
 first rising strobe bit, over every burst that did not follow straight on from another.
 
+### Strobe crossings
+
+Both strobe receivers, the DRAM's on writes and the controller's strobe amplifier on reads, are
+continuous-time comparators against vdd/2, so the model looks for the strobe's crossings on the
+pad waveform itself. Each strobe bit is searched half a UI either side of where a steadily toggling
+strobe would cross, which the model finds once at start-up by sending 32 toggles through the
+measured step response (`toggle_cross_delay`). A lossy line crosses well before its step response
+reaches half its final value: on the specification's channel the toggling read strobe crosses
+170 to 290 ps before the read step's 50% point, and at 12 dB the first falling edge after the
+preamble crossed 325 ps before it. A search centred on the 50% point therefore lost that edge and
+the rising one before it, so every read came two bits short and training failed at its gate step.
+
+The window is scanned on a 25 ps grid and every crossing found is refined. On reads the windows of
+successive strobe bits join up and every crossing becomes an edge of the amplifier's output,
+including a glitch. A crossing is tied to the strobe bit whose direction it has, or to the bit
+before if that one found none (a late edge), and otherwise to no bit. A pulse that never crosses
+vdd/2 gives no edge, so a first pulse that is lost through loss is lost in the model too. The DRAM
+takes the first crossing of the expected direction in each bit's window.
+
 ## Receive
 
 `rd_cmd` seen at a wclk rising edge W0 makes the DRAM send its first read bit at W0 plus the read
