@@ -651,6 +651,70 @@ below its untrained margin at typical while the worst bit gains 109 mV. A bit ou
 range (DQ5 400 ps early) is flagged alone, in both time-out registers, and the other seven bits
 train and run without errors.
 
+Loss margin
+-----------
+
+The specification's channel loses 10 dB at 800 MHz. To see how much more loss the lane takes, the
+link model was run on channels of 8 to 14 dB in 1 dB steps at each corner. Each channel is fitted by
+``chan/fit.py --loss-db`` with the same 6 to 4 split between skin and dielectric loss and the same
+0.8 ns flight time. The block figures are the ones measured from the schematic at each corner
+(``tests/cases/params_CORNER.txt``), and only the channel step responses are measured again on each
+netlist. Every point trains the link through the logic and runs 1,000,064 PRBS7 bits.
+
+The link trains at every loss and corner. The far-pad write eye holds its 300 mV up to 11 dB at
+every corner, so **the largest loss is 11 dB, 1 dB above the specification's channel**. At 11 dB the
+typical corner keeps only 303.8 mV. From 13 dB on the long run has write errors, while the reads
+stay free of errors up to 14 dB. The figures come from ``make loss-sweep`` (``model/loss_sweep.py``)
+on commit 9b57bec, whose working tree differed from that commit in ``model/README.md`` alone.
+They are link-model figures on block figures from the schematic, not transistor lane runs. One
+transistor lane run at 12 dB and typical (``make lane-loss12`` on the same commit, schematic with
+the drawn monitor and latch extracted) carried its 128 bits without an error with a write eye of
+268 mV, against the model's 265.3 mV with every block measured on that channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - route loss at 800 MHz
+     - far-pad write eye, tt, ss, ff (mV)
+     - worst read margin at the trained point, tt, ss, ff (mV)
+     - errors in 1,000,064 bits, tt, ss, ff
+   * - 8 dB
+     - 513.1, 511.7, 554.3
+     - 178.7, 153.5, 194.4
+     - 0, 0, 0
+   * - 9 dB
+     - 439.2, 443.6, 477.0
+     - 153.1, 147.8, 165.9
+     - 0, 0, 0
+   * - 10 dB
+     - 369.6, 378.0, 416.0
+     - 129.9, 121.3, 121.1
+     - 0, 0, 0
+   * - 11 dB
+     - 303.8, 333.4, 350.2
+     - 101.4, 96.3, 93.4
+     - 0, 0, 0
+   * - 12 dB
+     - 263.2, 275.9, 269.6
+     - 69.4, 66.1, 72.2
+     - 0, 0, 0
+   * - 13 dB
+     - 207.2, 222.2, 207.8
+     - 29.0, 30.2, 41.5
+     - 1967, 0, 0
+   * - 14 dB
+     - 131.0, 150.0, 150.4
+     - 14.1, 13.6, 14.1
+     - 3936, 3936, 1967
+
+The read margin is the worst noiseless margin at the slicer at the trained sampling point, over
+the long run's first 127 bursts. The 10 dB row is the specification's channel, and its write
+eyes are the model write eyes of the sign-off run.
+
+.. image:: plots/loss_margin.png
+   :alt: write eye and read margin against channel loss, link model
+
 Plots
 -----
 

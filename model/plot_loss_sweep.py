@@ -35,9 +35,14 @@ def main():
                  label=name)
         margin.plot([p["loss_db"] for p in trained], [p["read_margin_mv"] for p in trained], "o-", color=colour,
                     label=name)
+        wrong = [p for p in trained if p["long_errors"]]
+        for axis, figure_name in ((eye, "write_eye_mv"), (margin, "read_margin_mv")):
+            axis.plot([p["loss_db"] for p in wrong], [p[figure_name] for p in wrong], "o", color=colour,
+                      markerfacecolor="white", zorder=5)
         failed = [p["loss_db"] for p in mine if not p["trained"]]
         if failed:
             margin.plot(failed, [0.0] * len(failed), "x", color=colour, label=f"{name}, not trained")
+    eye.plot([], [], "o", color="0.3", markerfacecolor="white", label="errors in the long run")
     eye.axhline(limit, color="k", linestyle="--", linewidth=1)
     eye.axvline(loss_sweep.SPEC_LOSS_DB, color="0.6", linewidth=1)
     margin.axvline(loss_sweep.SPEC_LOSS_DB, color="0.6", linewidth=1)

@@ -263,6 +263,64 @@ step response of zeros, so no strobe reaches the controller and the read gate st
 checks status 3, the failed step, a `not measured:` line and no number for every figure of a
 trained link, and that an earlier `trained.txt` is gone.
 
+The strobe crossings have known answers in `test_model` as well. Through an RC of 400 ps a
+strobe toggling every UI crosses tau ln(1 + tanh(UI / 2 tau)) = 201 ps after each edge, not at
+the step's 277 ps, and rising and falling edges on pure delays of 100 and 150 ps keep their own
+delays. A channel that passes nothing, or one that never comes back across the rest level, gives no
+delay. On a line of pure delay every strobe edge is found once at its time with its own bit, an
+edge 0.6 UI late keeps its bit in the next window, a missing pulse leaves its two bits out and the
+next edge keeps its own, and a 100 ps glitch inside a window is passed on with no bit.
+
+## Channels off the specification's
+
+`chan/fit.py` takes `--loss-db` (the route's loss at 800 MHz, split 6 to 4 between skin and
+dielectric as in the specification's channel) and `--shunt-pf` with `--shunt-ps` (a capacitor to
+ground on the T line, that many ps of flight before the DRAM pad). A variant must be written to
+`--out`, so `chan/channel.spice` stays the specification's. `make cases-channel`
+(`model/channel_cases.py`) runs the channel deck of `measure_blocks.py` on two variants and writes
+`tests/cases/params_CASE_CORNER.txt` with those step responses and every other figure of
+`tests/cases/params_CORNER.txt`. The channel deck holds no devices, so one run serves every
+corner. The boost width and the energies were measured on the specification's channel, which at
+12 dB moves the boost width by 1% at tt (a `signoff sim` of the model bench with every block
+measured on the 12 dB channel gave a write eye of 265.3 mV against the case's 263.2 mV, with the
+same codes).
+
+| case | channel |
+|---|---|
+| `loss12` | `--loss-db 12`, 2 dB more than the specification's |
+| `cap1p` | the specification's route with 1 pF 120 ps before the DRAM pad (`--shunt-pf 1 --shunt-ps 120`) |
+
+`tests/test_channel_cases.py` trains on each of the six files and runs 1,000,064 PRBS7 bits, which
+must all be right (`make test`). A case that fails stays in and is listed in
+`tests/cases/channel_misses.txt`, so the test reports it as an expected failure.
+
+The figures below come from `dobbit_model` (link model, block figures from the schematic) on the
+files of commit 9b57bec, as the test runs it. Every case trained with no time-out, and none had an
+error in its 1,000,064 bits. Before the strobe crossings were searched about the toggling strobe,
+the 12 dB case failed at its gate step at all three corners and the 1 pF case trained.
+
+| case, corner | pull-up, pull-down | release | delay | Vref | gate | write eye (mV) | read margin (mV) | error-rate estimate |
+|---|---|---|---|---|---|---|---|---|
+| loss12, tt_25c_1v80 | 31, 29 | 0 | 39 | 16 | 13 | 263.2 | 69.4 | -7.01 |
+| loss12, ss_125c_1v71 | 43, 46 | 0 | 28 | 16 | 13 | 275.9 | 66.1 | -12.90 |
+| loss12, ff_m40c_1v89 | 20, 13 | 1 | 50 | 16 | 13 | 269.6 | 72.2 | -8.75 |
+| cap1p, tt_25c_1v80 | 31, 29 | 0 | 37 | 16 | 13 | 365.8 | 130.0 | -32.60 |
+| cap1p, ss_125c_1v71 | 43, 46 | 0 | 27 | 15 | 13 | 391.0 | 108.8 | -45.37 |
+| cap1p, ff_m40c_1v89 | 20, 13 | 1 | 48 | 16 | 13 | 400.4 | 141.7 | -36.01 |
+
+The write eye is the far-pad eye of the lane's burst, and the read margin the worst noiseless
+margin at the slicer at the trained sampling point over the long run's first 127 bursts. At 12 dB
+the write eye falls below the specification's 300 mV at every corner, and the write error-rate
+estimate of tt and ff misses the -12 stretch, so the link trains and runs on that channel but does
+not meet the specification there (see the loss margin in the datasheet).
+
+The transistor lane agrees. `make lane-loss12` on commit 9b57bec (`signoff sim` of the lane bench
+at tt_25c_1v80 with every block measured on the 12 dB channel, schematic with the drawn monitor and
+latch extracted) trained to the same codes and carried its 128 bits without an error. Its write
+eye was 268 mV and 0.698 UI, 1.02% from the model's, and its read eye at the trained sampling
+point 183.2 mV and 0.498 UI. The strobe amplifier therefore takes the short first pulse after the
+preamble (117 mV above vdd/2 for 0.71 UI at the pad, against 174 mV and 0.80 UI at 10 dB).
+
 ## Byte lane
 
 `dobbit_byte_model` runs the byte lane of `rtl/dobbit_byte.sv`: eight DQ bits on one DQS, each with
