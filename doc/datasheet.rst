@@ -665,10 +665,9 @@ The link trains at every loss and corner. The far-pad write eye holds its 300 mV
 every corner, so **the largest loss is 11 dB, 1 dB above the specification's channel**. At 11 dB the
 typical corner keeps only 303.8 mV. From 13 dB on the long run has write errors, while the reads
 stay free of errors up to 14 dB. The figures come from ``make loss-sweep`` (``model/loss_sweep.py``)
-on commit 9b57bec, whose working tree differed from that commit in ``model/README.md`` alone.
-They are link-model figures on block figures from the schematic, not transistor lane runs. One
-transistor lane run at 12 dB and typical (``make lane-loss12`` on the same commit, schematic with
-the drawn monitor and latch extracted) carried its 128 bits without an error with a write eye of
+on commit 5f68802. They are link-model figures on block figures from the schematic, not
+transistor lane runs. One transistor lane run at 12 dB and typical (``make lane-loss12`` on
+commit 9b57bec, schematic with the drawn monitor and latch extracted) carried its 128 bits without an error with a write eye of
 268 mV, against the model's 265.3 mV with every block measured on that channel.
 
 .. list-table::
