@@ -18,8 +18,8 @@ def main():
     args = parser.parse_args()
     points = loss_sweep.read_table(args.table)
     run = loss_sweep.trained_params.read_values(args.table.parent / "run.txt")
-    label = (f"link model (make loss-sweep, commit {run['commit']}), block figures from the schematic, "
-             f"{int(run['bits']):,} bits a point")
+    label = (f"link model (make loss-sweep, commit {run['commit']})\n"
+             f"block figures from the schematic, {int(run['bits']):,} bits a point")
     limit = loss_sweep.eye_limit_mv()
 
     import matplotlib
