@@ -347,8 +347,15 @@ model and R4-B the board models.
        bench then simulates a deck, and each ends with every figure unmeasured, so every row that
        needs one fails as missing (``model/tests/test_untrained.py`` on a parameter file whose read
        channel carries no signal, ``tests/test_lane_bench.py``, and the planted fault
-       leg_base_slip). Training through the lossier
-       channel and the discontinuity is not built yet.
+       leg_base_slip). The gate step failed because the model's strobe receivers looked for each
+       strobe crossing within half a UI of the step response's 50% point, while a toggling strobe
+       through 12 dB crosses 324 ps earlier. The model now finds where a toggling strobe crosses
+       and searches each bit about that point. The cases of ``make cases-channel``
+       (``tests/cases/params_loss12_*`` and ``params_cap1p_*``, 12 dB and 1 pF 120 ps before the
+       DRAM, each corner) train and carry 1,000,064 PRBS7 bits without an error in
+       ``tests/test_channel_cases.py``. The 1 pF failure did not come back on the model of
+       commit 9b57bec at any of six positions tried. ``make lane-loss12`` runs the transistor
+       lane at tt on the 12 dB deck.
    * - R4-M2
      - minor
      - The error-rate estimate linearised each bit's jitter on a 2 ps slope at its sampling

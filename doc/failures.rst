@@ -488,6 +488,16 @@ Figures from an untrained link
    that failed and every figure that needs a trained link as not measured, writes no
    ``trained.txt`` and exits with status 3, and the lane bench stops before any deck.
 
+Read gate lost on a 12 dB channel
+   On a channel with 2 dB more loss, training stopped at its read gate step at tt, ss and ff. The
+   model looked for each strobe crossing within half a UI of the channel step response's 50%
+   point, but a strobe toggling every UI through 12 dB crosses 324 ps before that point, and the
+   first pulse after the preamble (117 mV and 0.71 UI wide at tt) fell just outside. Its rising
+   edge was dropped with it, so every read came back two bits short. The bench DRAM lost
+   strobe crossings 0 to 3 of every write burst in the same way. The model now sends a toggling
+   strobe through the measured step response at start-up, takes the mean of its late rising and
+   falling crossings, and searches each strobe bit within half a UI of that point.
+
 Error rate from a slope at one instant
    The error-rate estimate linearised each bit's jitter on a 2 ps slope at its sampling instant,
    so the few bits on the boost-release transient set it (-13.5 at tt with the release at
