@@ -16,10 +16,12 @@ The corners live in ``corners/crossed.toml``, a configuration of kind ``models``
 lists every cell in ``cells/`` and one bench for each testbench, and includes none of the locked
 limits. It sits outside ``signoff/``, so CI never runs it, and ``signoff sim`` reads it there
 as it is. Its one row only makes ``signoff sim --samples 20`` draw mismatch samples of the
-slicer. Two small testbenches of this folder go with it: ``rxstrobe_threshold.sp`` sweeps the
-input of the data amplifier (rxstrobe with dlymatch as its load) and prints where its output
-crosses vdd/2 relative to vref, and ``dly_outb.sp`` drives the delay line at code 0 from a CMOS
-strobe and prints how far outb and outb_b trail outa and outa_b.
+slicer. The threshold testbench is the sign-off one, ``benches/rxstrobe_threshold.sp`` (bench
+``rxthr`` of the sign-off configuration). It sweeps one input into both amplifiers, the strobe
+amplifier with its gate open into the delay line at code 0 and the data amplifier into dlymatch,
+at vref = vdd/2 and 150 mV either side, and prints where each output rises through vdd/2
+relative to vref. A small testbench of this folder goes with it: ``dly_outb.sp`` drives the
+delay line at code 0 from a CMOS strobe and prints how far outb and outb_b trail outa and outa_b.
 
 .. list-table::
    :header-rows: 1
