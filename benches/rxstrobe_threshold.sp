@@ -1,4 +1,4 @@
-Dobbit rxstrobe threshold against vref, strobe and data amplifier as in the receive slice
+Dobbit rxstrobe threshold against vref, strobe and data amplifier
 
 vdd vdd 0 {vdd}
 vrx vrx 0 {vdd}
@@ -18,17 +18,15 @@ ribias_d vdd ibias_d 1meg
 vin in_src 0 {vdd/2}
 rin in_src in 50
 
-* data amplifier into dlymatch
+* both amplifiers, the strobe one through its gate
+* The slices load them with dlymatch and the delay line, which draw no current at DC. Their
+* inverter chains sit at mid-rail around each crossing, and with them in the deck every sweep
+* point needed gmin stepping (minutes a sweep), so the outputs carry only their wire.
 xrxd in vref ibias_d vrx dq_o vrx 0 rxstrobe
-xmatch dq_o dm dm_b vdd 0 dlymatch
-cw_dq_o dq_o 0 2f
-
-* strobe amplifier, gate open, into a copy of the delay line's code-0 path
-* The delay line itself holds chains of inverters that sit at mid-rail around the crossing, and
-* there the sweep needed gmin stepping at every point.
 xrxs in vref ibias_s gate dqs_o vrx 0 rxstrobe
 rgate vdd gate 1k
-xclk dqs_o ckr ckf vdd 0 dlymatch
+cw_dq_o dq_o 0 2f
+cw_dqs_o dqs_o 0 2f
 
 .control
 set num_threads=1
