@@ -18,10 +18,11 @@ limits. It sits outside ``signoff/``, so CI never runs it, and ``signoff sim`` r
 as it is. Its one row only makes ``signoff sim --samples 20`` draw mismatch samples of the
 slicer. The threshold testbench is the sign-off one, ``benches/rxstrobe_threshold.sp`` (bench
 ``rxthr`` of the sign-off configuration). It sweeps one input into both amplifiers, the strobe
-amplifier with its gate open into the delay line at code 0 and the data amplifier into dlymatch,
-at vref = vdd/2 and 150 mV either side, and prints where each output rises through vdd/2
-relative to vref. A small testbench of this folder goes with it: ``dly_outb.sp`` drives the
-delay line at code 0 from a CMOS strobe and prints how far outb and outb_b trail outa and outa_b.
+amplifier with its gate open, at vref = vdd/2 and 150 mV either side, and prints where each
+output rises through vdd/2 relative to vref. The amplifiers' loads draw no current at DC, so the
+outputs carry only their wire load there. A small testbench of this folder goes with it:
+``dly_outb.sp`` drives the delay line at code 0 from a CMOS strobe and prints how far outb and
+outb_b trail outa and outa_b.
 
 .. list-table::
    :header-rows: 1
