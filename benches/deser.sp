@@ -110,6 +110,7 @@ let lost = 0
 let c4d_delay = -1
 let c4d_margin = 1
 let c4d_next = 1
+let timed = 0
 
 * six loads, both on the outb_b rising edge at L(4n)
 let n = 1
@@ -177,10 +178,15 @@ while n le 6
   end
 
   * latest output change of this load, every output changes at most once here
+  * An output that already holds its new bit has nothing to time, and a load where every output
+  * does (the first load can find the outputs powered up in its nibble) gives no margin. An
+  * output that should change and does not is lost.
   let t_last = 0
-  foreach out r0 r1 r2 r3 f0 f1 f2 f3
+  let j = 0
+  foreach out r0 f0 r1 f1 r2 f2 r3 f3
     let level = v($out)[istart] gt half
     let changed = (v($out)[iend] gt half) ne level
+    let due = bits[base+j] ne level
     if changed
       let same = mean(win and ((v($out) gt half) eq level))*length(win)
       let t_change = t_start + same*dt
@@ -188,13 +194,17 @@ while n le 6
         let t_last = t_change
       end
     end
+    if due and not changed
+      let lost = 1
+    end
+    let j = j + 1
   end
-  if t_last eq 0
-    let lost = 1
-  end
-  let margin = t_c4d - t_last
-  if margin lt c4d_margin
-    let c4d_margin = margin
+  if t_last gt 0
+    let timed = timed + 1
+    let margin = t_c4d - t_last
+    if margin lt c4d_margin
+      let c4d_margin = margin
+    end
   end
 
   * the next clk4 starts the next load
@@ -236,6 +246,10 @@ let bad = mean((time ge t_cleared) and (v(clk4d_r) gt low)) gt 0
 let reset_errors = reset_errors + bad
 
 * a missing edge must fail the rows, not report a stale time
+* Loads 2 to 6 of this data move at least one output each, so each of them must be timed.
+if timed lt 5
+  let lost = 1
+end
 if lost
   let c4d_delay = 1e-6
   let c4d_margin = -1e-6
@@ -244,6 +258,7 @@ if lost
 end
 echo "deser_errors = $&errors"
 echo "deser_bits = $&nbits"
+echo "deser_timed_loads = $&timed"
 set lane_delta = "$&lane_delta"
 let lane_delta_ps = lane_delta*1e12
 echo "ld_after_clk_ps = $&lane_delta_ps"

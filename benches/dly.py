@@ -14,6 +14,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dly.sp"
 CODES = 128
 
+# Codes of the short duty run: code 0, and fine code 4 of every coarse step. The fine bits
+# interpolate between taps k and k + 1 in eight codes, and an even coarse code takes the even
+# tap first where an odd one takes the odd tap first. The duty error therefore repeats every two
+# coarse steps, with its largest swing in the middle of a step, one sign in even steps and the
+# other in odd ones. In the full sweep at ff_m40c_1v89 with high poly the worst code was such a
+# middle code (84).
+FINE_CODES = 8
+DUTY_CODES = (0,) + tuple(range(FINE_CODES // 2, CODES, FINE_CODES))
+
 CODE0_START = "* code 0 with gating"
 SWEEP_START = "* every code, one short transient each"
 SUMMARY_START = "* a missing edge must fail the rows"
@@ -53,6 +62,46 @@ def split_decks(template, slices):
         part = replace_once(part, "2.6e3 + df + 250)", f"2.6e3 + df + {250 + 60 * (slices - 1)})")
         decks[f"codes{first}"] = head + part + tail
     return decks
+
+
+def duty_deck(template, codes=DUTY_CODES):
+    """One sweep deck over the listed codes, rising order, for the duty run."""
+    for marker in (CODE0_START, SWEEP_START, SUMMARY_START, SWEEP_END):
+        if template.count(marker) != 1:
+            raise BenchError(f"{DECK.name} no longer holds exactly one '{marker}'")
+    codes = list(codes)
+    if not codes or codes != sorted(set(codes)) or codes[0] < 0 or codes[-1] >= CODES:
+        raise BenchError(f"duty codes {codes} must rise within 0 to {CODES - 1}")
+    gap = max([b - a for a, b in zip(codes, codes[1:])], default=1)
+    head = template[:template.index(CODE0_START)]
+    sweep = template[template.index(SWEEP_START):template.index(SUMMARY_START)]
+    tail = template[template.index(SWEEP_END):]
+    values = " ".join(str(code) for code in codes)
+    part = replace_once(sweep, "let code = 0\n",
+                        f"compose duty_codes values {values}\nlet index = 0\nlet code = duty_codes[0]\n")
+    part = replace_once(part, "while code < 128\n", f"while index < {len(codes)}\n")
+    part = replace_once(part, "let code = $code_now + 1\n",
+                        f"let index = index + 1\n  if index < {len(codes)}\n    let code = duty_codes[index]\n  end\n")
+    part = replace_once(part, "if $code_now > 0\n", f"if $code_now > {codes[0]}\n")
+    part = replace_once(part, "2.6e3 + df + 250)", f"2.6e3 + df + {250 + 60 * (gap - 1)})")
+    return head + part + tail
+
+
+def worst_duty(delays, codes):
+    """Largest difference between the delays to the two sampling edges, and its code."""
+    worst = max(codes, key=lambda code: abs(delays[code][1] - delays[code][0]))
+    return abs(delays[worst][1] - delays[worst][0]), worst
+
+
+def duty_figures(delays, lost, codes=DUTY_CODES):
+    """Duty figures of the short run, from the same delays as the full sweep."""
+    missing = sorted(set(codes) - set(delays) - set(lost))
+    if missing:
+        raise BenchError(f"no delay for codes {missing}")
+    if lost:
+        return {"dcd_max_ps": 1e6, "dcd_worst_code": -1, "duty_codes": len(codes)}
+    dcd, worst = worst_duty(delays, codes)
+    return {"dcd_max_ps": dcd, "dcd_worst_code": worst, "duty_codes": len(codes)}
 
 
 def parse_sweep(text):
@@ -104,7 +153,7 @@ def combine(delays, lost, codes=CODES):
     out["step_min_ps"] = min(downs)
     out["range_ps"] = rise[-1] - rise[0]
     out["mean_step_ps"] = (rise[-1] - rise[0]) / (codes - 1)
-    out["dcd_max_ps"] = max(abs(f - r) for r, f in zip(rise, fall))
+    out["dcd_max_ps"] = worst_duty(delays, range(codes))[0]
     return out
 
 
@@ -171,10 +220,20 @@ def main():
     if not 1 <= slices <= 16:
         raise BenchError("DLY_SLICES must lie in 1 to 16")
 
+    if sys.argv[1:] not in ([], ["--code0"], ["--duty"]):
+        raise BenchError(f"unknown arguments {sys.argv[1:]}; the options are --code0 and --duty")
+
+    # the short duty run is one deck over DUTY_CODES
+    if sys.argv[1:] == ["--duty"]:
+        text, seconds = run("duty", duty_deck(DECK.read_text()), run_dir, header, netlist)
+        delays, lost = parse_sweep(text)
+        for name, value in duty_figures(delays, lost).items():
+            print(f"{name} = {value:.6g}")
+        print(f"# duty: {seconds:.0f} s", file=sys.stderr)
+        return
+
     # the code-0 deck alone is the short bench of the path mismatch
     code0_only = sys.argv[1:] == ["--code0"]
-    if sys.argv[1:] and not code0_only:
-        raise BenchError(f"unknown arguments {sys.argv[1:]}; the only option is --code0")
     decks = split_decks(DECK.read_text(), slices)
     if code0_only:
         decks = {"code0": decks["code0"]}

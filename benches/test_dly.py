@@ -117,3 +117,82 @@ def test_table_text_and_missing_code(tmp_path):
 def test_table_from_run_without_logs_fails(tmp_path):
     with pytest.raises(dly.BenchError):
         dly.table_from_run(tmp_path, tmp_path / "table.txt")
+
+
+# short duty run
+def test_duty_deck_runs_the_listed_codes_only():
+    deck = dly.duty_deck(dly.DECK.read_text(), codes=(0, 2, 4))
+    assert "compose duty_codes values 0 2 4\n" in deck
+    assert "while index < 3\n" in deck
+    assert "while code < 128" not in deck
+    assert "* code 0 with gating" not in deck
+    assert "step_max_ps = $step_max" not in deck
+    # codes two apart step the stop time by one more code
+    assert "2.6e3 + df + 310)" in deck
+
+
+def test_duty_codes_take_the_middle_of_every_coarse_step():
+    codes = dly.DUTY_CODES
+    assert codes[0] == 0
+    middles = codes[1:]
+    assert [code // dly.FINE_CODES for code in middles] == list(range(dly.CODES // dly.FINE_CODES))
+    assert all(code % dly.FINE_CODES == dly.FINE_CODES // 2 for code in middles)
+
+
+def test_duty_deck_steps_the_stop_time_with_the_widest_gap():
+    deck = dly.duty_deck(dly.DECK.read_text())
+    assert f"while index < {len(dly.DUTY_CODES)}\n" in deck
+    assert "2.6e3 + df + 670)" in deck
+
+
+@pytest.mark.parametrize("codes", [(), (4, 2), (0, 0, 2), (-2, 0), (0, 128)])
+def test_duty_deck_refuses_bad_codes(codes):
+    with pytest.raises(dly.BenchError):
+        dly.duty_deck(dly.DECK.read_text(), codes=codes)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_duty_takes_the_worst_code_on_either_edge(swap):
+    delays = linear(rise0=500.0, fall0=505.0)
+    r, f = delays[44]
+    delays[44] = (r, f + 7.0)     # 12 ps, fall late
+    r, f = delays[100]
+    delays[100] = (r + 14.0, f)   # 9 ps, rise late
+    if swap:
+        delays = {c: (f, r) for c, (r, f) in delays.items()}
+    out = dly.duty_figures(delays, set())
+    assert out["dcd_max_ps"] == pytest.approx(12.0)
+    assert out["dcd_worst_code"] == 44
+    assert out["duty_codes"] == len(dly.DUTY_CODES)
+
+
+def test_duty_ignores_codes_outside_the_run():
+    delays = linear()
+    r, f = delays[5]
+    delays[5] = (r, f + 50.0)
+    assert 5 not in dly.DUTY_CODES
+    assert dly.duty_figures(delays, set())["dcd_max_ps"] == pytest.approx(5.0)
+    assert dly.combine(delays, set())["dcd_max_ps"] == pytest.approx(55.0)
+
+
+def test_duty_of_the_full_sweep_uses_the_same_measure():
+    delays = linear(rise0=400.0, fall0=380.0)
+    full = dly.combine(delays, set())["dcd_max_ps"]
+    short = dly.duty_figures(delays, set(), codes=range(dly.CODES))["dcd_max_ps"]
+    assert full == short == pytest.approx(20.0)
+
+
+def test_duty_with_a_missing_or_lost_code_fails():
+    delays = {c: d for c, d in linear().items() if c in dly.DUTY_CODES and c != 84}
+    with pytest.raises(dly.BenchError):
+        dly.duty_figures(delays, set())
+    out = dly.duty_figures(delays, {84})
+    assert out["dcd_max_ps"] > 30
+
+
+def test_duty_from_a_garbled_log_fails():
+    text = "".join(f"code {c} rise 500 fall 505\n" for c in dly.DUTY_CODES if c != 12)
+    text += "code 12 rise 5x0 fall 505\n"
+    delays, lost = dly.parse_sweep(text)
+    with pytest.raises(dly.BenchError):
+        dly.duty_figures(delays, lost)

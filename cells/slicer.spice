@@ -2,9 +2,12 @@
 .subckt slicer inp inn clk q qb vdd vss
 
 * tail and input pair
+* The pair is low Vt because a standard-Vt pair has about 0.1 V of overdrive at slow devices,
+* -40 C and an input near 0.8 V, which made the low side of vref decide in 190 ps before the
+* output stage. Its area keeps the offset sigma near 6 mV.
 Xtail  tail clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.80 ad=5.80 ps=40.58 pd=40.58 ; strong tail for clk to q at slow
-Xinp   dip inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; wide for gm at slow, its area keeps the offset sigma near 4 mV
-Xinn   din inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; matched to Xinp
+Xinp   dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; low Vt, see below
+Xinn   din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; matched to Xinp
 
 * regenerative pair
 Xrn_p  outn outp dip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; latch nfet, a quarter of the input pair

@@ -16,7 +16,7 @@ config=corners/crossed.toml
 corners=(${CORNERS:-ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ss_m40c_1v71_rclow
   ff_m40c_1v89_rchigh ff_125c_1v71_rchigh})
 benches=(${BENCHES:-txser deser drvleg slicer slicer_mismatch drvleg_iv vrefdac bias
-  rxstrobe_threshold dly_outb monitor relring zcal dly loop})
+  rxstrobe_threshold dly_outb dly_duty monitor relring zcal dly loop})
 samples=${SAMPLES:-20}
 jobs=${JOBS:-2}
 stamp=$(date -u +%Y%m%dT%H%MZ)

@@ -291,16 +291,16 @@ each load.
      - clk4d after the last output change
      - ld hold margin
    * - ``ss_m40c_1v71``
-     - **1**
+     - 0
      - 472 ps
      - 781 ps
-     - 130 ps
+     - 269 ps
      - 621 ps
    * - ``ff_125c_1v71``
      - 0
      - 337 ps
-     - **not measured**
-     - **not measured**
+     - 926 ps
+     - 203 ps
      - 406 ps
    * - ``ss_125c_1v71_rclow``
      - 0
