@@ -19,7 +19,7 @@ CODES = 128
 # tap first where an odd one takes the odd tap first. The duty error therefore repeats every two
 # coarse steps, with its largest swing in the middle of a step, one sign in even steps and the
 # other in odd ones. In the full sweep at ff_m40c_1v89 with high poly the worst code was such a
-# middle code (84).
+# middle code (36).
 FINE_CODES = 8
 DUTY_CODES = (0,) + tuple(range(FINE_CODES // 2, CODES, FINE_CODES))
 

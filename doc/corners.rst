@@ -306,13 +306,13 @@ each load.
      - 0
      - 467 ps
      - 801 ps
-     - 282 ps
+     - 281 ps
      - 580 ps
    * - ``ss_m40c_1v71_rclow``
-     - **1**
+     - 0
      - 472 ps
      - 781 ps
-     - 130 ps
+     - 269 ps
      - 621 ps
    * - ``ff_m40c_1v89_rchigh``
      - 0
@@ -323,15 +323,18 @@ each load.
    * - ``ff_125c_1v71_rchigh``
      - 0
      - 337 ps
-     - **not measured**
-     - **not measured**
+     - 926 ps
+     - 203 ps
      - 406 ps
 
-At ``ff_125c_1v71`` the bench flags its timing figures as lost, because no deserialiser output
-changes at the first load there, so the outputs already held the first nibble. The bits
-themselves are right. The same bench on the testbench and rxdiv of commit a4d3e2b
-(outb 0.5 UI after outa for the rise deserialiser) also loaded one wrong bit at
-``ss_m40c_1v71`` and none elsewhere.
+These figures come from ``signoff sim signoff/dobbit.toml deser`` at each sign-off corner with
+its four ends of temperature and supply, and from ``corners/crossed.toml`` at ``ss_m40c_1v71``
+and ``ff_125c_1v71``, on the low-Vt slicer pair of commit 6d19888 (2026-12-22). The bench's cells
+contain no poly or MIM, so each crossing with skewed passives gives the figures of the run at the
+same devices, temperature and supply. Loads whose outputs power up in their own nibble are no
+longer timed. On the earlier slicer the bench loaded one wrong bit at ``ss_m40c_1v71``, and at
+``ff_125c_1v71`` it printed its clk4 and clk4d figures as lost because no output changed at the
+first load.
 
 vrefdac
 ~~~~~~~
@@ -564,7 +567,10 @@ dly (rxstrobe, dly, matched data path)
 
 The bench runs the strobe amplifier, the delay line at all 128 codes and the matched data path
 (a second rxstrobe and dlymatch). The duty error is the largest difference between the delays to
-the two sampling edges over every code.
+the two sampling edges over every code. The row of ``ff_m40c_1v89_rchigh`` comes from
+``signoff sim corners/crossed.toml dly`` on the delay line and dlymatch of commit 6d19888
+(2026-12-22), with standard-Vt interpolator pull-downs and wider return and interpolator
+pull-ups. Its one backward step is on the falling edge from code 55 to 56.
 
 .. list-table::
    :header-rows: 1
@@ -610,12 +616,12 @@ the two sampling edges over every code.
      - **555 ps**
      - 436 ps
    * - ``ff_m40c_1v89_rchigh``
-     - 17.0 ps
-     - 928 ps
-     - **-0.07 ps**
-     - 351 ps
-     - 11 ps
-     - **35 ps**
+     - 13.8 ps
+     - 930 ps
+     - **-1.03 ps**
+     - 361 ps
+     - 7 ps
+     - 16 ps
      - 231 ps
    * - ``ff_125c_1v71_rchigh``
      - 19.2 ps
