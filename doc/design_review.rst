@@ -266,8 +266,15 @@ model and R4-B the board models.
        vref.
      - A receiver whose threshold matched pairs set at every corner, for both instances (DQS and
        the DQ copy).
-     - Not built yet. The cold slow figure stands in ``signoff/pending``
-       (``crossed-rxstrobe-cold-slow``).
+     - ``cells/rxstrobe.spice`` is now a low-Vt NMOS pair with poly loads on a mirrored tail,
+       two pairs of opposite sense into low-Vt PMOS mirrors, and a push-pull stage whose currents
+       balance at the threshold. Own row rx_threshold on ``benches/rxstrobe_threshold.sp`` (both
+       instances, three vref levels, within 10 mV at every corner and both ends of temperature and
+       supply). The receive path's own rows at the same ends: slicer_clk_to_q and
+       slicer_clk_to_q_direct on the slicer bench, strobe_duty on the short duty bench
+       (``benches/dly.py --duty``), and deser_errors_crossed and the three fifo_write rows with
+       ``_crossed`` on the deser bench. slicer_decisions holds the +-60 mV decisions over 20
+       mismatch samples with the data amplifier in front.
    * - R4-A2
      - serious
      - Boost turn-on is judged at the latch output, but the leg adds 75 to 99 ps from oe to half

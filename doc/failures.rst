@@ -181,6 +181,67 @@ Silent check in the deserialiser bench
    one reset check could never fail. Every condition is now computed with ``let`` before the
    ``if``, and a planted copy of the deck shows each check failing.
 
+Strobe amplifier threshold collapsing in the cold
+   The complementary self-biased amplifier set its 200 uA floor in the NMOS tail only. Its
+   threshold sat 19 to 21 mV below vref at tt and ff, and at slow devices, -40 C and 1.71 V the
+   standard-Vt PMOS pair had no gate drive left (Vsg 0.852 V against a 0.854 V threshold), both
+   outputs fell to 0.02 V and the threshold moved 115 mV below vref, so no read worked there. The
+   amplifier is now three stages that compare matched pairs with each other: a low-Vt NMOS pair
+   with poly loads on a mirrored tail, two pairs of opposite sense into low-Vt PMOS mirrors, and
+   a push-pull stage whose two currents balance at the threshold. It stays within 3 mV of vref at
+   every corner and both ends of temperature and supply (row rx_threshold).
+
+Second amplifier stage starved at cold slow
+   With standard-Vt PMOS mirrors in the second stage, the mirror diode needed about 1.3 V at slow
+   devices, -40 C and a vref 150 mV low, the pair went into triode and the sweep found no
+   crossing. The mirrors are low-Vt.
+
+Inverter threshold after the mirror stage
+   An inverter on the mirror stage's single output put its trip point, divided by the gain, into
+   the threshold (-22 mV at ff, 125 C and 1.89 V). A third stage with a sink ratioed to the mirror
+   replaced it.
+
+Fixed sink in the output stage
+   With a fixed 200 uA sink against a PMOS pull-up, the first three-stage amplifier took 350 to
+   450 ps and its duty error at code 0 swung from +30 ps (cold, 1.89 V) to -27 ps (ss, 125 C),
+   because the pull-up follows supply and temperature while the sink does not. The pull-down now
+   mirrors a PMOS of the opposite-sense pair, so both edges are driven by matched PMOS devices.
+   A resistor clamp between the two second-stage outputs was tried as well and grew the duty
+   error at ss and 125 C to 63 ps.
+
+Threshold bench with the slices' loads
+   With dly and dlymatch on the amplifier outputs, every DC sweep point needed gmin stepping and
+   a run took 4 to 11 minutes. The loads draw no current at DC, so the bench carries only the
+   wire, and one sweep at three vref levels takes about 10 s.
+
+Slicer clock to q at slow devices and -40 C
+   Falling q took 304 ps at slow devices, -40 C and 1.71 V (295 to 327 ps over 20 samples) against
+   250 ps. A 0 decision has the lower input common mode, about 0.8 V, which leaves the standard-Vt
+   input pair about 0.1 V of overdrive in the cold, so outp took 191 ps to reach vdd/2 against
+   119 ps for outn. A low-Vt Xq_dn gained 4 ps, and low-Vt high-skew inverters slowed the core.
+   The input pair is now low-Vt (160 and 148 ps falling and rising there). The data amplifier in
+   front of the slicers hid the slow case, so the slicer bench also drives a second pair straight
+   from the pad source (row slicer_clk_to_q_direct).
+
+Delay line duty at fast devices and high poly
+   At ff_m40c_1v89 with high poly the two sampling edges drifted 35 ps apart over the codes. The
+   even return chain ends on a rise where the odd chain ends on a fall, so the two edges got
+   different tap steps (67 against 86 ps), and the low-Vt interpolator pull-downs moved the
+   interpolator's rise against its fall by 31 ps from ff to ss. Wider return NAND pull-ups
+   (2.75 um; 4.0 um overshot to 51.7 ps at code 0), a wider predriver and standard-Vt
+   interpolator pull-downs bring it to 16 ps. Scaled pull-ups alone, a low-Vt predriver NMOS and
+   low-Vt interpolator PMOS devices each moved ss or ff out further.
+
+Duty bench on the first codes only
+   A short duty bench on codes 0 to 16 read 22.5 ps where the full sweep had 27.6 ps. It now runs
+   code 0 and the middle fine code of every coarse step.
+
+Deserialiser bench at fast devices and 125 C
+   The deserialiser outputs already held the first nibble at power-up there, so the bench's
+   search for the last output change found none and printed every clk4 and clk4d figure as lost.
+   An output that already holds its new bit is no longer timed. One that should change and does
+   not still fails the run, and loads 2 to 6 must all be timed.
+
 Pad monitor and boost latch
 ---------------------------
 
@@ -550,22 +611,19 @@ Crossed corners
 These were found by ``make corners`` and are listed in ``signoff/pending`` until mended
 (``doc/corners.rst``).
 
-rxstrobe at slow devices and -40 C
-   At ss_m40c_1v71 the strobe amplifier switches 115 mV below vref, with sb and amp collapsed to
-   0.02 V, because the standard-Vt PMOS input pair cannot carry the 200 uA floor with 0.85 V of
-   gate drive. A trial copy with a low-Vt PMOS pair moved the threshold to -9 mV.
-
-Slicer clock to q at slow devices and -40 C
-   Falling q goes through one more stage than rising q and reaches 302 ps at ss_m40c_1v71, and
-   the deser bench loads 1 wrong bit of 48 there.
+rxstrobe, the slicer and the deserialiser at slow devices and -40 C
+   At ss_m40c_1v71 the strobe amplifier switched 115 mV below vref and the slicer took 302 ps
+   from clock to q, and the deser bench loaded 1 wrong bit of 48. All three are mended (see the
+   strobe path above) and carry own rows at both ends of temperature and supply.
 
 Leg linearity and pad edge at slow devices and -40 C
    The pull-up moves 19.0% (24.2% with low poly) from 0.2 to 1.6 V, and four legs give a 133 ps
    rising pad edge, against 10% and the 120 ps of the write-eye budget.
 
 Delay line duty at fast devices and high passives
-   At ff_m40c_1v89 with high poly the duty error reaches 35 ps against the 30 ps budget, because
-   the falling edge gains about 7 ps a code more than the rising one inside a coarse step.
+   At ff_m40c_1v89 with high poly the duty error reached 35 ps against the 30 ps budget, because
+   the falling edge gained about 7 ps a code more than the rising one inside a coarse step. It is
+   16 ps after the change above.
 
 
 Drawn monitor and latch

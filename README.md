@@ -350,6 +350,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, with its slack and violations |
 | `make ibis` | `ibis/dobbit.ibs` and the three AMI parameter files regenerated from sweeps at the three corners (about 7 minutes) |
 | `make cases` | `tests/cases/params_*.txt` from the model run folders of a sign-off run (`CASE_RUNS` to name others) |
+| `make cases-channel` | `tests/cases/params_loss12_*.txt` (12 dB) and `params_cap1p_*.txt` (1 pF 120 ps before the DRAM) from `chan/fit.py` and the channel deck, with the other block figures from `params_CORNER.txt` |
+| `make loss-sweep` | the link model on channels of 8 to 14 dB at each corner, with `doc/plots/loss_margin.png` (needs matplotlib, outside CI) |
+| `make lane-loss12` | the transistor lane at one corner on the 12 dB channel, into `build/lane_loss12` (about 20 minutes) |
 | `make ami` | the IBIS-AMI library `build/ami/libdobbit_ami.so` |
 | `make test` | the measurement library's, logic's, model's and calibration's own tests and the Python tests |
 | `make check` | builds, runs the tests, then `signoff run` on `signoff/dobbit.toml`, `signoff/padmon.toml` and `signoff/bstlatch.toml` (this is what CI runs) |
