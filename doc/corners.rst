@@ -104,6 +104,8 @@ three flip-flop clocks instead of four. The run at ``ss_125c_1v71_rclow`` used t
 and gave the same step and range as an earlier run on an older testbench (23.9 ps, 1562 ps).
 The zcal and relring runs took zqswap, relring and the zcal bench as they stood at 03:00 UTC.
 Figures that miss a specification row or a budget of the architecture are in bold.
+The receiver threshold, slicer and deser tables and the delay line's row at
+``ff_m40c_1v89_rchigh`` were run again on the redesigned receive path, and say so.
 
 txser (ckdiv, ser2, ser4)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -377,40 +379,36 @@ vrefdac
 slicer (data amplifier, dlymatch, slicers)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench puts the data amplifier (an rxstrobe instance) and dlymatch in front of the slicers,
-and clocks them from the strobe amplifier and a second dlymatch.
+The bench puts the data amplifier (an rxstrobe instance) and dlymatch in front of one slicer
+pair, and clocks them from the strobe amplifier and a second dlymatch. A second slicer pair takes
+its data straight from a pad source against vref. The table comes from
+``signoff sim corners/crossed.toml slicer --samples 20`` on the cells of commit 83f6f98
+(2026-12-22). Every sample made 12 decisions on each pair at +-60 mV and none was wrong.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - wrong decisions at +-60 mV, nominal (0)
-     - wrong decisions, 20 mismatch samples (0)
-     - clock to q (at most 250 ps)
+     - clock to q, amplified pair, 20 samples (at most 250 ps)
+     - clock to q, direct pair, 20 samples (at most 250 ps)
    * - ``ss_m40c_1v71``
-     - **24 of 24** (run void, no strobe edge)
-     - **no sample ran** (no strobe edge)
-     - not measured
+     - 116 to 120 ps
+     - 159 to 166 ps
    * - ``ff_125c_1v71``
-     - 0 of 24
-     - 0 in every sample
-     - 88 ps (88 to 90 ps)
+     - 86 to 89 ps
+     - 112 to 117 ps
    * - ``ss_125c_1v71_rclow``
-     - 0 of 24
-     - 0 in every sample
-     - 118 ps (118 to 120 ps)
+     - 115 to 122 ps
+     - 155 to 162 ps
    * - ``ss_m40c_1v71_rclow``
-     - **24 of 24** (run void, no strobe edge)
-     - **no sample ran** (no strobe edge)
-     - not measured
+     - 116 to 120 ps
+     - 159 to 166 ps
    * - ``ff_m40c_1v89_rchigh``
-     - 0 of 24
-     - 0 in every sample
-     - 65 ps (65 to 67 ps)
+     - 63 to 65 ps
+     - 80 to 86 ps
    * - ``ff_125c_1v71_rchigh``
-     - 0 of 24
-     - 0 in every sample
-     - 88 ps (88 to 90 ps)
+     - 86 to 89 ps
+     - 112 to 117 ps
 
 zcal (replica leg, zqswap, slicer)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -522,48 +520,51 @@ ss_125c_1v71 adds another 14 ps, so it misses the row's 150 ps by 46 ps.
 rxstrobe_threshold and dly_outb
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold is the input level at which the data amplifier's output crosses vdd/2, less vref.
-``sb`` is the amplifier's self-biased node with the input at vref. The outb figures come from the
-delay line at code 0 driven by a CMOS strobe, so they hold even where rxstrobe fails.
+The threshold is the input level at which an amplifier's output crosses vdd/2, less vref. The
+bench sweeps both instances (DQS with its gate open, and the DQ copy) about vdd/2 and 150 mV
+either side of it, and gives the worst. The same deck is the sign-off bench ``rxthr``. The supply
+current is one instance's with its input at vref. The outb figures come from the delay line at
+code 0 driven by a CMOS strobe. Both were run with ``signoff sim corners/crossed.toml`` on the
+cells of commit 83f6f98 (2026-12-22), schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - rxstrobe threshold against vref
-     - ``sb`` at vref
+     - rxstrobe threshold against vref (within 10 mV)
+     - supply current at vref
      - outb after outa
      - outb_b after outa_b
    * - ``ss_m40c_1v71``
-     - **-115 mV**
-     - 0.02 V
-     - 433 ps
-     - 500 ps
-   * - ``ff_125c_1v71``
-     - -1 mV
-     - 0.79 V
-     - 278 ps
-     - 331 ps
-   * - ``ss_125c_1v71_rclow``
-     - -7 mV
-     - 0.73 V
+     - 1.9 mV
+     - 887 uA
      - 434 ps
-     - 502 ps
-   * - ``ss_m40c_1v71_rclow``
-     - **-115 mV**
-     - 0.02 V
-     - 433 ps
-     - 500 ps
-   * - ``ff_m40c_1v89_rchigh``
-     - -21 mV
-     - 0.63 V
-     - 232 ps
-     - 277 ps
-   * - ``ff_125c_1v71_rchigh``
-     - -1 mV
-     - 0.79 V
+     - 501 ps
+   * - ``ff_125c_1v71``
+     - -0.6 mV
+     - 963 uA
      - 278 ps
-     - 331 ps
+     - 332 ps
+   * - ``ss_125c_1v71_rclow``
+     - 0.2 mV
+     - 915 uA
+     - 434 ps
+     - 503 ps
+   * - ``ss_m40c_1v71_rclow``
+     - 3.0 mV
+     - 906 uA
+     - 434 ps
+     - 501 ps
+   * - ``ff_m40c_1v89_rchigh``
+     - -0.04 mV
+     - 1019 uA
+     - 231 ps
+     - 278 ps
+   * - ``ff_125c_1v71_rchigh``
+     - -0.5 mV
+     - 942 uA
+     - 278 ps
+     - 332 ps
 
 dly (rxstrobe, dly, matched data path)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -638,46 +639,30 @@ pull-ups. Its one backward step is on the falling edge from code 55 to 56.
 What failed
 -----------
 
-Each failure below was met at a crossing. The figures of the sign-off corners are in the README,
-and no cell was changed for this document. Four kinds of figure here come from ``signoff sim``
+Each failure below was met at a crossing. The figures of the sign-off corners are in the README.
+Those marked mended were fixed in the cells afterwards, and their tables above were run again. Four kinds of figure here come from ``signoff sim``
 runs on the same corners and on ``ss_125c_1v71``, outside the run folder (2026-12-21, 01:20 to
 03:18 UTC): the slicer testbench of commit a4d3e2b with 20 mismatch samples, edge times read from
 the waveforms of the deser testbench, a copy of the deser testbench that names the check it lost,
 and a trial copy of rxstrobe. All are schematic.
 
-Receiver amplifier at slow devices and -40 C
-   At ``ss_m40c_1v71`` (and with low passives) rxstrobe switches 115 mV below vref
-   (``rxstrobe_threshold``), against -7 mV at ``ss_125c_1v71_rclow``, -21 mV at
-   ``ff_m40c_1v89_rchigh`` and -1 mV at ``ff_125c_1v71``. With its input at vref, the self-biased
-   node ``sb`` and the output ``amp`` sit at 0.02 V. The standard-Vt PMOS input pair, with only
-   0.85 V of gate drive, cannot carry the 200 uA floor that the NMOS mirror sets in the tail, so
-   the complementary bias collapses. The DQS output is then high for 1.07 ns of each 1.25 ns
-   period, the DQ copy at +-60 mV never switches, and the slicer bench sees no strobe edge. In the
-   dly bench the two sampling edges lie 520 ps apart at code 0 and the data path arrives 542 ps off
-   the strobe path. In a trial copy of the cell (not committed), a ``pfet_01v8_lvt`` input pair at
-   L = 0.35 um (the shortest the kit models for that device) moved the threshold to -9 mV at
-   ``ss_m40c_1v71`` and kept it within 6 mV at the other three, while halving the mirror alone gave
-   -103 mV. The fix belongs in the cell: a low-Vt PMOS pair, or a PMOS floor current that matches
-   the NMOS one, then the slicer and dly benches again at ``ss_m40c_1v71``. The -21 mV at
-   ``ff_m40c_1v89_rchigh`` has the same origin and takes a third of the 60 mV decision margin, so
-   the fix should bring it in as well.
+Receiver amplifier at slow devices and -40 C (mended)
+   At ``ss_m40c_1v71`` (and with low passives) the first rxstrobe switched 115 mV below vref,
+   because its standard-Vt PMOS input pair could not carry the 200 uA floor that the NMOS mirror
+   set in the tail with 0.85 V of gate drive, and the complementary bias collapsed. The DQ copy
+   never switched at +-60 mV and the slicer bench saw no strobe edge. The amplifier was redesigned
+   around matched pairs (``doc/failures.rst``, strobe path) and now stays within 3 mV of vref at
+   every crossing (table above).
 
-Slicer clock to q at slow devices and -40 C
-   On its own (the slicer bench of commit a4d3e2b, 50 ps clock edges through 50 ohm) the slicer
-   takes 302 ps from clock to q at ``ss_m40c_1v71`` against the 250 ps budget, and 295 to 327 ps
-   over 20 mismatch samples, where 7 samples make 1 to 5 wrong decisions because the decision is
-   read half a UI after its edge. The same samples at ``ss_125c_1v71`` take 209 to 220 ps and make
-   none. Only the falling q is slow (300 ps against 176 ps rising, read from the waveforms of the
-   deser bench), because it passes the high-skew inverter (``sn``) and then ``Xq_dn``, and that
-   inverter's PMOS trips late on the falling ``outp`` when its threshold rises in the cold. The
-   deser bench, which shifts the fall slicer's decision half a UI after its clock, loads one stale
-   bit of 48 there. The delay
-   line itself puts outb 433 ps after outa at ``ss_m40c_1v71`` (with a CMOS strobe in place of
-   rxstrobe), which covers the slow q with about 130 ps to spare, but the 0.5 UI that the
-   architecture gives for outb does not. The fix is a shorter falling path to q (a set-reset stage
-   that is symmetric in its two outputs, or a wider ``Xsn_p``, ``Xsp_p`` and ``Xq_dn``), and the
-   architecture should state outb as at least slicer clock to q plus deserialiser setup at
-   ``ss_m40c_1v71``.
+Slicer clock to q at slow devices and -40 C (mended)
+   The slicer of commit a4d3e2b took 302 ps from clock to q at ``ss_m40c_1v71`` against the
+   250 ps budget (295 to 327 ps over 20 mismatch samples, 7 of them with wrong decisions), and
+   the deser bench loaded one stale bit of 48 there. Only the falling q was slow. A 0 decision has
+   the lower input common mode (about 0.8 V), which left the standard-Vt input pair about 0.1 V of
+   overdrive in the cold. The input pair is now low-Vt, and the slicer bench also drives a second
+   slicer pair straight from the pad source, because the data amplifier in front hid the slow
+   case. Note that outb trails outa by 434 ps at ``ss_m40c_1v71``, which covers the slicer's
+   clock to q plus the deserialiser's setup there.
 
 Leg linearity with slow devices
    The pull-up resistance changes by 19.0% from 0.2 to 1.6 V at the pad at ``ss_m40c_1v71`` and by
@@ -694,19 +679,20 @@ Pad rise edge at slow devices and -40 C
    judges the edge alone. The lane at ``ss_m40c_1v71`` will show whether the write eye still holds,
    and a stronger pull-up predriver would bring the edge back.
 
-Delay line at fast devices with high passives
-   At ``ff_m40c_1v89_rchigh`` the delays to the two sampling edges differ by up to 35 ps over the
-   codes (9 ps at code 0), above the 30 ps of duty distortion in the read-eye budget, and one step
-   goes the wrong way by 0.07 ps (code 104). Both come from the fine interpolation. The falling
-   edge gains about 7 ps a code more than the rising edge within each coarse step (code 0 to 2:
-   rise 345, 353, 360 ps, fall 354, 368, 383 ps). At the other corners where the strobe amplifier
-   works, the duty error stays within 19 ps. Matching the switched loads' effect on the two edges
-   (equal rise and fall strength of the interpolator stages) would fix both. The step and range
-   rows hold at every crossing.
+Delay line at fast devices with high passives (mended)
+   At ``ff_m40c_1v89_rchigh`` the delays to the two sampling edges differed by up to 35 ps over
+   the codes, above the 30 ps of duty distortion in the read-eye budget, because the falling edge
+   gained about 7 ps a code more than the rising edge within each coarse step, and the two return
+   chains ended on opposite edges. With wider return NAND pull-ups, a wider predriver and
+   standard-Vt interpolator pull-downs (commit 6d19888) the full sweep gives 16 ps there, but one
+   step goes back 1.03 ps (falling edge, code 55 to 56), close to the 1 ps resolution of the
+   bench's time step. The short duty bench (``dly_duty``, code 0 and the middle fine code of every
+   coarse step) gives at most 25.8 ps over the six crossings with the redesigned rxstrobe
+   (``ss_m40c_1v71_rclow``), run with ``signoff sim corners/crossed.toml dly_duty`` on commit
+   83f6f98.
 
-deser bench at fast devices, 125 C
-   At ``ff_125c_1v71`` (and with high passives) the deser bench prints its clk4 and clk4d figures
-   as lost, because its check of the latest output change finds no change at the first load: the
-   deserialiser outputs already hold the first nibble when they power up there. The bits are
-   right, so this is a bench fault. Starting the outputs from the complement of the first nibble
-   (``.ic``), or skipping a load whose outputs do not change, would let the figures print.
+deser bench at fast devices, 125 C (mended)
+   At ``ff_125c_1v71`` the deser bench printed its clk4 and clk4d figures as lost, because the
+   deserialiser outputs already held the first nibble at power-up and its search for the last
+   output change found none. An output that already holds its new bit is no longer timed, one
+   that should change and does not still fails the run, and loads 2 to 6 must all be timed.

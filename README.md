@@ -154,14 +154,16 @@ of commit a069b26, which these cells still are. Their figures are schematic too:
 | drvleg | pad edge 20 to 80%, four legs | 85 ps | 119 ps | 78 ps |
 | vrefdac | vref_rx at code 16 | 0.900 V | 0.855 V | 0.945 V |
 
-The blocks were also run once at six crossed corners (`make corners`, `doc/corners.rst`). Four
-blocks miss there, and each is listed in `signoff/pending`: at slow devices and -40 C the strobe
-amplifier switches 115 mV below vref, so reads fail, the slicer alone takes 302 ps clock to q
-and the leg's pull-up moves 19% over the pad range; at fast devices with high poly the delay line's
-duty error reaches 35 ps. The boost width at the code rel_cal picks stayed inside 0.7 to 1.0 UI at
-the four crossed corners where the loop bench ran, before the monitor and latch were drawn. The
-drawn monitor, extracted and loaded by the drawn latch, takes 182 ps at slow devices and -40 C
-against its 150 ps (83 to 129 ps at the other crossings).
+The blocks were also run once at six crossed corners (`make corners`, `doc/corners.rst`). The
+receive path's misses there are mended: the strobe amplifier now stays within 3 mV of vref at
+every crossing (115 mV below before, at slow devices and -40 C), the slicer takes at most 160 ps
+from clock to q with its input straight from the pad (302 ps before), and the delay line's duty
+error is at most 25.8 ps on the short duty bench (35 ps before, at fast devices with high poly).
+Each of these is now an own row at both ends of temperature and supply at every sign-off corner.
+Two transmit-side misses remain in `signoff/pending`: at slow devices and -40 C the leg's
+pull-up moves 19% over the pad range and four legs give a 133 ps pad edge. The drawn monitor,
+extracted and loaded by the drawn latch, takes 196 ps at slow devices and -40 C against its
+150 ps (`corners/run.sh` on the extracted blocks of f2816f7).
 
 ## Drawn blocks
 
