@@ -165,6 +165,27 @@ pull-up moves 19% over the pad range and four legs give a 133 ps pad edge. The d
 extracted and loaded by the drawn latch, takes 196 ps at slow devices and -40 C against its
 150 ps (`corners/run.sh` on the extracted blocks of f2816f7).
 
+## Channel margin
+
+The link model trains and carries 1,000,064 PRBS7 bits without an error on channels of 8 to
+14 dB at 800 MHz at every corner (`make loss-sweep` on commit 5f68802, block figures from the
+schematic). Its far-pad write eye holds 300 mV up to 11 dB, so the lane has 1 dB of loss margin
+over the specification's 10 dB, and only 303.8 mV at tt there. The model cases on a 12 dB channel
+and on the specification's channel with 1 pF 120 ps before the DRAM (`make cases-channel`) train
+at every corner in `make test`. On 12 dB the write eye is 263 to 276 mV, below the specification's
+300 mV.
+
+![loss margin, link model](doc/plots/loss_margin.png)
+
+The transistor lane at tt on the 12 dB channel (`make lane-loss12`, cells of commit 83f6f98,
+drawn monitor and latch extracted) fails. It read 3 wrong bits of 64, each a lone 0 after a run
+of ones (read bits 23, 40 and 63, the last after seven ones), with a 268.4 mV, 0.701 UI write eye
+and a 185.3 mV, 0.499 UI read eye at the controller pad at the trained point. The same target on
+commit 9b57bec, before the strobe and data amplifier was redesigned, read no wrong bit (write eye
+268 mV). The new amplifier is three stages and adds about 145 ps to the data path at tt, so we
+suspect its bandwidth lets a short 0 after a long run of ones through too weakly, which the link
+model does not model. That is not yet shown by a run.
+
 ## Drawn blocks
 
 The pad monitor and the boost latch set the boost loop's timing, so they are the two blocks that
