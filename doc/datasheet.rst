@@ -749,8 +749,7 @@ Open items
 ----------
 
 Every figure that is not met, and every part that is not built, is listed in ``signoff/pending``
-and printed by CI. At the time of writing these include the din-to-boost turn-on budget, the crossed corners of ``doc/corners.rst``
-(the strobe amplifier and the slicer at slow devices and -40 C, the leg's linearity, the delay
-line's duty error at fast devices with high poly), the logic's setup slack at the slow Liberty
-corner, the byte lane's deskew stages, which are not
-built as transistors, and CI's 30 minute aim.
+and printed by CI. At the time of writing these include the din-to-boost turn-on budget, the transmit side's
+crossed corners of ``doc/corners.rst`` (the leg's linearity and pad edge and the drawn monitor at
+slow devices and -40 C), the transistor lane's reads on a 12 dB channel, the byte lane's deskew
+stages, which are not built as transistors, and CI's 30 minute aim.

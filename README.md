@@ -52,7 +52,11 @@ fixed positions.
 
 The data amplifier is a second `rxstrobe` instance, so it is a continuous-time comparator against
 vref_rx that takes the decision, and the StrongARMs sample its complementary outputs after
-`dlymatch`. The plus and minus 60 mV row covers the amplifier and the slicers together. The delay
+`dlymatch`. `rxstrobe` is three stages: a low-Vt NMOS pair with poly loads on a mirrored tail,
+two pairs of opposite sense into low-Vt PMOS mirrors, and a push-pull stage whose two currents
+balance exactly where the pairs do, so matched pairs and not an inverter's trip point set the
+threshold (within 3 mV of vref at every corner and both ends of temperature and supply). Each
+instance draws about 0.9 mA. The plus and minus 60 mV row covers the amplifier and the slicers together. The delay
 line is the interpolator between two tap chains of the first lane, not inverters with switched
 loads as the specification words it. Switched loads as a fine stage would add their load to the
 strobe's code-0 path alone, and the interpolator meets the step and range rows at every corner.
