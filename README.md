@@ -186,9 +186,13 @@ drawn monitor and latch extracted) fails. It read 3 wrong bits of 64, each a lon
 of ones (read bits 23, 40 and 63, the last after seven ones), with a 268.4 mV, 0.701 UI write eye
 and a 185.3 mV, 0.499 UI read eye at the controller pad at the trained point. The same target on
 commit 9b57bec, before the strobe and data amplifier was redesigned, read no wrong bit (write eye
-268 mV). The new amplifier is three stages and adds about 145 ps to the data path at tt, so we
-suspect its bandwidth lets a short 0 after a long run of ones through too weakly, which the link
-model does not model. That is not yet shown by a run.
+268 mV). The new amplifier is three stages and adds about 145 ps to the data path at tt. Its
+bandwidth is not what loses the bits: driven alone with the pad waveform of that run (old and new
+cell side by side, each loaded by dlymatch, one ngspice run at tt outside the benches), the new
+cell's delay stays within 294 to 319 ps over the burst's data crossings, the old one's within 125
+to 219 ps, and every short pulse comes through. The cause is not found yet. Both paths now carry
+the slower cell, so the next suspect is where the trained code puts the sample in a read eye that
+is only 0.499 UI wide.
 
 ## Drawn blocks
 
