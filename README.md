@@ -190,9 +190,10 @@ commit 9b57bec, before the strobe and data amplifier was redesigned, read no wro
 bandwidth is not what loses the bits: driven alone with the pad waveform of that run (old and new
 cell side by side, each loaded by dlymatch, one ngspice run at tt outside the benches), the new
 cell's delay stays within 294 to 319 ps over the burst's data crossings, the old one's within 125
-to 219 ps, and every short pulse comes through. The cause is not found yet. Both paths now carry
-the slower cell, so the next suspect is where the trained code puts the sample in a read eye that
-is only 0.499 UI wide.
+to 219 ps, and every short pulse comes through. The cause is not found yet. Read against the sampling edges (outa) of the lane
+run, the same side-by-side output changes 185 ps or more before an edge but as little as 82 ps
+after it, so the trained code seems to put the sample late in the transistor eye. This is only an
+estimate, because the dlymatch of that run carries no slicer load.
 
 ## Drawn blocks
 
