@@ -64,30 +64,25 @@ strobe's code-0 path alone, and the interpolator meets the step and range rows a
 ## Results
 
 The figures below come from one `signoff run signoff/dobbit.toml` in a clean clone of commit
-30b2d9d, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
+849a114, the run that `make check` does in CI, started by `bash .ci/run` with an empty HOME beside
 a read-only copy of the shared limits. The pad monitor and the boost latch are simulated from
 their extracted layouts (capacitance only); every other block is a schematic, meaning transistors
 with junction areas and estimated wire loads. The model rows come from the link model on block
 figures measured in the same run, on the same netlists. The spec check of that run passed all
-35 of its items at every corner. Two of the three planted faults were caught. The third
-(`leg_base_slip`) was missed by that run, because the bench exited with an error when the slipped
-leg stopped calibration, and the sign-off counts an error as no result, not as a failed row. The
-bench now ends a link that does not train with every figure unmeasured and status 0 (commit
-c9386bd). In `signoff run signoff/dobbit.toml --only faults` on that commit, the slipped leg's
-model bench printed the latency as not measured and exited 0 at tt and ss, so the latency row
-fails as missing there. The monitor and latch configurations were not reached in the CI run of
-30b2d9d and were run alone on commit c9386bd (both SIGNOFF PASS).
+43 of its items at every corner and at the temperature and supply ends of the rows that name
+them; the fault check and the monitor and latch configurations of that run are given in the
+closing lines of `signoff/pending`'s history, not here.
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
 | PRBS7 errors (0) | 0 | 0 | 0 | lane |
 | bits compared (at least 127) | 128 | 128 | 128 | lane |
-| far-pad write eye height (at least 300 mV) | 397.2 mV | 404.8 mV | 448.9 mV | lane |
-| far-pad write eye width (at least 0.6 UI) | 0.803 UI | 0.802 UI | 0.810 UI | lane |
-| read eye at the controller pad, at the trained sampling point, for information | 287.9 mV, 0.658 UI | 270.1 mV, 0.648 UI | 308.5 mV, 0.654 UI | lane |
-| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 19.15 pJ/bit | 16.85 pJ/bit | 22.34 pJ/bit | lane |
-| model against transistors on write eye height (at most 20%) | 6.94% | 6.61% | 7.34% | lane |
-| model write eye height, for information | 369.6 mV | 378.0 mV | 416.0 mV | lane |
+| far-pad write eye height (at least 300 mV) | 397.1 mV | 405.0 mV | 449.0 mV | lane |
+| far-pad write eye width (at least 0.6 UI) | 0.803 UI | 0.802 UI | 0.808 UI | lane |
+| read eye at the controller pad, at the trained sampling point, for information | 291.3 mV, 0.658 UI | 279.5 mV, 0.646 UI | 311.3 mV, 0.654 UI | lane |
+| energy, writes and reads with both terminations (at most 40, stretch 25 pJ/bit, at tt) | 21.03 pJ/bit | 18.35 pJ/bit | 24.18 pJ/bit | lane |
+| model against transistors on write eye height (at most 20%) | 6.93% | 2.59% | 7.35% | lane |
+| model write eye height, for information | 369.6 mV | 394.5 mV | 416.0 mV | lane |
 | write plus read latency (at most 4 wclk) | 3.266 wclk | 3.283 wclk | 3.252 wclk | model |
 | errors in the long PRBS7 run (0) | 0 | 0 | 0 | model |
 | bits in the long run (at least 1e6) | 1000064 | 1000064 | 1000064 | model |
@@ -96,9 +91,12 @@ fails as missing there. The monitor and latch configurations were not reached in
 | driver pull-up after calibration at -40 C and 125 C (45 to 55 ohm) | 49.87, 50.25 | 50.73, 50.46 | 49.23, 48.78 | zcal |
 | driver pull-down after calibration at -40 C and 125 C (45 to 55 ohm) | 50.04, 50.64 | 50.74, 50.55 | 49.58, 48.99 | zcal |
 | slicer decisions at +-60 mV with the data amplifier (0 wrong, at least 4 a sample) | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | 0 wrong, at least 12 decisions, 20 samples | slicer |
-| largest strobe delay step (at most 30 ps) | 19.8 ps | 23.9 ps | 17.1 ps | dly |
-| strobe delay range (at least 650 ps) | 1177 ps | 1562 ps | 928 ps | dly |
-| strobe against data path at code 0 (own, at most 60 ps) | 10.7 ps | 15.9 ps | 11.4 ps | match |
+| largest strobe delay step (at most 30 ps) | 15.2 ps | 20.2 ps | 14.8 ps | dly |
+| strobe delay range (at least 650 ps) | 1179 ps | 1565 ps | 933 ps | dly |
+| strobe against data path at code 0 (own, at most 60 ps) | 12.8 ps | 25.2 ps | 5.3 ps | match |
+| receiver threshold against vref, worst of both amplifiers and three vref levels, at -40 and 125 C and 1.71 and 1.89 V (own, within 10 mV) | -0.48 to 0.47 mV | -0.26 to 1.32 mV | -1.00 to 0.32 mV | rxthr |
+| slicer clock to q behind the data amplifier and straight from the pad, worst of the four ends (own, at most 250 ps) | 99.5, 130.9 ps | 117.1, 160.2 ps | 86.8, 112.7 ps | slicer |
+| strobe duty error, code 0 and the middle code of every coarse step, worst of the four ends (own, at most 30 ps) | 11.7 ps | 20.4 ps | 8.0 ps | dly_duty |
 | pad monitor delay, 100 mV overdrive (own, at most 150 ps) | 104 ps | 126 ps | 80 ps | loop |
 | boost width at the code rel_cal picks (own, 0.7 to 1.0 UI) | 0.736 UI | 0.983 UI | 0.921 UI | loop |
 | release code rel_cal picks, for information | 0 | 0 | 1 | loop |
@@ -107,23 +105,24 @@ fails as missing there. The monitor and latch configurations were not reached in
 | clk4d after the last deserialiser change (own, at least 100 ps) | 211 ps | 282 ps | 163 ps | deser |
 | clk4d before the next load (own, at least 625 ps) | 3662 ps | 3618 ps | 3688 ps | deser |
 | clk4d reset errors (own, 0) | 0 | 0 | 0 | deser |
+| deserialiser errors, reset errors and clk4d margin at the four ends (own, 0, 0, at least 100 ps) | 0, 0, 185 to 236 ps | 0, 0, 215 to 281 ps | 0, 0, 163 to 203 ps | deser |
 | logic bench failures (0), cases (at least 3), reset unknowns (0), byte reset unknowns (own, 0) | 0, 37 (3 listed misses), 0, 0 | | | logic |
 | drawn monitor delay, pad to mon at 100 mV, loaded by the drawn latch (at most 150 ps) | 120.6 ps | 142.6 ps | 97.7 ps | monitor (`signoff/padmon.toml`) |
 | drawn latch errors (0) and events (at least 8) | 0, 32 | 0, 30 | 0, 32 | latch (`signoff/bstlatch.toml`) |
-| IBIS against transistors at the far pad (at most 10%) | 0.52% | 0.82% | 0.28% | ibis |
+| IBIS against transistors at the far pad (at most 10%) | 0.53% | 0.81% | 0.28% | ibis |
 | logic setup slack at the slow and fast Liberty corners (at least 0), hold slack (at least 0), route and antenna violations (0) | +0.083 ns, +0.250 ns, +0.174 ns, 0, 0 | | | flow |
 
 The codes that the logic found on the model at each corner, and that the transistor lane used:
 
 | corner | pull-up, pull-down code | release code | boost pairs | delay code | Vref code |
 |---|---|---|---|---|---|
-| tt_25c_1v80 | 31, 29 | 0 | 1111 | 38 | 16 |
-| ss_125c_1v71 | 43, 46 | 0 | 1111 | 27 | 16 |
-| ff_m40c_1v89 | 20, 13 | 1 | 1111 | 49 | 15 |
+| tt_25c_1v80 | 31, 29 | 0 | 1111 | 36 | 16 |
+| ss_125c_1v71 | 43, 46 | 0 | 1111 | 28 | 16 |
+| ff_m40c_1v89 | 20, 13 | 1 | 1111 | 47 | 16 |
 
 The gate opened 445 ps before the first read bit at the controller pad and closed 40.18 ns after
 it at every corner. The read eye is framed on the sampling point of the trained delay code, which
-fell 0.570, 0.564 and 0.581 UI after the bit's edge at tt, ss and ff.
+fell 0.576, 0.583 and 0.587 UI after the bit's edge at tt, ss and ff.
 
 The error-rate estimate is a statistical eye from the model, not a measured rate. Every bit of
 the long run has its margin scanned against time around its sampling instant, and the scan is
@@ -251,7 +250,7 @@ its loop runs (`benches/fit_release.py` at tt, ss, ff and ss with low poly, wher
 latch bench flips mon 1.85 ns after each din edge, as the far end's reflection would; a
 reflection that lands while the boost is still on is printed but not counted as an event.
 
-The Results table above comes from the clean-clone sign-off run of commit e3b4b74, which
+The Results table above comes from the clean-clone sign-off run of commit 849a114, which
 simulates this latch in the lane and the loop bench.
 
 ## Logic flow
@@ -330,9 +329,10 @@ own wclk arrivals over 0 to 400 ps and checks that every bit is written with its
 
 ## CPU and wall time
 
-The whole `bash .ci/run` of commit 30b2d9d took 44 minutes wall on 8 cores: 38 minutes for the
-dobbit spec check and 4 minutes for its three planted faults, after which it stopped on the missed
-fault (above), so the monitor and latch configurations, 1 to 2 minutes each, were not part of it.
+The dobbit spec check of the clean-clone `bash .ci/run` of commit 849a114 took 48 minutes wall on
+8 cores (2905 s), up from 38 minutes on commit 30b2d9d, because the receive path's own rows run
+their benches at four temperature and supply ends of every corner (the deser bench alone about
+30 CPU minutes).
 The flow bench took 19 minutes of the spec check, and the link model's statistical eye adds about
 a minute of CPU to each model and lane bench. The table below is of the run of e3b4b74, on cells
 that the run of 30b2d9d leaves unchanged, where the block measurements took 101, 94 and 165 CPU s
