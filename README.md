@@ -70,8 +70,9 @@ their extracted layouts (capacitance only); every other block is a schematic, me
 with junction areas and estimated wire loads. The model rows come from the link model on block
 figures measured in the same run, on the same netlists. The spec check of that run passed all
 43 of its items at every corner and at the temperature and supply ends of the rows that name
-them; the fault check and the monitor and latch configurations of that run are given in the
-closing lines of `signoff/pending`'s history, not here.
+them. All three planted faults were caught (398 s), and the monitor and latch configurations
+ended in SIGNOFF PASS, as did the dobbit configuration. The whole `.ci/run` exited 0 after
+65 minutes.
 
 | row (specification limit, or the project's own) | tt_25c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|
@@ -329,13 +330,13 @@ own wclk arrivals over 0 to 400 ps and checks that every bit is written with its
 
 ## CPU and wall time
 
-The dobbit spec check of the clean-clone `bash .ci/run` of commit 849a114 took 48 minutes wall on
-8 cores (2905 s), up from 38 minutes on commit 30b2d9d, because the receive path's own rows run
-their benches at four temperature and supply ends of every corner (the deser bench alone about
-30 CPU minutes).
-The flow bench took 19 minutes of the spec check, and the link model's statistical eye adds about
-a minute of CPU to each model and lane bench. The table below is of the run of e3b4b74, on cells
-that the run of 30b2d9d leaves unchanged, where the block measurements took 101, 94 and 165 CPU s
+The clean-clone `bash .ci/run` of commit 849a114 took 65 minutes wall on 8 cores: 48 minutes
+(2905 s) for the dobbit spec check, 7 for its three planted faults and 2 for the monitor and latch
+configurations. The spec check took 38 minutes on commit 30b2d9d. It grew because the receive
+path's own rows run their benches at four temperature and supply ends of every corner (the deser
+bench alone about 30 CPU minutes). The flow bench took 19 minutes of the spec check, and the link
+model's statistical eye adds about a minute of CPU to each model and lane bench. The table below
+is of the run of e3b4b74, on cells that the run of 30b2d9d left unchanged, where the block measurements took 101, 94 and 165 CPU s
 at tt, ss and ff in the lane bench and 108, 103 and 184 CPU s in the model bench. The wall
 minutes of each run come from the time stamps of its run folder. Runs shared the cores, so a
 run's CPU time is at most its wall time.
