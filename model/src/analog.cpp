@@ -316,6 +316,11 @@ std::optional<CrossDelay> toggle_cross_delay(Line line)
     return delay;
 }
 
+CrossDelay strobe_cross_delay(const Line& line, double half_time_ps)
+{
+    return toggle_cross_delay(line).value_or(CrossDelay{half_time_ps, half_time_ps});
+}
+
 double strobe_crossing(const Line& line, double centre_ps, int rising, double level)
 {
     for (const auto& found : line.crossings(centre_ps - 0.5 * ui_ps, centre_ps + 0.5 * ui_ps, level,

@@ -113,6 +113,9 @@ struct CrossDelay {
 // on a channel that passes no strobe.
 std::optional<CrossDelay> toggle_cross_delay(Line line);
 
+// The same, or the step's half time for both edges when the line passes no strobe
+CrossDelay strobe_cross_delay(const Line& line, double half_time_ps);
+
 // Strobe pulses narrower than this can be missed; no strobe receiver of ours resolves one.
 constexpr double strobe_scan_step_ps = 25.0;
 

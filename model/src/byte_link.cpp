@@ -83,15 +83,13 @@ ByteLink::ByteLink(const Params& params, const ByteSetup& setup, const LinkOptio
         driver = TxDriver(params_, far, true);
     dqs_tx_ = TxDriver(params_, far, false);
     // a channel that passes no strobe has no crossings to find, wherever they are looked for
-    double write_flight = half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0));
-    write_cross_ = toggle_cross_delay(far).value_or(CrossDelay{write_flight, write_flight});
+    write_cross_ = strobe_cross_delay(far, half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0)));
 
     EdgeResponse read(params_.read_step_near, dt, reference_ramp_ps, 0.0, 1.0);
     for (auto& line : near_dq_)
         line = Line(read, read, vtt);
     near_dqs_ = Line(read, read, vtt);
-    read_flight_ps_ = half_time(read);
-    read_cross_ = toggle_cross_delay(near_dqs_).value_or(CrossDelay{read_flight_ps_, read_flight_ps_});
+    read_cross_ = strobe_cross_delay(near_dqs_, half_time(read));
 
     top_->rst_n = 0;
     top_->wclk = 0;

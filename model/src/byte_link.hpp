@@ -218,7 +218,6 @@ private:
     // receive side
     std::array<Line, byte_bits> near_dq_;
     Line near_dqs_;
-    double read_flight_ps_ = 0.0;
     CrossDelay read_cross_;
     StrobeWindows strobe_windows_;
     std::map<long, DramSlot> dram_slots_;

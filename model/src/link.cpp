@@ -80,15 +80,14 @@ Link::Link(const Params& params, const LinkOptions& options)
     dq_tx_ = TxDriver(params_, far, true);
     dqs_tx_ = TxDriver(params_, far, false);
     // a channel that passes no strobe has no crossings to find, wherever they are looked for
-    double write_flight = half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0));
-    write_cross_ = toggle_cross_delay(far).value_or(CrossDelay{write_flight, write_flight});
+    write_cross_ = strobe_cross_delay(far, half_time(EdgeResponse(write_step, dt, reference_ramp_ps, 0.0, 1.0)));
 
     // Read path: the bench DRAM is the 34 ohm, 80 ps source of the measured step itself
     EdgeResponse read(params_.read_step_near, dt, reference_ramp_ps, 0.0, 1.0);
     near_dq_ = Line(read, read, vtt);
     near_dqs_ = near_dq_;
     read_flight_ps_ = half_time(read);
-    read_cross_ = toggle_cross_delay(near_dqs_).value_or(CrossDelay{read_flight_ps_, read_flight_ps_});
+    read_cross_ = strobe_cross_delay(near_dqs_, read_flight_ps_);
 
     int reach = static_cast<int>(std::ceil(scan_reach_ps / scan_step_ps));
     for (int i = -reach; i <= reach; ++i)
