@@ -559,6 +559,13 @@ Read gate lost on a 12 dB channel
    strobe through the measured step response at start-up, takes the mean of its late rising and
    falling crossings, and searches each strobe bit within half a UI of that point.
 
+Lane reads on a 12 dB channel after the amplifier redesign
+   ``make lane-loss12`` at tt on the cells of commit 83f6f98 read 3 wrong bits of 64, each a lone
+   0 after a run of ones, where commit 9b57bec read none. A side-by-side run of the old and new
+   amplifier on that run's pad waveform passed every pulse, so the new cell's bandwidth is not
+   the cause. The cause is not found and nothing is mended yet (``lane-12db-reads`` in
+   ``signoff/pending``).
+
 Error rate from a slope at one instant
    The error-rate estimate linearised each bit's jitter on a 2 ps slope at its sampling instant,
    so the few bits on the boost-release transient set it (-13.5 at tt with the release at
