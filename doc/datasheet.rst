@@ -177,8 +177,8 @@ taken while no write burst and no read gate is active, so a code never changes u
      - contents
    * - 0
      - CTRL
-     - bit 0 starts calibration, bit 1 starts training (calibration included), bit 2 PRBS7
-       mode, bit 3 boost enable (1 after reset)
+     - bit 0 starts calibration (repeat it after the die temperature changes), bit 1 starts
+       training (calibration included), bit 2 PRBS7 mode, bit 3 boost enable (1 after reset)
    * - 1
      - STATUS
      - bit 0 done, 1 zq time-out, 2 training time-out, 3 PRBS lock, 4 busy, 7:5 failed step
@@ -212,7 +212,12 @@ After reset the controller writes CTRL bit 1. The logic then runs, in order:
    pin, twice with the comparator inputs swapped, and the two codes are averaged. The pull-down
    is then searched against a copy of the calibrated pull-up in the same way. Each step takes a
    majority of four decisions. A code that reaches an end of its range, or a comparator that
-   never decides (no resistor), sets the zq time-out and leaves the reset codes in place.
+   never decides (no resistor), sets the zq time-out and leaves the codes as they were (the
+   reset codes after reset). The codes are held until calibration runs again. A code found at
+   one end of the temperature range can leave the driver outside 45 to 55 ohm at the other end,
+   so the controller must repeat calibration (CTRL bit 0) after the die temperature has changed.
+   CTRL bit 0 runs this step and the release calibration, without read training. While it runs,
+   STATUS shows busy and the write and read port takes no request.
 2. Release calibration. The logic counts relring edges for 512 wclk cycles and maps the count to
    the release code, so a slow die gets a shorter release delay.
 3. Read training. The read gate is found in the strobe preamble, the strobe delay is set halfway
